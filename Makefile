@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS := ota intnet comp dacsw vco_stage vco_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/seivco.toml
+JOBS ?= $(shell nproc)
+BENCH ?= carrier
+CORNER ?= tt
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+.PHONY: netlist sim signoff test pytest pending clean
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: design/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+signoff: netlist
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  /usr/bin/time -f "cpu $$config: %U s user, %e s wall" signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+pytest:
+	python3 -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build/netlist build/signoff

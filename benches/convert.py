@@ -1,0 +1,163 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STAGES = 31
+CLOCK_PERIOD = 5e-9
+SETTLE_CLOCKS = 16
+VCM = 0.3
+FULL_SCALE = 0.25
+
+# name, tm_force, tm_level, u, clocks counted
+SEGMENTS = [
+    ("forced_low", 1, 0, 0.0, 30),
+    ("forced_high", 1, 1, 0.0, 30),
+    ("negative", 0, 0, -0.5, 150),
+    ("zero", 0, 0, 0.0, 150),
+    ("positive", 0, 0, 0.5, 150),
+]
+
+LEVELS = " ".join(f"d{k}" for k in range(STAGES))
+PHASES = " ".join(f"ph{k}" for k in range(STAGES))
+
+
+def deck(name, force, level, u, clocks):
+    stop = (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD + 1.2e-9
+    single_wavefront = " ".join(
+        f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
+    )
+    saved = " ".join(f"v({net})" for net in LEVELS.split())
+    return f"""convert segment {name}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {STANDARD_CELLS}
+.include {ROOT}/spice/integrator.spice
+.include {ROOT}/spice/adsm.spice
+.include {ROOT}/spice/vco.spice
+.include {ROOT}/spice/sampler.spice
+.include {ROOT}/spice/seivco.spice
+.include {ROOT}/benches/fixture.spice
+
+Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
+Rin in_source vin 50
+Vforce force_source 0 {'{vdd}' if force else 0}
+Rforce force_source tm_force 200
+Vlevel level_source 0 {'{vdd}' if level else 0}
+Rlevel level_source tm_level 200
+Ren vdd ring_en 200
+
+xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
++ {LEVELS}
++ pwm vdd vddd 0 seivco
+
+.ic v(vdd)={{vdd}} v(vddd)={{vddd}}
+.ic {single_wavefront}
+.save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
+.control
+tran 0.5n {stop:.4e} uic
+write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
+.endc
+.end
+"""
+
+
+def simulate(run):
+    processes = []
+    for segment in SEGMENTS:
+        name = segment[0]
+        (run / f"{name}.sp").write_text(deck(*segment))
+        log = open(run / f"{name}.log", "w")
+        processes.append((name, subprocess.Popen(
+            ["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)))
+    failed = [name for name, process in processes if process.wait() != 0]
+    for name, _ in processes:
+        log = (run / f"{name}.log").read_text(errors="replace")
+        if "rror" in log and "simulation interrupted" in log.lower():
+            failed.append(name)
+    return failed
+
+
+def codes(waves, threshold):
+    """Popcount at each clock edge, sampled half a clock later."""
+    time = waves["time"]
+    edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
+    edges = edges[SETTLE_CLOCKS:]
+    instants = edges + CLOCK_PERIOD / 2
+    instants = instants[instants < time[-1]]
+    bits = np.array([
+        np.interp(instants, time, measure.trace(waves, f"v(d{k})")) > threshold
+        for k in range(STAGES)
+    ]).T
+    return edges[:len(instants)], measure.popcount_codes(bits)
+
+
+def mean_code(waves, threshold, whole_periods):
+    edges, values = codes(waves, threshold)
+    if not whole_periods:
+        return float(values.mean()), len(values)
+    time = waves["time"]
+    rising = measure.crossings(time, measure.trace(waves, "v(xdut.vctl)"), threshold, +1)
+    rising = rising[(rising >= edges[0]) & (rising <= edges[-1])]
+    if len(rising) < 2:
+        raise measure.MeasureError("fewer than two carrier edges in the counting window")
+    inside = (edges >= rising[0]) & (edges < rising[-1])
+    return float(values[inside].mean()), int(inside.sum())
+
+
+def power_mw(waves):
+    time = waves["time"]
+    start = time[-1] - 150 * CLOCK_PERIOD
+    window = time >= start
+    energy = 0.0
+    for supply in ("vdd", "vddd"):
+        watts = -measure.trace(waves, f"i(v{supply})") * measure.trace(waves, f"v({supply})")
+        energy += np.trapezoid(watts[window], time[window])
+    return 1e3 * energy / (time[-1] - start)
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    failed = simulate(run)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(SEGMENTS)} segments")
+    if failed:
+        print(f"# simulation failed: {' '.join(failed)}")
+        sys.exit(1)
+
+    results = {}
+    for name, _, _, u, _ in SEGMENTS:
+        waves = measure.read_raw(run / f"{name}.raw")
+        threshold = measure.trace(waves, "v(vddd)")[-1] / 2
+        try:
+            results[name] = mean_code(waves, threshold, whole_periods=not name.startswith("forced"))
+        except measure.MeasureError as error:
+            print(f"# {name}: {error}")
+            results[name] = (float("nan"), 0)
+        if name == "zero":
+            print(f"power_mw = {power_mw(waves):.4f}")
+
+    low = results["forced_low"][0]
+    high = results["forced_high"][0]
+    print(f"code_low = {low:.4f}")
+    print(f"code_high = {high:.4f}")
+    errors = []
+    for name, _, _, u, _ in SEGMENTS[2:]:
+        code, clocks = results[name]
+        print(f"# u {u:+.2f}: mean code {code:.4f} over {clocks} clocks")
+        if not np.isfinite(code) or high <= low:
+            errors.append(100.0)
+        else:
+            errors.append(measure.code_error_pct_fs(u, code, low, high))
+    print(f"code_error_pct_fs = {measure.worst(errors):.4f}")
+
+
+if __name__ == "__main__":
+    main()
