@@ -11,7 +11,7 @@ BENCH ?= carrier
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: netlist sim signoff test pytest pending clean
+.PHONY: netlist sim convert-long signoff test pytest pending clean
 
 netlist: $(NETLISTS)
 
@@ -22,6 +22,10 @@ build/netlist/%.spice: design/%.sch
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# the convert bench with 150 counted clocks per input; CI counts fewer
+convert-long: netlist
+	signoff sim $(CONFIG) convert -D convert_clocks=150 --corner $(CORNER) --out build/signoff/convert-long-$(CORNER)
 
 signoff: netlist
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

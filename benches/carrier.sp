@@ -30,9 +30,10 @@ xrank ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
 .ic v(ph16)=0 v(ph17)={vdd} v(ph18)=0 v(ph19)={vdd} v(ph20)=0 v(ph21)={vdd} v(ph22)=0 v(ph23)={vdd}
 .ic v(ph24)=0 v(ph25)={vdd} v(ph26)=0 v(ph27)={vdd} v(ph28)=0 v(ph29)={vdd} v(ph30)=0
 
+.options method=gear
 .save v(vctl) v(pwm) v(vdd)
 .control
-tran 0.5n 180n uic
+tran 0.1n 180n uic
 write carrier.raw v(vctl) v(pwm) v(vdd)
 .endc
 .end

@@ -12,18 +12,22 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAGES = 31
 CLOCK_PERIOD = 5e-9
-SETTLE_CLOCKS = 16
+SETTLE_CLOCKS = 12
+FORCED_CLOCKS = 16
 VCM = 0.3
 FULL_SCALE = 0.25
 
-# name, tm_force, tm_level, u, clocks counted
-SEGMENTS = [
-    ("forced_low", 1, 0, 0.0, 30),
-    ("forced_high", 1, 1, 0.0, 30),
-    ("negative", 0, 0, -0.5, 150),
-    ("zero", 0, 0, 0.0, 150),
-    ("positive", 0, 0, 0.5, 150),
-]
+
+
+def segments(clocks):
+    """Name, tm_force, tm_level, u and the clocks counted, for each run."""
+    return [
+        ("forced_low", 1, 0, 0.0, FORCED_CLOCKS),
+        ("forced_high", 1, 1, 0.0, FORCED_CLOCKS),
+        ("negative", 0, 0, -0.5, clocks),
+        ("zero", 0, 0, 0.0, clocks),
+        ("positive", 0, 0, 0.5, clocks),
+    ]
 
 LEVELS = " ".join(f"d{k}" for k in range(STAGES))
 PHASES = " ".join(f"ph{k}" for k in range(STAGES))
@@ -60,18 +64,19 @@ xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 
 .ic v(vdd)={{vdd}} v(vddd)={{vddd}}
 .ic {single_wavefront}
+.options method=gear
 .save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .control
-tran 0.5n {stop:.4e} uic
+tran 0.1n {stop:.4e} uic
 write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .endc
 .end
 """
 
 
-def simulate(run):
+def simulate(run, runs):
     processes = []
-    for segment in SEGMENTS:
+    for segment in runs:
         name = segment[0]
         (run / f"{name}.sp").write_text(deck(*segment))
         log = open(run / f"{name}.log", "w")
@@ -100,6 +105,11 @@ def codes(waves, threshold):
 
 
 def mean_code(waves, threshold, whole_periods):
+    """Mean code; over whole carrier periods, each clock weighted by its share of the window.
+
+    The code at edge n counts the transitions since edge n - 1, so a clock whose interval holds a
+    window end counts in proportion to the part inside.
+    """
     edges, values = codes(waves, threshold)
     if not whole_periods:
         return float(values.mean()), len(values)
@@ -108,13 +118,16 @@ def mean_code(waves, threshold, whole_periods):
     rising = rising[(rising >= edges[0]) & (rising <= edges[-1])]
     if len(rising) < 2:
         raise measure.MeasureError("fewer than two carrier edges in the counting window")
-    inside = (edges >= rising[0]) & (edges < rising[-1])
-    return float(values[inside].mean()), int(inside.sum())
+    starts = edges[:-1]
+    ends = edges[1:]
+    inside = np.clip(np.minimum(ends, rising[-1]) - np.maximum(starts, rising[0]), 0, None)
+    weights = inside / (ends - starts)
+    return float(np.sum(weights * values[1:]) / np.sum(weights)), float(np.sum(weights))
 
 
-def power_mw(waves):
+def power_mw(waves, clocks):
     time = waves["time"]
-    start = time[-1] - 150 * CLOCK_PERIOD
+    start = time[-1] - clocks * CLOCK_PERIOD
     window = time >= start
     energy = 0.0
     for supply in ("vdd", "vddd"):
@@ -124,16 +137,18 @@ def power_mw(waves):
 
 
 def main():
+    clocks = int(sys.argv[1])
+    runs = segments(clocks)
     run = Path(os.environ["SIGNOFF_DIR"])
-    failed = simulate(run)
+    failed = simulate(run, runs)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(SEGMENTS)} segments")
+    print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(runs)} runs of {clocks} clocks")
     if failed:
         print(f"# simulation failed: {' '.join(failed)}")
         sys.exit(1)
 
     results = {}
-    for name, _, _, u, _ in SEGMENTS:
+    for name, _, _, u, _ in runs:
         waves = measure.read_raw(run / f"{name}.raw")
         threshold = measure.trace(waves, "v(vddd)")[-1] / 2
         try:
@@ -142,16 +157,16 @@ def main():
             print(f"# {name}: {error}")
             results[name] = (float("nan"), 0)
         if name == "zero":
-            print(f"power_mw = {power_mw(waves):.4f}")
+            print(f"power_mw = {power_mw(waves, clocks):.4f}")
 
     low = results["forced_low"][0]
     high = results["forced_high"][0]
     print(f"code_low = {low:.4f}")
     print(f"code_high = {high:.4f}")
     errors = []
-    for name, _, _, u, _ in SEGMENTS[2:]:
-        code, clocks = results[name]
-        print(f"# u {u:+.2f}: mean code {code:.4f} over {clocks} clocks")
+    for name, _, _, u, _ in runs[2:]:
+        code, counted = results[name]
+        print(f"# u {u:+.2f}: mean code {code:.4f} over {counted:.1f} clocks")
         if not np.isfinite(code) or high <= low:
             errors.append(100.0)
         else:

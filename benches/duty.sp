@@ -31,10 +31,10 @@ xvco vctl vctlb ring_en ibias
 .ic v(ph16)=0 v(ph17)={vdd} v(ph18)=0 v(ph19)={vdd} v(ph20)=0 v(ph21)={vdd} v(ph22)=0 v(ph23)={vdd}
 .ic v(ph24)=0 v(ph25)={vdd} v(ph26)=0 v(ph27)={vdd} v(ph28)=0 v(ph29)={vdd} v(ph30)=0
 
-.options reltol=1e-4
+.options method=gear reltol=1e-4
 .save v(vctl) v(in_source) v(vdd)
 .control
-tran 0.2n 1107n uic
+tran 0.1n 1107n uic
 write duty.raw v(vctl) v(in_source) v(vdd)
 .endc
 .end

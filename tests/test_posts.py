@@ -60,8 +60,9 @@ def test_mean_code_over_whole_carrier_periods():
     carrier = 8 * clock
     waves["v(xdut.vctl)"] = np.where(((time + 1e-9) % carrier) < carrier / 2, 1.2, 0.0)
     code, clocks = convert.mean_code(waves, 0.6, whole_periods=True)
-    assert code == pytest.approx(12.0)
-    assert clocks % 8 == 0
+    assert code == pytest.approx(12.0, abs=1e-3)
+    # whole carrier periods of eight clocks each
+    assert clocks / 8 == pytest.approx(round(clocks / 8), abs=0.01)
     forced, _ = convert.mean_code(waves, 0.6, whole_periods=False)
     assert forced == pytest.approx(12.0, abs=0.05)
 
@@ -75,3 +76,18 @@ def test_mean_code_needs_carrier_edges():
         waves[f"v(d{k})"] = np.zeros_like(time)
     with pytest.raises(measure.MeasureError):
         convert.mean_code(waves, 0.6, whole_periods=True)
+
+
+def test_mean_code_weights_the_window_ends():
+    clock = 5e-9
+    time = np.arange(0, 40 * clock, clock / 50)
+    waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
+    # one odd clock right at the window's start: with weights it counts only a quarter
+    code_of_clock = np.where(time // clock == 14, 31, 10)
+    for k in range(31):
+        waves[f"v(d{k})"] = np.where(code_of_clock > k, 1.2, 0.0)
+    carrier = 10 * clock
+    waves["v(xdut.vctl)"] = np.where(((time - 13.75 * clock) % carrier) < carrier / 2, 1.2, 0.0)
+    code, clocks = convert.mean_code(waves, 0.6, whole_periods=True)
+    assert clocks == pytest.approx(20.0, abs=0.01)
+    assert code == pytest.approx(10 + 21 * 0.25 / 20, abs=0.01)

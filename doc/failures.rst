@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
+it is still open.
+
+No operating point for the modulator
+   The transient benches stopped in gmin and source stepping. The modulator is a relaxation
+   oscillator and has no stable DC point. Fix: every transient bench starts with ``uic``, charged
+   supplies and one wavefront set in the ring, and lets the bias circuits settle during the first
+   tens of nanoseconds.
+
+Time step too small with the second comparator
+   With trapezoidal integration and a 0.5 ns step limit the carrier run stopped at 20 ns and at 104 ns
+   ("trouble with node vdd"). Fix: gear integration and a 0.1 ns step limit in every transient bench.
+   The carrier moved by 0.4 % between step limits of 0.1 ns and 50 ps.
+
+Loop bench operating point at ss_cold
+   The inductor that closes the DC loop around C_int, alone, let the operating point fail at ss_cold;
+   ngspice fell back to a transient point with ``vint`` near ground, and the loop gain read a false
+   2.95 GHz unity. Fix: 1 Ω in series with the inductor.
+
+OTA DC gain with a plain mirror
+   A plain nMOS mirror load gave about 45 dB, because the kit's nMOS has a high output conductance even
+   at 1 µm. Fix: self-cascode mirror devices (51.8 dB at tt).
+
+Comparator with the width-ratio cross-coupled load
+   A diode load in parallel with a wider cross-coupled pair took 1.65 to 3.9 ns to decide. In the
+   latched state the cross device drives its node into triode, and the node must climb back about
+   0.3 V on a small excess current while ``vint`` ramps at 6 mV/ns. The first cut replaced the load by
+   output-fed hysteresis, which the specification does not allow. Fix: the cross-coupled pair keeps
+   its own tail current, so no node collapses and the hysteresis follows the ratio of the cross tail
+   to the input tail. Still open: the decision takes 1.1 to 1.2 ns at tt, over the 0.7 ns budget, so
+   the hysteresis is set lower (23 mV) to reach 38 MHz.
+
+Hysteresis drift over temperature
+   The hysteresis of the cross-coupled load rises from 19.9 mV at −20 °C to 27.0 mV at 85 °C (tt
+   process), −14 % and +17 % about 25 °C, against ±4 %. The first cut's Widlar tail held ±3 %, but
+   only with output-fed hysteresis. Open.
+
+DAC switch to vrefh at ss_cold
+   The transmission gate to 0.55 V measures 931 Ω at ss_cold against the 2 % of R_dac budget (180 Ω),
+   because both devices see about 0.53 V of gate drive. Reaching the budget needs a pMOS near 240 µm.
+   Open: the architecture's alternative, steering at the 0.3 V side, changes ``dacsw`` and ``intnet``.
+
+OTA noise
+   A ``.noise`` run of the integrator at tt puts the OTA's noise at about 15 times the resistors' noise
+   power between 10 kHz and 1.5 MHz, against 25 %. About 94 % is flicker noise of the input pair and
+   the mirrors. Open: it is judged by the model's SNDR, which is not built yet.
+
+VCO speed spread
+   At a fixed starving current the ring's frequency follows threshold voltage and supply, not only
+   capacitance: f_high is 78.3 MHz at tt, 82.0 MHz at ff_cold and 56.1 MHz at ss_cold, which lies
+   below the 60 MHz that the quantisation budget assumes. Open.
+
+Ring start with a series enable device
+   A series pMOS gated by ``en`` cost too much headroom at 1.08 V. Fix: a pull-down that overpowers
+   the starved pull-up holds the output low; stage 0 then draws about 40 µA while ``ring_en`` is low.
+
+Mode switches on the rail side
+   With the high-mode switches between the supply and the starving sources, the sources' drain charge
+   kept the ring fast in low mode (ratio 77 %). Fix: the switches sit between the sources and the
+   inverter.
