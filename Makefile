@@ -11,7 +11,7 @@ BENCH ?= carrier
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: netlist sim convert-long signoff test pytest pending clean
+.PHONY: netlist sim convert-long signoff test pytest pending plots clean
 
 netlist: $(NETLISTS)
 
@@ -35,6 +35,10 @@ signoff: netlist
 
 pytest:
 	python3 -m pytest -q tests
+
+# datasheet plots from the last signoff run
+plots:
+	python3 doc/plots.py build/signoff/seivco/spec
 
 pending:
 	@echo "== signoff/pending"

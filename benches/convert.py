@@ -2,6 +2,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +34,7 @@ LEVELS = " ".join(f"d{k}" for k in range(STAGES))
 PHASES = " ".join(f"ph{k}" for k in range(STAGES))
 
 
-def deck(name, force, level, u, clocks):
+def deck(name, force, level, u, clocks, method="gear"):
     stop = (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD + 1.2e-9
     single_wavefront = " ".join(
         f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
@@ -64,7 +65,7 @@ xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 
 .ic v(vdd)={{vdd}} v(vddd)={{vddd}}
 .ic {single_wavefront}
-.options method=gear
+.options method={method}
 .save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .control
 tran 0.1n {stop:.4e} uic
@@ -74,20 +75,27 @@ write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 """
 
 
+def run_segment(run, segment):
+    """One segment; if its time step collapses with trapezoidal steps, once more with gear."""
+    name = segment[0]
+    for method in ("trap", "gear"):
+        (run / f"{name}.sp").write_text(deck(*segment, method=method))
+        with open(run / f"{name}.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
+        text = (run / f"{name}.log").read_text(errors="replace")
+        if code == 0 and "simulation(s) aborted" not in text and "simulation interrupted" not in text.lower():
+            return name, method
+    return name, None
+
+
 def simulate(run, runs):
-    processes = []
-    for segment in runs:
-        name = segment[0]
-        (run / f"{name}.sp").write_text(deck(*segment))
-        log = open(run / f"{name}.log", "w")
-        processes.append((name, subprocess.Popen(
-            ["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)))
-    failed = [name for name, process in processes if process.wait() != 0]
-    for name, _ in processes:
-        log = (run / f"{name}.log").read_text(errors="replace")
-        if "rror" in log and "simulation interrupted" in log.lower():
-            failed.append(name)
-    return failed
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        results = list(pool.map(lambda segment: run_segment(run, segment), runs))
+    for name, method in results:
+        if method == "gear":
+            print(f"# {name}: the trapezoidal run aborted, the gear run passed")
+    return [name for name, method in results if method is None]
 
 
 def codes(waves, threshold):

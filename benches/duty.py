@@ -21,9 +21,8 @@ def windows(time, source):
     return list(zip(bounds[:-1], bounds[1:]))
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = measure.read_raw(run / "duty.raw")
+def duty_points(waves):
+    """Input u and mean duty at vctl over the whole periods of each settled window."""
     time = waves["time"]
     vdd = measure.trace(waves, "v(vdd)")[-1]
     source = measure.trace(waves, "v(in_source)")
@@ -43,6 +42,12 @@ def main():
         duty, _ = measure.duty_cycles(edges, window_falls)
         inputs.append((level - VCM) / FULL_SCALE)
         duties.append(float(np.mean(duty)))
+    return inputs, duties
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    inputs, duties = duty_points(measure.read_raw(run / "duty.raw"))
 
     print(f"points = {len(inputs)}")
     if len(inputs) != 9:

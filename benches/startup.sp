@@ -31,8 +31,8 @@ Rbias vdd ibias 10meg
 Vclk clk_source 0 pulse(0 {vddd} 1.2n 50p 50p 2.45n 5n)
 Rclk clk_source clk 50
 
-* ring_en released 20 clocks after the supplies are up
-Ven en_source 0 pwl(0 0 150n 0 150.1n {vdd})
+* reset released at 60 ns, ring_en 64 clocks later
+Ven en_source 0 pwl(0 0 380n 0 380.1n {vdd})
 Ren en_source ring_en 200
 Rtrim2 trim2 0 200
 Rtrim1 vdd trim1 200
@@ -51,7 +51,7 @@ xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 + v(xdut.ph24) v(xdut.ph25) v(xdut.ph26) v(xdut.ph27) v(xdut.ph28) v(xdut.ph29) v(xdut.ph30)
 .options method=gear
 .control
-tran 0.1n 240n uic
+tran 0.1n 460n uic
 write startup.raw all
 .endc
 .end

@@ -75,7 +75,9 @@ does not exist, and the item stands in ``signoff/pending``.
      - An unloaded ring runs 10 to 30 % fast.
      - medium
      - Rank A of the sampler, clocked, on the ring phases.
-     - ``vco`` and ``carrier`` benches carry rank A; ``startup`` and ``convert`` run the whole sampler.
+     - The ``vco`` bench carries rank A; ``startup`` and ``convert`` run the whole sampler. The
+       ``carrier`` and ``duty`` benches carry the VCO on ``vctl`` but not rank A, which loads only the
+       ring phases; with rank A they cost about three times as much CPU.
    * - R11
      - The power row left out the logic.
      - medium
@@ -98,13 +100,18 @@ does not exist, and the item stands in ``signoff/pending``.
      - A one-clock reset of a running ring leaves three wavefronts.
      - high
      - The logic holds ``ring_en`` low for at least 64 clocks after every reset.
-     - Not built yet (logic).
+     - Not built yet (logic). A one-clock low pulse on ``ring_en`` of a ring running at 78.7 MHz
+       left one wavefront in a hand run at tt, but the ``startup`` bench with ``ring_en`` released
+       20 clocks after the supply ramp ended without one settled wavefront at tt, ss_cold and ss_hot;
+       released 64 clocks after reset, as the rule asks, it settles.
    * - S4
      - Hysteresis at constant bias rises 15 to 20 % from 25 to 85 °C, so a part trimmed at 36 MHz
        falls below 32 MHz hot.
      - high
      - Temperature compensation of the hysteresis in ``comp``.
-     - ``carrier`` at every corner.
+     - Still open: the cross-coupled load gives 19.9, 23.1 and 27.0 mV at −20, 25 and 85 °C (tt
+       process), −14 % and +17 %. Listed as ``comp_hysteresis_drift``; ``carrier`` at every corner
+       shows the spread.
    * - S5
      - Loading a new trim code in carrier-count mode opens no new counting window.
      - medium

@@ -61,3 +61,25 @@ Mode switches on the rail side
    With the high-mode switches between the supply and the starving sources, the sources' drain charge
    kept the ring fast in low mode (ratio 77 %). Fix: the switches sit between the sources and the
    inverter.
+
+Time step collapse in the convert runs
+   With gear integration two of the five convert runs at tt stopped near 35 ns ("timestep too
+   small", node ``vdd``) in a quiet part of the clock period, and three at ff_cold. A larger gmin and a
+   shunt resistance did not help; trapezoidal steps passed the same run. Fix: a run whose time step
+   collapses is run once more with trapezoidal steps, and fails if that run fails too.
+
+Ring released too early after power-up
+   With ``ring_en`` released 20 clocks after the supply ramp, the start-up bench never saw one settled
+   wavefront at tt, ss_cold and ss_hot, because the wavefronts started during the ramp had not left the
+   ring. Fix: the bench releases ``ring_en`` 64 clocks after reset, as the logic will.
+
+Carrier spread over the corners
+   At trim code 3 the carrier is 38.5 MHz at tt but 27.7 MHz at ss_cold, 22.6 MHz at ss_hot and
+   60.6 MHz at ff_cold. The comparator's hysteresis runs from 15 mV at ff_cold to 37 mV at ss_hot,
+   and its delay adds to the period. The trim spans 0.76 to 1.32 of C_nom, less than this spread.
+   Open.
+
+Duty windows at ss_hot
+   The duty bench holds each input for a time sized for a carrier of about 30 MHz. At ss_hot the
+   carrier is 22.6 MHz, six of the nine windows held fewer than two whole periods after settling, and
+   the bench printed its failing figure. Open, with the carrier.

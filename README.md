@@ -24,7 +24,39 @@ same line between the codes of the VCO forced low and forced high.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (the leaf cells with estimated wire loads), simulated by
+`signoff run` or `signoff sim` of `signoff/seivco.toml`. No layout is extracted yet and the model is
+not built. Run A is `signoff run` at commit ca14b94; runs B and C are `signoff sim` of the startup,
+convert and carrier benches at the commit of this table, after the bench changes that
+`doc/failures.rst` and the section on simulation cost describe.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | State |
+|---|---|---|---|---|---|---|---|
+| loop_unity | ≥ 100 MHz | 186.4 | 201.5 | 137.9 | 237.3 | A | met |
+| loop_pm | ≥ 55° | 67.8 | 72.3 | 71.4 | 62.8 | A | met |
+| vco_high | ≤ 90 MHz | 78.3 | 56.3 | 62.4 | 83.1 | A | met |
+| vco_low | ≥ 5 % of high, ss_cold | 9.7 | 13.5 | 13.0 | 8.2 | A | met |
+| carrier | 32 to 45 MHz | 38.48 | 27.66 | 22.58 | 60.52 | C | pending |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 35.40 to 46.00 | | | | C | pending |
+| duty_inl | ≤ 0.015 % of period | 0.0109 | 0.0306 | no figure | 0.0082 | A | pending |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0072 to 0.0202 | | | | A | pending |
+| startup | ≤ 5 µs | STARTUP_TT | STARTUP_SC | STARTUP_SH | STARTUP_FC | B | STARTUP_STATE |
+| power | ≤ 3.5 mW at tt | POWER_TT | | | | B | POWER_STATE |
+| function_typical | ≤ 2 % of full scale at tt | FUNCTION_TT | | | | B | FUNCTION_STATE |
+| function | ≤ 2 % of full scale | FUNCTION_TT | 5.27 | 1.20 | aborted | A, B | pending |
+| model_agreement, sfdr, sndr, count_match | | | | | | | not built (model) |
+| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | not built (logic) |
+
+Other figures of run A at tt: OTA current 466 µA and DC loop gain 51.8 dB; f_low 7.58 MHz; duty
+gain 0.506 per unit of u and input offset −6.4 mV; VCO supply current 91 µA forced high and 30 µA
+forced low; rank A 188 µA from `vddd`. The hysteresis at tt is 23.1 mV and the comparator decides
+1.1 to 1.2 ns after its threshold is crossed (hand runs of the comparator alone).
+
+![duty and INL at tt](doc/duty_tt.png)
+
+![carrier at tt](doc/carrier_tt.png)
+
+The plots are drawn by `doc/plots.py` (`make plots`) from run A.
 
 ## Set-up and use
 
@@ -39,7 +71,34 @@ make test         # pytest, make signoff, then print signoff/pending
 ```
 
 `make sim BENCH=carrier CORNER=tt` runs one bench at one corner, without the mismatch samples.
-`.ci/run` installs the Python packages and runs `make test`.
+`make convert-long CORNER=tt` runs the convert bench with 150 counted clocks for each input, and
+`make plots` redraws the plots in `doc/` from the last sign-off run. `.ci/run` installs the Python
+packages and runs `make test`.
+
+## Simulation cost
+
+The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton iteration,
+so a nanosecond of the whole converter (about 2,800 transistors, most of them in the 62 flip-flops of
+the sampler) takes 2.4 to 3.6 CPU-seconds. The benches are cut to the shortest runs that still
+resolve their figures:
+
+| Bench | Circuit | Simulated | Runs in CI |
+|---|---|---|---|
+| loop | ota, intnet, comp, dacsw (AC) | 1 mHz to 10 GHz | 4 corners, and the Cc fault |
+| vco | vco and clocked rank A, reltol 1e-3 | 256 ns | 4 corners, and the ring_en fault |
+| carrier | adsm and vco | 180 ns | 4 corners, 8 mismatch samples, and the comparator fault |
+| duty | adsm and vco | 1107 ns, nine inputs | 4 corners and 8 mismatch samples |
+| startup | seivco | 240 ns from a supply ramp | 4 corners |
+| convert | seivco, five runs in parallel | 12 settling clocks, then 16 clocks forced low, 16 forced high, and 40 clocks at each input | 4 corners |
+
+In CI the convert bench counts 40 clocks for each input, and weights the clocks at the ends of its
+window of whole carrier periods by the share that lies inside. `make convert-long` counts the 150
+clocks of the plan; it takes about 40 CPU-minutes for each input at one corner.
+The carrier and duty benches carry the VCO as the load of `vctl` but not rank A, which loads only the
+ring phases; with rank A they cost about three times as much. The vco, startup and convert benches
+carry the sampler. Run A still had rank A in the carrier bench, and ran the vco bench at reltol 1e-4;
+at 1e-3 a hand run at tt read f_high 1.1 % lower (77.41 against 78.31 MHz). The convert runs use
+trapezoidal steps and fall back to gear for a run whose time step collapses.
 
 ## Ports
 
