@@ -103,7 +103,7 @@ does not exist, and the item stands in ``signoff/pending``.
      - Not built yet (logic). A one-clock low pulse on ``ring_en`` of a ring running at 78.7 MHz
        left one wavefront in a hand run at tt, but the ``startup`` bench with ``ring_en`` released
        20 clocks after the supply ramp ended without one settled wavefront at tt, ss_cold and ss_hot;
-       released 64 clocks after reset, as the rule asks, it settles.
+       released 64 clocks after reset, as the rule asks, it settles at all four corners.
    * - S4
      - Hysteresis at constant bias rises 15 to 20 % from 25 to 85 °C, so a part trimmed at 36 MHz
        falls below 32 MHz hot.

@@ -83,3 +83,9 @@ Duty windows at ss_hot
    The duty bench holds each input for a time sized for a carrier of about 30 MHz. At ss_hot the
    carrier is 22.6 MHz, six of the nine windows held fewer than two whole periods after settling, and
    the bench printed its failing figure. Open, with the carrier.
+
+Converter gain at tt
+   The convert bench at tt misses the 2 % of full scale: the codes at u = −0.5, 0 and +0.5 lie 1.5,
+   0.9 and 2.5 % below the line between the forced-low and forced-high codes (3.76 and 29.18). Those
+   codes put the ring at 12.1 and 94 MHz, about 20 % above what the vco bench measures with
+   ``vctl`` driven from a bench source. Open: the cause is not found.

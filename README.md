@@ -40,16 +40,17 @@ convert and carrier benches at the commit of this table, after the bench changes
 | carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 35.40 to 46.00 | | | | C | pending |
 | duty_inl | ≤ 0.015 % of period | 0.0109 | 0.0306 | no figure | 0.0082 | A | pending |
 | duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0072 to 0.0202 | | | | A | pending |
-| startup | ≤ 5 µs | STARTUP_TT | STARTUP_SC | STARTUP_SH | STARTUP_FC | B | STARTUP_STATE |
-| power | ≤ 3.5 mW at tt | POWER_TT | | | | B | POWER_STATE |
-| function_typical | ≤ 2 % of full scale at tt | FUNCTION_TT | | | | B | FUNCTION_STATE |
-| function | ≤ 2 % of full scale | FUNCTION_TT | 5.27 | 1.20 | aborted | A, B | pending |
+| startup | ≤ 5 µs | 0.381 | 0.381 | 0.381 | 0.381 | B | met |
+| power | ≤ 3.5 mW at tt | 1.44 | | | | B | met |
+| function_typical | ≤ 2 % of full scale at tt | 2.48 | | | | B | pending |
+| function | ≤ 2 % of full scale | 2.48 | 5.27 | 1.20 | aborted in run A | A, B | pending |
 | model_agreement, sfdr, sndr, count_match | | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | not built (logic) |
 
 Other figures of run A at tt: OTA current 466 µA and DC loop gain 51.8 dB; f_low 7.58 MHz; duty
 gain 0.506 per unit of u and input offset −6.4 mV; VCO supply current 91 µA forced high and 30 µA
-forced low; rank A 188 µA from `vddd`. The hysteresis at tt is 23.1 mV and the comparator decides
+forced low; rank A 188 µA from `vddd`. In run B the converter's forced codes are 3.76 and 29.18 per
+clock, which put the ring at 12.1 and 94 MHz, about 20 % above the vco bench; the cause is not found yet. The hysteresis at tt is 23.1 mV and the comparator decides
 1.1 to 1.2 ns after its threshold is crossed (hand runs of the comparator alone).
 
 ![duty and INL at tt](doc/duty_tt.png)
@@ -88,7 +89,7 @@ resolve their figures:
 | vco | vco and clocked rank A, reltol 1e-3 | 256 ns | 4 corners, and the ring_en fault |
 | carrier | adsm and vco | 180 ns | 4 corners, 8 mismatch samples, and the comparator fault |
 | duty | adsm and vco | 1107 ns, nine inputs | 4 corners and 8 mismatch samples |
-| startup | seivco | 240 ns from a supply ramp | 4 corners |
+| startup | seivco | 460 ns from a supply ramp, `ring_en` released at 380 ns | 4 corners |
 | convert | seivco, five runs in parallel | 12 settling clocks, then 16 clocks forced low, 16 forced high, and 40 clocks at each input | 4 corners |
 
 In CI the convert bench counts 40 clocks for each input, and weights the clocks at the ends of its
