@@ -26,9 +26,9 @@ same line between the codes of the VCO forced low and forced high.
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads), simulated by
 `signoff run` or `signoff sim` of `signoff/seivco.toml`. No layout is extracted yet and the model is
-not built. Run A is `signoff run` at commit ca14b94; runs B and C are `signoff sim` of the startup,
-convert and carrier benches at the commit of this table, after the bench changes that
-`doc/failures.rst` and the section on simulation cost describe.
+not built. Run A is `signoff run` at commit ca14b94. Runs B (startup at every corner, convert at tt)
+and C (carrier at every corner and its 8 samples) are `signoff sim` with the benches as committed,
+after the bench changes that `doc/failures.rst` and the section on simulation cost describe.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | State |
 |---|---|---|---|---|---|---|---|
@@ -50,8 +50,9 @@ convert and carrier benches at the commit of this table, after the bench changes
 Other figures of run A at tt: OTA current 466 µA and DC loop gain 51.8 dB; f_low 7.58 MHz; duty
 gain 0.506 per unit of u and input offset −6.4 mV; VCO supply current 91 µA forced high and 30 µA
 forced low; rank A 188 µA from `vddd`. In run B the converter's forced codes are 3.76 and 29.18 per
-clock, which put the ring at 12.1 and 94 MHz, about 20 % above the vco bench; the cause is not found yet. The hysteresis at tt is 23.1 mV and the comparator decides
-1.1 to 1.2 ns after its threshold is crossed (hand runs of the comparator alone).
+clock, which put the ring at 12.1 and 94 MHz, about 20 % above the vco bench; the cause is not found
+yet. The hysteresis at tt is 23.1 mV, and the comparator decides 1.1 to 1.2 ns after its threshold is
+crossed (hand runs of the comparator alone).
 
 ![duty and INL at tt](doc/duty_tt.png)
 
@@ -120,6 +121,11 @@ trapezoidal steps and fall back to gear for a run whose time step collapses.
 The ports are those of the plan. The logic that drives `tm_force`, `tm_level`, `ring_en` and the
 trim, and forms the code from `d[30:0]`, is not built yet; the benches drive those pins from sources
 with a 200 Ω source impedance.
+
+Leaf schematics use the kit's sg13_lv_nmos and sg13_lv_pmos, rppd and cap_cmim, with estimated wire
+loads as the kit's `cparasitic`. The MOS subcircuits compute their junction areas and perimeters from
+`w` and `ng` when none are given, so every device carries its junctions. The 10 µA reference diode of
+`ibias` is one device in `spice/seivco.spice` (and in each bench that has no `seivco`).
 
 ## Files
 
