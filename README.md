@@ -27,15 +27,16 @@ same line between the codes of the VCO forced low and forced high.
 Every figure below comes from the schematic (the leaf cells with estimated wire loads), simulated by
 `signoff run` or `signoff sim` of `signoff/seivco.toml`. No layout is extracted yet and the model is
 not built. Run A is `signoff run` at commit ca14b94. Runs B (startup at every corner, convert at tt)
-and C (carrier at every corner and its 8 samples) are `signoff sim` with the benches as committed,
+and C (carrier at every corner and its 8 samples) and D (vco at every corner) are `signoff sim` with
+the benches as committed,
 after the bench changes that `doc/failures.rst` and the section on simulation cost describe.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | State |
 |---|---|---|---|---|---|---|---|
 | loop_unity | ≥ 100 MHz | 186.4 | 201.5 | 137.9 | 237.3 | A | met |
 | loop_pm | ≥ 55° | 67.8 | 72.3 | 71.4 | 62.8 | A | met |
-| vco_high | ≤ 90 MHz | 78.3 | 56.3 | 62.4 | 83.1 | A | met |
-| vco_low | ≥ 5 % of high, ss_cold | 9.7 | 13.5 | 13.0 | 8.2 | A | met |
+| vco_high | ≤ 90 MHz | 77.41 | 56.11 | 61.73 | 82.00 | D | met |
+| vco_low | ≥ 5 % of high, ss_cold | 9.79 | 13.59 | 13.10 | 8.33 | D | met |
 | carrier | 32 to 45 MHz | 38.48 | 27.66 | 22.58 | 60.52 | C | pending |
 | carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 35.40 to 46.00 | | | | C | pending |
 | duty_inl | ≤ 0.015 % of period | 0.0109 | 0.0306 | no figure | 0.0082 | A | pending |
@@ -47,10 +48,10 @@ after the bench changes that `doc/failures.rst` and the section on simulation co
 | model_agreement, sfdr, sndr, count_match | | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | not built (logic) |
 
-Other figures of run A at tt: OTA current 466 µA and DC loop gain 51.8 dB; f_low 7.58 MHz; duty
-gain 0.506 per unit of u and input offset −6.4 mV; VCO supply current 91 µA forced high and 30 µA
-forced low; rank A 188 µA from `vddd`. In run B the converter's forced codes are 3.76 and 29.18 per
-clock, which put the ring at 12.1 and 94 MHz, about 20 % above the vco bench; the cause is not found
+Other figures at tt: OTA current 466 µA and DC loop gain 51.8 dB (A); f_low 7.58 MHz (D); duty
+gain 0.506 per unit of u and input offset −6.4 mV (A); VCO supply current 92 µA forced high and 30 µA
+forced low, rank A 187 µA from `vddd` (D). In run B the converter's forced codes are 3.76 and 29.18 per
+clock, which put the ring at 12.1 and 94 MHz, about 20 % above the vco bench (77.4 MHz high at reltol 1e-3, 78.3 MHz at 1e-4 in run A); the cause is not found
 yet. The hysteresis at tt is 23.1 mV, and the comparator decides 1.1 to 1.2 ns after its threshold is
 crossed (hand runs of the comparator alone).
 
