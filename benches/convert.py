@@ -19,7 +19,6 @@ VCM = 0.3
 FULL_SCALE = 0.25
 
 
-
 def segments(clocks):
     """Name, tm_force, tm_level, u and the clocks counted, for each run."""
     return [
@@ -31,10 +30,9 @@ def segments(clocks):
     ]
 
 LEVELS = " ".join(f"d{k}" for k in range(STAGES))
-PHASES = " ".join(f"ph{k}" for k in range(STAGES))
 
 
-def deck(name, force, level, u, clocks, method="gear"):
+def deck(name, force, level, u, clocks, method):
     stop = (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD + 1.2e-9
     single_wavefront = " ".join(
         f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
