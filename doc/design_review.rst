@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading only, and fixed. A second reading of
 the plan added cases S1 to S5. The table keeps each finding with its failing case, its severity, the
 fix, and the bench, run or test that covers it. "Not built yet" means the part that carries the fix
-does not exist, and the item stands in ``signoff/pending``.
+does not exist, and the item stands in ``signoff/pending``. Figures are from the schematic, in the
+runs that ``doc/failures.rst`` names.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,11 @@ Design failures
 ===============
 
 Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
-it is still open.
+it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
+figures are from the runs named in the README's results (A: ``signoff run`` at ca14b94; B, C, D:
+``signoff sim`` of the committed benches). Comparator hysteresis and delay, DAC switch resistance,
+OTA gain and noise, and the VCO sizing trials come from hand runs of single blocks at the corners
+named, in scratch decks that are not committed.
 
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
