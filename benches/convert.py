@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAGES = 31
 CLOCK_PERIOD = 5e-9
-SETTLE_CLOCKS = 12
+SETTLE_CLOCKS = 24
 FORCED_CLOCKS = 16
 VCM = 0.3
 FULL_SCALE = 0.25
@@ -32,7 +32,44 @@ def segments(clocks):
 LEVELS = " ".join(f"d{k}" for k in range(STAGES))
 
 
-def deck(name, force, level, u, clocks, method):
+def bias_point(run):
+    """Operating point of the VCO bias alone, the start of its nodes in each segment.
+
+    The segments start with uic. The gates of the ring's current sources start discharged all
+    the same, so the bias still settles for about 100 ns; SETTLE_CLOCKS covers that.
+    """
+    (run / "bias.sp").write_text(f"""bias point
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/benches/fixture.spice
+xreference ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xbias ibias vbp vbn vdd 0 vco_bias
+.control
+op
+print all
+.endc
+.end
+""")
+    with open(run / "bias.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=run, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+    text = (run / "bias.log").read_text(errors="replace")
+    nodes = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("ibias", "vbp", "vbn"):
+            nodes[parts[0].strip()] = float(parts[1])
+        elif len(parts) == 2 and parts[0].strip().startswith("xbias."):
+            nodes[parts[0].strip()] = float(parts[1])
+    if code != 0 or not {"ibias", "vbp", "vbn"} <= nodes.keys():
+        raise measure.MeasureError(f"bias point not found; see {run / 'bias.log'}")
+    where = {"ibias": "ibias", "vbp": "xdut.xvco.vbp", "vbn": "xdut.xvco.vbn"}
+    return " ".join(
+        f"v({where.get(node, 'xdut.xvco.' + node)})={value:.6f}" for node, value in sorted(nodes.items())
+    )
+
+
+def deck(name, force, level, u, clocks, method, step, bias):
     stop = (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD + 1.2e-9
     single_wavefront = " ".join(
         f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
@@ -63,37 +100,44 @@ xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 
 .ic v(vdd)={{vdd}} v(vddd)={{vddd}}
 .ic {single_wavefront}
+.ic {bias}
 .options method={method}
 .save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .control
-tran 0.1n {stop:.4e} uic
+tran {step} {stop:.4e} uic
 write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .endc
 .end
 """
 
 
-def run_segment(run, segment):
-    """One segment; if its time step collapses with trapezoidal steps, once more with gear."""
+# integration methods and largest steps, tried in turn while the time step collapses
+ATTEMPTS = (("trap", "0.1n"), ("gear", "0.1n"), ("gear", "0.05n"), ("trap", "0.05n"))
+
+
+def run_segment(run, segment, bias):
+    """One segment, with the next method of ATTEMPTS whenever the time step collapses."""
     name = segment[0]
-    for method in ("trap", "gear"):
-        (run / f"{name}.sp").write_text(deck(*segment, method=method))
+    for method, step in ATTEMPTS:
+        (run / f"{name}.sp").write_text(deck(*segment, method=method, step=step, bias=bias))
         with open(run / f"{name}.log", "w") as log:
             code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
                                   stderr=subprocess.STDOUT).returncode
         text = (run / f"{name}.log").read_text(errors="replace")
         if code == 0 and "simulation(s) aborted" not in text and "simulation interrupted" not in text.lower():
-            return name, method
+            return name, (method, step)
+        (run / f"{name}.{method}.{step}.log").write_text(text)
     return name, None
 
 
 def simulate(run, runs):
+    bias = bias_point(run)
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        results = list(pool.map(lambda segment: run_segment(run, segment), runs))
-    for name, method in results:
-        if method == "gear":
-            print(f"# {name}: the trapezoidal run aborted, the gear run passed")
-    return [name for name, method in results if method is None]
+        results = list(pool.map(lambda segment: run_segment(run, segment, bias), runs))
+    for name, attempt in results:
+        if attempt is not None and attempt != ATTEMPTS[0]:
+            print(f"# {name}: the earlier attempts aborted, {attempt[0]} with steps of {attempt[1]} passed")
+    return [name for name, attempt in results if attempt is None]
 
 
 def codes(waves, threshold):

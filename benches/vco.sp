@@ -34,7 +34,7 @@ Xrank ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
 .ic v(ph16)={vdd} v(ph17)=0 v(ph18)={vdd} v(ph19)=0 v(ph20)=0 v(ph21)={vdd} v(ph22)=0 v(ph23)={vdd}
 .ic v(ph24)=0 v(ph25)={vdd} v(ph26)=0 v(ph27)={vdd} v(ph28)=0 v(ph29)={vdd} v(ph30)=0
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23) v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30) v(vdd) i(Vmeas) i(Vvddd)
 
 .control

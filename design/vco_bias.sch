@@ -9,25 +9,25 @@ C {opin.sym} -400 40 0 0 {name=p2 lab=vbp}
 C {opin.sym} -400 80 0 0 {name=p3 lab=vbn}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {10 uA copy of ibias into the pmos diode} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 uA, 4 x ibias: settles the ring bias in tens of ns} 60 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vbp}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {pmos diode: 0.6 V at 10 uA; stage sources scale from its width} 460 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos diode: 0.6 V at 40 uA; stage sources scale from its width} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vbn}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-T {10 uA back into the local nmos diode} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 uA back into the local nmos diode} 860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=vbn}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=vbn}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}

@@ -24,7 +24,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=pa}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-T {main source: 35 uA, 3.5 x the bias diode; ss_hot and ff_cold bound it} 460 -60 0 0 0.2 0.2 {}
+T {main source: 35 uA, 0.875 x the bias diode; ss_hot and ff_cold bound it} 460 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=1u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=vdd}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 380 300 0 0 {name=l21 lab=vbn}
 C {lab_pin.sym} 420 270 0 1 {name=l22 lab=na}
 C {lab_pin.sym} 420 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l24 lab=vss}
-T {main source: 35 uA, 3.5 x ibias; ss_hot and ff_cold bound it} 460 240 0 0 0.2 0.2 {}
+T {main source: 35 uA, 0.875 x the bias diode; ss_hot and ff_cold bound it} 460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l25 lab=vctl}
 C {lab_pin.sym} 820 270 0 1 {name=l26 lab=nb}

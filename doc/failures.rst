@@ -11,8 +11,8 @@ named, in scratch decks that are not committed.
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
    oscillator and has no stable DC point. Fix: every transient bench starts with ``uic``, charged
-   supplies and one wavefront set in the ring, and lets the bias circuits settle during the first
-   tens of nanoseconds.
+   supplies and one wavefront set in the ring, and lets the bias circuits settle before it measures
+   (see the converter gain below for how long the VCO bias takes).
 
 Time step too small with the second comparator
    With trapezoidal integration and a 0.5 ns step limit the carrier run stopped at 20 ns and at 104 ns
@@ -66,11 +66,18 @@ Mode switches on the rail side
    kept the ring fast in low mode (ratio 77 %). Fix: the switches sit between the sources and the
    inverter.
 
-Time step collapse in the convert runs
+Time step collapse in the convert and vco runs
    With gear integration two of the five convert runs at tt stopped near 35 ns ("timestep too
-   small", node ``vdd``) in a quiet part of the clock period, and three at ff_cold. A larger gmin and a
-   shunt resistance did not help; trapezoidal steps passed the same run. Fix: a run whose time step
-   collapses is run once more with trapezoidal steps, and fails if that run fails too.
+   small", node ``vdd``) in a quiet part of the clock period, and three at ff_cold. Trapezoidal steps
+   collapse too, at other instants: in a later run the positive input at ff_cold failed with both. A
+   larger gmin, a shunt resistance, more iterations per step, a looser truncation tolerance or a
+   smaller supply capacitor moved the instant but did not remove it. The vco bench at reltol 1e-3,
+   from three wavefronts with ``ring_en`` stuck high (the planted fault), stopped the same way at tt
+   and at one more corner in CI. Hand runs of that faulty ring passed with rank A removed, so the
+   clocked flip-flops' floating internal nodes are the likeliest cause; this was not shown. Fix:
+   the vco bench runs at reltol 1e-4 (the fault then ran at all four corners, 171.8 to 264.6 MHz),
+   and a convert run whose time step collapses is run again with the next of four settings
+   (trapezoidal and gear, 0.1 ns and 0.05 ns step limits); it fails if all four do.
 
 Ring released too early after power-up
    With ``ring_en`` released 20 clocks after the supply ramp, the start-up bench never saw one settled
@@ -89,7 +96,14 @@ Duty windows at ss_hot
    the bench printed its failing figure. Open, with the carrier.
 
 Converter gain at tt
-   The convert bench at tt misses the 2 % of full scale: the codes at u = −0.5, 0 and +0.5 lie 1.5,
-   0.9 and 2.5 % below the line between the forced-low and forced-high codes (3.76 and 29.18). Those
-   codes put the ring at 12.1 and 94 MHz, about 20 % above what the vco bench measures with
-   ``vctl`` driven from a bench source. Open: the cause is not found.
+   The convert bench at tt missed the 2 % of full scale: the codes at u = −0.5, 0 and +0.5 lay 1.5,
+   0.9 and 2.5 % below the line between the forced-low and forced-high codes (3.76 and 29.18), which
+   put the ring at 12.1 and 94 MHz against the vco bench's 7.58 and 78.3 MHz. Cause: the convert runs
+   start with ``uic``, so ``vbp`` and ``vbn`` of ``vco_bias`` start at 0 V; on about 4 pF of source
+   gates and a 10 µA diode they settled with a time constant near 65 ns, through the counted clocks.
+   The ring ran at 121 MHz 20 ns into a forced-high run and 106 MHz at 113 ns, so the forced codes and
+   the input codes saw different rates. Setting the bias nodes to their operating point does not hold
+   them: the gates inside the kit's transistor models start discharged all the same. Fix: ``vco_bias``
+   runs at 40 µA (four times ``ibias``), so the ring reaches 78.5 MHz within 120 ns of the start (hand
+   run of the forced-high segment, gear steps of 50 ps), and the convert runs settle for 24 clocks
+   before they count.

@@ -80,14 +80,15 @@ def test_mean_code_needs_carrier_edges():
 
 def test_mean_code_weights_the_window_ends():
     clock = 5e-9
-    time = np.arange(0, 40 * clock, clock / 50)
+    settle = convert.SETTLE_CLOCKS
+    time = np.arange(0, (settle + 28) * clock, clock / 200)
     waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
     # one odd clock right at the window's start: with weights it counts only a quarter
-    code_of_clock = np.where(time // clock == 14, 31, 10)
+    code_of_clock = np.where(time // clock == settle + 2, 31, 10)
     for k in range(31):
         waves[f"v(d{k})"] = np.where(code_of_clock > k, 1.2, 0.0)
     carrier = 10 * clock
-    waves["v(xdut.vctl)"] = np.where(((time - 13.75 * clock) % carrier) < carrier / 2, 1.2, 0.0)
+    waves["v(xdut.vctl)"] = np.where(((time - (settle + 1.75) * clock) % carrier) < carrier / 2, 1.2, 0.0)
     code, clocks = convert.mean_code(waves, 0.6, whole_periods=True)
     assert clocks == pytest.approx(20.0, abs=0.01)
     assert code == pytest.approx(10 + 21 * 0.25 / 20, abs=0.01)

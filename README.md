@@ -88,20 +88,22 @@ resolve their figures:
 | Bench | Circuit | Simulated | Runs in CI |
 |---|---|---|---|
 | loop | ota, intnet, comp, dacsw (AC) | 1 mHz to 10 GHz | 4 corners, and the Cc fault |
-| vco | vco and clocked rank A, reltol 1e-3 | 256 ns | 4 corners, and the ring_en fault |
+| vco | vco and clocked rank A, reltol 1e-4 | 256 ns | 4 corners, and the ring_en fault |
 | carrier | adsm and vco | 180 ns | 4 corners, 8 mismatch samples, and the comparator fault |
 | duty | adsm and vco | 1107 ns, nine inputs | 4 corners and 8 mismatch samples |
 | startup | seivco | 460 ns from a supply ramp, `ring_en` released at 380 ns | 4 corners |
-| convert | seivco, five runs in parallel | 12 settling clocks, then 16 clocks forced low, 16 forced high, and 40 clocks at each input | 4 corners |
+| convert | seivco, five runs in parallel, from the VCO bias point | 24 settling clocks, then 16 clocks forced low, 16 forced high, and 40 clocks at each input | 4 corners |
 
 In CI the convert bench counts 40 clocks for each input, and weights the clocks at the ends of its
 window of whole carrier periods by the share that lies inside. `make convert-long` counts the 150
 clocks of the plan; it takes about 40 CPU-minutes for each input at one corner.
 The carrier and duty benches carry the VCO as the load of `vctl` but not rank A, which loads only the
 ring phases; with rank A they cost about three times as much. The vco, startup and convert benches
-carry the sampler. Run A still had rank A in the carrier bench, and ran the vco bench at reltol 1e-4;
-at 1e-3 a hand run at tt read f_high 1.1 % lower (77.41 against 78.31 MHz). The convert runs use
-trapezoidal steps and fall back to gear for a run whose time step collapses.
+carry the sampler. Run A still had rank A in the carrier bench. The vco bench runs at reltol 1e-4:
+at 1e-3 the ring_en fault's runs stopped with a collapsed time step at two corners in CI. The convert
+runs start from the operating point of the VCO bias, settle for 24 clocks (the ring's bias settles
+in about 100 ns after a start with `uic`), and try four integration settings in turn for a run
+whose time step collapses (`doc/failures.rst`).
 
 ## Ports
 
