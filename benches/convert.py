@@ -112,7 +112,7 @@ write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 
 
 # integration methods and largest steps, tried in turn while the time step collapses
-ATTEMPTS = (("trap", "0.1n"), ("gear", "0.1n"), ("gear", "0.05n"), ("trap", "0.05n"))
+ATTEMPTS = (("trap", "0.1n"), ("gear", "0.1n"))
 
 
 def run_segment(run, segment, bias):

@@ -76,8 +76,13 @@ Time step collapse in the convert and vco runs
    and at one more corner in CI. Hand runs of that faulty ring passed with rank A removed, so the
    clocked flip-flops' floating internal nodes are the likeliest cause; this was not shown. Fix:
    the vco bench runs at reltol 1e-4 (the fault then ran at all four corners, 171.8 to 264.6 MHz),
-   and a convert run whose time step collapses is run again with the next of four settings
-   (trapezoidal and gear, 0.1 ns and 0.05 ns step limits); it fails if all four do.
+   and a convert run whose time step collapses with trapezoidal steps runs once more with gear.
+   Still open at ff_cold: with the VCO bias fix, four of the five convert runs there collapse with
+   both (the same decks collapse at the same instants, 24 to 83 ns, every time), so the bench
+   prints no figure at ff_cold. Gear with a 50 ps step limit, tried as a third setting, cost about
+   twice as much and was still running after 40 minutes. Backward Euler passed the collapse of the
+   faulty vco deck at ff_cold in a hand run of 40 ns; on two of the convert runs at ff_cold it had not
+   finished 120 ns after 17 minutes, and those hand runs were stopped.
 
 Ring released too early after power-up
    With ``ring_en`` released 20 clocks after the supply ramp, the start-up bench never saw one settled
@@ -107,3 +112,11 @@ Converter gain at tt
    runs at 40 µA (four times ``ibias``), so the ring reaches 78.5 MHz within 120 ns of the start (hand
    run of the forced-high segment, gear steps of 50 ps), and the convert runs settle for 24 clocks
    before they count.
+
+OTA systematic offset
+   With the VCO bias settled, the convert bench at tt still misses by 0.11 % of full scale (2.11 %),
+   with every code above the line. The OTA's mirror load holds its diode at 0.436 V while the output
+   device needs only 0.305 V at its 290 µA, so the first stage settles unbalanced and the input
+   offset is −3.66 mV (follower, hand run at tt). The modulator balances charge at ``vsum``, so the
+   duty moves by −4 V_os / 1 V: 0.5128 at u = 0. Open; the load four times wider brings the offset
+   to −0.67 mV and keeps the loop within its limits at every corner (``doc/attempts/function_typical.rst``).

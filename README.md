@@ -102,8 +102,9 @@ ring phases; with rank A they cost about three times as much. The vco, startup a
 carry the sampler. Run A still had rank A in the carrier bench. The vco bench runs at reltol 1e-4:
 at 1e-3 the ring_en fault's runs stopped with a collapsed time step at two corners in CI. The convert
 runs start from the operating point of the VCO bias, settle for 24 clocks (the ring's bias settles
-in about 100 ns after a start with `uic`), and try four integration settings in turn for a run
-whose time step collapses (`doc/failures.rst`).
+in about 100 ns after a start with `uic`), and run once more with gear steps when the time step
+collapses with trapezoidal ones. At ff_cold four of the five runs collapse with both, and the
+bench prints no figure there (`doc/failures.rst`).
 
 ## Ports
 
