@@ -3,8 +3,8 @@ Design failures
 
 Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
-figures are from the runs named in the README's results (A: ``signoff run`` at ca14b94; B, C, D:
-``signoff sim`` of the committed benches). Comparator hysteresis and delay, DAC switch resistance,
+figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
+benches then committed; E: ``.ci/run`` on a clean clone of 9089d55, the README's results). Comparator hysteresis and delay, DAC switch resistance,
 OTA gain and noise, and the VCO sizing trials come from hand runs of single blocks at the corners
 named, in scratch decks that are not committed.
 
@@ -77,6 +77,9 @@ Time step collapse in the convert and vco runs
    clocked flip-flops' floating internal nodes are the likeliest cause; this was not shown. Fix:
    the vco bench runs at reltol 1e-4 (the fault then ran at all four corners, 171.8 to 264.6 MHz),
    and a convert run whose time step collapses with trapezoidal steps runs once more with gear.
+   With the VCO bias at 40 µA (below) the trajectories changed and new collapses came: in run E the
+   start-up bench at ff_cold stopped at 443 ns of 460, and the ring_en fault's vco run at tt, at
+   reltol 1e-4, at 170 ns of 256. Both are listed as pending.
    Still open at ff_cold: with the VCO bias fix, four of the five convert runs there collapse with
    both (the same decks collapse at the same instants, 24 to 83 ns, every time), so the bench
    prints no figure at ff_cold. Gear with a 50 ps step limit, tried as a third setting, cost about

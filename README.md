@@ -24,42 +24,43 @@ same line between the codes of the VCO forced low and forced high.
 
 ## Results
 
-Every figure below comes from the schematic (the leaf cells with estimated wire loads), simulated by
-`signoff run` or `signoff sim` of `signoff/seivco.toml`. No layout is extracted yet and the model is
-not built. Run A is `signoff run` at commit ca14b94. Runs B (startup at every corner, convert at tt)
-and C (carrier at every corner and its 8 samples) and D (vco at every corner) are `signoff sim` with
-the benches as committed,
-after the bench changes that `doc/failures.rst` and the section on simulation cost describe.
+Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout
+is extracted yet and the model is not built. Run E is `.ci/run` (so `signoff run signoff/seivco.toml`)
+on a clean clone of commit 9089d55. Its convert bench at ff_cold was stopped by hand after every
+input run there had collapsed with trapezoidal and gear steps, which is where the bench of commit
+bc4a8ea stops by itself; bc4a8ea changes nothing else that a figure below rests on.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run | State |
 |---|---|---|---|---|---|---|---|
-| loop_unity | ≥ 100 MHz | 186.4 | 201.5 | 137.9 | 237.3 | A | met |
-| loop_pm | ≥ 55° | 67.8 | 72.3 | 71.4 | 62.8 | A | met |
-| vco_high | ≤ 90 MHz | 77.41 | 56.11 | 61.73 | 82.00 | D | met |
-| vco_low | ≥ 5 % of high, ss_cold | 9.79 | 13.59 | 13.10 | 8.33 | D | met |
-| carrier | 32 to 45 MHz | 38.48 | 27.66 | 22.58 | 60.52 | C | pending |
-| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 35.40 to 46.00 | | | | C | pending |
-| duty_inl | ≤ 0.015 % of period | 0.0109 | 0.0306 | no figure | 0.0082 | A | pending |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0072 to 0.0202 | | | | A | pending |
-| startup | ≤ 5 µs | 0.381 | 0.381 | 0.381 | 0.381 | B | met |
-| power | ≤ 3.5 mW at tt | 1.44 | | | | B | met |
-| function_typical | ≤ 2 % of full scale at tt | 2.48 | | | | B | pending |
-| function | ≤ 2 % of full scale | 2.48 | 5.27 | 1.20 | aborted in run A | A, B | pending |
+| loop_unity | ≥ 100 MHz | 186.4 | 201.5 | 137.9 | 237.3 | E | met |
+| loop_pm | ≥ 55° | 67.8 | 72.3 | 71.4 | 62.8 | E | met |
+| vco_high | ≤ 90 MHz | 78.28 | 56.50 | 62.48 | 83.07 | E | met |
+| vco_low | ≥ 5 % of high, ss_cold | 9.80 | 13.61 | 13.07 | 8.32 | E | met |
+| carrier | 32 to 45 MHz | 38.52 | 27.63 | 22.57 | 60.56 | E | pending |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 35.41 to 45.98 | | | | E | pending |
+| duty_inl | ≤ 0.015 % of period | 0.0138 | 0.0345 | no figure | 0.0063 | E | pending |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0063 to 0.0239 | | | | E | pending |
+| startup | ≤ 5 µs | 0.381 | 0.381 | 0.381 | no figure | E | pending |
+| power | ≤ 3.5 mW at tt | 1.47 | | | | E | met |
+| function_typical | ≤ 2 % of full scale at tt | 2.11 | | | | E | pending |
+| function | ≤ 2 % of full scale | 2.11 | 1.51 | 2.45 | no figure | E | pending |
 | model_agreement, sfdr, sndr, count_match | | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | not built (logic) |
 
-Other figures at tt: OTA current 466 µA and DC loop gain 51.8 dB (A); f_low 7.58 MHz (D); duty
-gain 0.506 per unit of u and input offset −6.4 mV (A); VCO supply current 92 µA forced high and 30 µA
-forced low, rank A 187 µA from `vddd` (D). In run B the converter's forced codes are 3.76 and 29.18 per
-clock, which put the ring at 12.1 and 94 MHz, about 20 % above the vco bench (77.4 MHz high at reltol 1e-3, 78.3 MHz at 1e-4 in run A); the cause is not found
-yet. The hysteresis at tt is 23.1 mV, and the comparator decides 1.1 to 1.2 ns after its threshold is
-crossed (hand runs of the comparator alone).
+Other figures at tt (run E): OTA current 466 µA and DC loop gain 51.8 dB; f_low 7.67 MHz; duty gain
+0.506 per unit of u and input offset −6.4 mV; VCO supply current 156 µA forced high and 94 µA forced
+low (the bias branch takes 80 µA of it), rank A 188 µA from `vddd`. The converter's forced codes are
+2.41 and 24.12 per clock, which put the ring at 7.8 and 77.8 MHz, as the vco bench has it. The codes
+at u = −0.5, 0 and +0.5 lie 1.1, 1.9 and 2.1 % of full scale above the line between them: the OTA's
+systematic input offset (−3.66 mV in a follower, hand run) moves the duty by +1.3 %
+(`doc/attempts/function_typical.rst`). The hysteresis at tt is 23.1 mV, and the comparator decides
+1.1 to 1.2 ns after its threshold is crossed (hand runs of the comparator alone).
 
 ![duty and INL at tt](doc/duty_tt.png)
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run A.
+The plots are drawn by `doc/plots.py` (`make plots`) from run A, `signoff run` at commit ca14b94, before the VCO bias change; they have not been redrawn from run E.
 
 ## Set-up and use
 
