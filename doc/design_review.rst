@@ -47,7 +47,7 @@ runs that ``doc/failures.rst`` names.
      - high
      - ``en`` in every stage, stage 0's driven by ``ring_en``.
      - ``vco`` bench starts from three wavefronts and prints ``wavefronts``. Fault
-       ``ring_en_stuck_high`` must fail ``vco_high``; in run E its run at tt stopped with a collapsed
+       ``ring_en_stuck_high`` must fail ``vco_high``; in run E its runs at tt and ff_cold stopped with a collapsed
        time step, so the fault stands in ``signoff/pending``.
    * - R6
      - A search-then-measure bench could print the search's figure, and a dead modulator crashed the

@@ -78,8 +78,9 @@ Time step collapse in the convert and vco runs
    the vco bench runs at reltol 1e-4 (the fault then ran at all four corners, 171.8 to 264.6 MHz),
    and a convert run whose time step collapses with trapezoidal steps runs once more with gear.
    With the VCO bias at 40 µA (below) the trajectories changed and new collapses came: in run E the
-   start-up bench at ff_cold stopped at 443 ns of 460, and the ring_en fault's vco run at tt, at
-   reltol 1e-4, at 170 ns of 256. Both are listed as pending.
+   start-up bench at ff_cold stopped at 443 ns of 460, and the ring_en fault's vco runs at tt and
+   ff_cold, at reltol 1e-4, at 170 and 210 ns of 256. Both are listed as pending. At reltol 1e-3 the
+   fault-free vco runs now collapse too, at ss_cold and ff_cold (``signoff sim`` by hand).
    Still open at ff_cold: with the VCO bias fix, four of the five convert runs there collapse with
    both (the same decks collapse at the same instants, 24 to 83 ns, every time), so the bench
    prints no figure at ff_cold. Gear with a 50 ps step limit, tried as a third setting, cost about

@@ -47,6 +47,12 @@ bc4a8ea stops by itself; bc4a8ea changes nothing else that a figure below rests 
 | model_agreement, sfdr, sndr, count_match | | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | not built (logic) |
 
+Planted faults in run E: `cc_halved` (Miller capacitor halved) fails `loop_pm` (34.7 to 43.8°), as
+it must. `ring_en_stuck_high` gave f_high of 170 to 257 MHz, but its runs at tt and ff_cold stopped
+with a collapsed time step after the figure was taken, so `vco_high` gave no value there rather than
+a fail; `comp_tail_removed` can't show a pass turning to a
+fail while `carrier` misses at three corners. Both stand in `signoff/pending`.
+
 Other figures at tt (run E): OTA current 466 µA and DC loop gain 51.8 dB; f_low 7.67 MHz; duty gain
 0.506 per unit of u and input offset −6.4 mV; VCO supply current 156 µA forced high and 94 µA forced
 low (the bias branch takes 80 µA of it), rank A 188 µA from `vddd`. The converter's forced codes are
@@ -106,6 +112,15 @@ runs start from the operating point of the VCO bias, settle for 24 clocks (the r
 in about 100 ns after a start with `uic`), and run once more with gear steps when the time step
 collapses with trapezoidal ones. At ff_cold four of the five runs collapse with both, and the
 bench prints no figure there (`doc/failures.rst`).
+
+Run E took 7205 s of wall time and 38,404 CPU-seconds on an 8-core machine that was also running
+hand simulations for part of the time: the spec check 5162 s, the faults 2042 s. By bench, from the
+run folders: duty about 16 minutes for its 12 runs, carrier about one minute a run, vco 17 to 29
+minutes a run, startup 38 to 40 minutes a run (from 16:42 to 17:31, sharing the cores), convert
+3750 to 5090 CPU-seconds a corner (its own count), and the ring_en fault's vco runs 11 to 20 minutes
+each. The convert runs at ff_cold took their third and fourth settings in run E and were stopped by
+hand after about 50 minutes; commit bc4a8ea stops them after the second. This is far over the
+30 minutes that CI aims at, and close to its 120-minute limit.
 
 ## Ports
 
