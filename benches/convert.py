@@ -69,7 +69,7 @@ print all
     )
 
 
-def deck(name, force, level, u, clocks, method, step, bias):
+def deck(name, force, level, u, clocks, method, bias):
     stop = (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD + 1.2e-9
     single_wavefront = " ".join(
         f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
@@ -104,29 +104,29 @@ xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 .options method={method}
 .save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .control
-tran {step} {stop:.4e} uic
+tran 0.1n {stop:.4e} uic
 write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .endc
 .end
 """
 
 
-# integration methods and largest steps, tried in turn while the time step collapses
-ATTEMPTS = (("trap", "0.1n"), ("gear", "0.1n"))
+# integration methods, tried in turn while the time step collapses
+METHODS = ("trap", "gear")
 
 
 def run_segment(run, segment, bias):
-    """One segment, with the next method of ATTEMPTS whenever the time step collapses."""
+    """One segment, with the next of METHODS whenever the time step collapses."""
     name = segment[0]
-    for method, step in ATTEMPTS:
-        (run / f"{name}.sp").write_text(deck(*segment, method=method, step=step, bias=bias))
+    for method in METHODS:
+        (run / f"{name}.sp").write_text(deck(*segment, method=method, bias=bias))
         with open(run / f"{name}.log", "w") as log:
             code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
                                   stderr=subprocess.STDOUT).returncode
         text = (run / f"{name}.log").read_text(errors="replace")
         if code == 0 and "simulation(s) aborted" not in text and "simulation interrupted" not in text.lower():
-            return name, (method, step)
-        (run / f"{name}.{method}.{step}.log").write_text(text)
+            return name, method
+        (run / f"{name}.{method}.log").write_text(text)
     return name, None
 
 
@@ -134,10 +134,10 @@ def simulate(run, runs):
     bias = bias_point(run)
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         results = list(pool.map(lambda segment: run_segment(run, segment, bias), runs))
-    for name, attempt in results:
-        if attempt is not None and attempt != ATTEMPTS[0]:
-            print(f"# {name}: the earlier attempts aborted, {attempt[0]} with steps of {attempt[1]} passed")
-    return [name for name, attempt in results if attempt is None]
+    for name, method in results:
+        if method is not None and method != METHODS[0]:
+            print(f"# {name}: the trapezoidal run aborted, the {method} run passed")
+    return [name for name, method in results if method is None]
 
 
 def codes(waves, threshold):
