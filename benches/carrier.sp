@@ -26,7 +26,7 @@ xvco vctl vctlb ring_en ibias
 .ic v(ph16)=0 v(ph17)={vdd} v(ph18)=0 v(ph19)={vdd} v(ph20)=0 v(ph21)={vdd} v(ph22)=0 v(ph23)={vdd}
 .ic v(ph24)=0 v(ph25)={vdd} v(ph26)=0 v(ph27)={vdd} v(ph28)=0 v(ph29)={vdd} v(ph30)=0
 
-.options method=gear
+.include $ROOT/benches/settings.spice
 .save v(vctl) v(pwm) v(vdd)
 .control
 tran 0.1n 180n uic

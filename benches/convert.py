@@ -13,10 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAGES = 31
 CLOCK_PERIOD = 5e-9
-SETTLE_CLOCKS = 24
+FIRST_EDGE = 1.2e-9
+SETTLE_CLOCKS = 12
 FORCED_CLOCKS = 16
 VCM = 0.3
 FULL_SCALE = 0.25
+SAMPLES = " ".join(f"a{k}" for k in range(STAGES))
 
 
 def segments(clocks):
@@ -29,53 +31,20 @@ def segments(clocks):
         ("positive", 0, 0, 0.5, clocks),
     ]
 
-LEVELS = " ".join(f"d{k}" for k in range(STAGES))
 
+def deck(name, force, level, u, clocks):
+    """One run from a computed operating point.
 
-def bias_point(run):
-    """Operating point of the VCO bias alone, the start of its nodes in each segment.
-
-    The segments start with uic. The gates of the ring's current sources start discharged all
-    the same, so the bias still settles for about 100 ns; SETTLE_CLOCKS covers that.
+    The ring's phases and the integrator output are held by .ic while the operating point is
+    solved, so the VCO bias, the OTA and every device's inner charge start settled; only the
+    modulator's first periods and rank A's first samples remain to settle.
     """
-    (run / "bias.sp").write_text(f"""bias point
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/benches/fixture.spice
-xreference ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xbias ibias vbp vbn vdd 0 vco_bias
-.control
-op
-print all
-.endc
-.end
-""")
-    with open(run / "bias.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=run, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
-    text = (run / "bias.log").read_text(errors="replace")
-    nodes = {}
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in ("ibias", "vbp", "vbn"):
-            nodes[parts[0].strip()] = float(parts[1])
-        elif len(parts) == 2 and parts[0].strip().startswith("xbias."):
-            nodes[parts[0].strip()] = float(parts[1])
-    if code != 0 or not {"ibias", "vbp", "vbn"} <= nodes.keys():
-        raise measure.MeasureError(f"bias point not found; see {run / 'bias.log'}")
-    where = {"ibias": "ibias", "vbp": "xdut.xvco.vbp", "vbn": "xdut.xvco.vbn"}
-    return " ".join(
-        f"v({where.get(node, 'xdut.xvco.' + node)})={value:.6f}" for node, value in sorted(nodes.items())
-    )
-
-
-def deck(name, force, level, u, clocks, method, bias):
-    stop = (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD + 1.2e-9
-    single_wavefront = " ".join(
+    stop = FIRST_EDGE + (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD
+    wavefront = " ".join(
         f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
     )
-    saved = " ".join(f"v({net})" for net in LEVELS.split())
-    return f"""convert segment {name}
+    saved = " ".join(f"v({net})" for net in SAMPLES.split())
+    return f"""convert run {name}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {STANDARD_CELLS}
@@ -85,73 +54,79 @@ def deck(name, force, level, u, clocks, method, bias):
 .include {ROOT}/spice/sampler.spice
 .include {ROOT}/spice/seivco.spice
 .include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/clock.spice
+.include {ROOT}/benches/settings.spice
 
 Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
 Rin in_source vin 50
-Vforce force_source 0 {'{vdd}' if force else 0}
-Rforce force_source tm_force 200
-Vlevel level_source 0 {'{vdd}' if level else 0}
-Rlevel level_source tm_level 200
-Ren vdd ring_en 200
+
+* test-mode pins through kit buffers, as the logic drives them
+Vcontrol_supply control_supply 0 {{vddd}}
+Vforce force_source 0 {'{vddd}' if force else 0}
+Rforce force_source force_in 200
+xforce tm_force force_in control_supply 0 sg13g2_buf_1
+Vlevel level_source 0 {'{vddd}' if level else 0}
+Rlevel level_source level_in 200
+xlevel tm_level level_in control_supply 0 sg13g2_buf_1
+Venable enable_source 0 {{vddd}}
+Renable enable_source enable_in 200
+xenable ring_en enable_in control_supply 0 sg13g2_buf_1
 
 xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
-+ {LEVELS}
++ {SAMPLES}
 + pwm vdd vddd 0 seivco
 
-.ic v(vdd)={{vdd}} v(vddd)={{vddd}}
-.ic {single_wavefront}
-.ic {bias}
-.options method={method}
+.ic {wavefront}
+.ic v(xdut.xadsm.vint)=0.25
+.options noinit
 .save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .control
-tran 0.1n {stop:.4e} uic
+tran 0.1n {stop:.4e}
 write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .endc
 .end
 """
 
 
-# integration methods, tried in turn while the time step collapses
-METHODS = ("trap", "gear")
-
-
-def run_segment(run, segment, bias):
-    """One segment, with the next of METHODS whenever the time step collapses."""
+def run_segment(run, segment):
     name = segment[0]
-    for method in METHODS:
-        (run / f"{name}.sp").write_text(deck(*segment, method=method, bias=bias))
-        with open(run / f"{name}.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
-        text = (run / f"{name}.log").read_text(errors="replace")
-        if code == 0 and "simulation(s) aborted" not in text and "simulation interrupted" not in text.lower():
-            return name, method
-        (run / f"{name}.{method}.log").write_text(text)
-    return name, None
+    (run / f"{name}.sp").write_text(deck(*segment))
+    with open(run / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+    text = (run / f"{name}.log").read_text(errors="replace")
+    failed = code != 0 or "simulation(s) aborted" in text or "interrupted" in text.lower()
+    # a failed operating point falls back to a transient one from zero: no settled start
+    if "transient op" in text.lower() or "stepping failed" in text.lower():
+        print(f"# {name}: the operating point was not found")
+        failed = True
+    return name, failed
 
 
 def simulate(run, runs):
-    bias = bias_point(run)
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        results = list(pool.map(lambda segment: run_segment(run, segment, bias), runs))
-    for name, method in results:
-        if method is not None and method != METHODS[0]:
-            print(f"# {name}: the trapezoidal run aborted, the {method} run passed")
-    return [name for name, method in results if method is None]
+        results = list(pool.map(lambda segment: run_segment(run, segment), runs))
+    return [name for name, failed in results if failed]
 
 
 def codes(waves, threshold):
-    """Popcount at each clock edge, sampled half a clock later."""
+    """Transitions counted in each clock: the popcount of a xor the previous a.
+
+    Rank A is sampled half a clock after each rising edge; the first SETTLE_CLOCKS edges are
+    dropped, and the first code needs the sample before it.
+    """
     time = waves["time"]
     edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
-    edges = edges[SETTLE_CLOCKS:]
+    edges = edges[SETTLE_CLOCKS - 1:]
     instants = edges + CLOCK_PERIOD / 2
-    instants = instants[instants < time[-1]]
-    bits = np.array([
-        np.interp(instants, time, measure.trace(waves, f"v(d{k})")) > threshold
+    kept = instants < time[-1]
+    edges = edges[kept]
+    instants = instants[kept]
+    samples = np.array([
+        np.interp(instants, time, measure.trace(waves, f"v(a{k})")) > threshold
         for k in range(STAGES)
     ]).T
-    return edges[:len(instants)], measure.popcount_codes(bits)
+    return edges[1:], measure.popcount_codes(samples[1:] ^ samples[:-1])
 
 
 def mean_code(waves, threshold, whole_periods):
@@ -161,6 +136,8 @@ def mean_code(waves, threshold, whole_periods):
     window end counts in proportion to the part inside.
     """
     edges, values = codes(waves, threshold)
+    if len(values) < 2:
+        raise measure.MeasureError("fewer than two counted clocks")
     if not whole_periods:
         return float(values.mean()), len(values)
     time = waves["time"]
@@ -217,7 +194,7 @@ def main():
     for name, _, _, u, _ in runs[2:]:
         code, counted = results[name]
         print(f"# u {u:+.2f}: mean code {code:.4f} over {counted:.1f} clocks")
-        if not np.isfinite(code) or high <= low:
+        if not np.isfinite(code) or not high > low:
             errors.append(100.0)
         else:
             errors.append(measure.code_error_pct_fs(u, code, low, high))

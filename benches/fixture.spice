@@ -21,10 +21,6 @@ Crefl vrefl 0 10p
 Ibias vdd ibias 10u
 Rbias vdd ibias 10meg
 
-* 200 MHz clock
-Vclk clk_source 0 pulse(0 {vddd} 1.2n 50p 50p 2.45n 5n)
-Rclk clk_source clk 50
-
 * trim code 3
 Rtrim2 trim2 0 200
 Rtrim1 vdd trim1 200

@@ -38,6 +38,8 @@ Xdacsw vdd 0 vrefh vrefl vdac vdd 0 dacsw
 Lint vsum winding 1e3
 Rwinding winding vint 1
 
+.include $ROOT/benches/settings.spice
+
 .control
 op
 let ota_current_ua = i(vmeter) * 1e6
@@ -73,5 +75,6 @@ let dc_gain_db = tdb[0]
 echo "unity_mhz = $&unity_mhz"
 echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"
+rusage actime
 .endc
 .end

@@ -49,21 +49,34 @@ def ring_settled(waves, threshold):
     return instants[wrong[-1] + 1]
 
 
+def force_released(waves, threshold):
+    """End of the forced-high hold, once vctl follows the modulator again."""
+    time = waves["time"]
+    release = measure.crossings(time, measure.trace(waves, "v(tm_force)"), threshold, -1)
+    if len(release) == 0:
+        return None
+    rising = measure.crossings(time, measure.trace(waves, "v(xdut.vctl)"), threshold, +1)
+    if np.count_nonzero(rising > release[-1]) < 2:
+        return None
+    return release[-1]
+
+
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     waves = measure.read_raw(run / "startup.raw")
     time = waves["time"]
     vdd = measure.trace(waves, "v(vdd)")[-1]
-    rising = measure.crossings(time, measure.trace(waves, "v(xdut.vctl)"), vdd / 2, +1)
+    rising = measure.crossings(time, measure.trace(waves, "v(pwm)"), vdd / 2, +1)
 
     carrier = carrier_settled(rising)
     ring = ring_settled(waves, vdd / 2)
-    print(f"carrier_settle_us = {UNSETTLED_US if carrier is None else 1e6 * carrier:.4f}")
-    print(f"ring_settle_us = {UNSETTLED_US if ring is None else 1e6 * ring:.4f}")
-    if carrier is None or ring is None:
+    released = force_released(waves, vdd / 2)
+    for name, instant in (("carrier", carrier), ("ring", ring), ("release", released)):
+        print(f"{name}_settle_us = {UNSETTLED_US if instant is None else 1e6 * instant:.4f}")
+    if carrier is None or ring is None or released is None:
         print(f"settle_us = {UNSETTLED_US}")
     else:
-        print(f"settle_us = {1e6 * max(carrier, ring):.4f}")
+        print(f"settle_us = {1e6 * max(carrier, ring, released):.4f}")
 
 
 if __name__ == "__main__":

@@ -255,3 +255,70 @@ C {sg13g2_pr/cap_cpara.sym} 2150 0 0 0 {name=C42 model=cparasitic C=30f spicepre
 C {lab_pin.sym} 2150 -30 0 1 {name=l127 lab=vint}
 C {lab_pin.sym} 2150 30 0 1 {name=l128 lab=vss}
 T {wire} 2090 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=l129 lab=trim0}
+C {lab_pin.sym} 20 970 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 20 1030 0 1 {name=l131 lab=trim0_b}
+C {lab_pin.sym} 20 1000 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1200 0 0 {name=l133 lab=trim0}
+C {lab_pin.sym} 20 1170 0 1 {name=l134 lab=trim0_b}
+C {lab_pin.sym} 20 1230 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1000 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 230 1000 0 0 {name=l137 lab=trim1}
+C {lab_pin.sym} 270 970 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 270 1030 0 1 {name=l139 lab=trim1_b}
+C {lab_pin.sym} 270 1000 0 1 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1200 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 1200 0 0 {name=l141 lab=trim1}
+C {lab_pin.sym} 270 1170 0 1 {name=l142 lab=trim1_b}
+C {lab_pin.sym} 270 1230 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 270 1200 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1000 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1000 0 0 {name=l145 lab=trim2}
+C {lab_pin.sym} 520 970 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} 520 1030 0 1 {name=l147 lab=trim2_b}
+C {lab_pin.sym} 520 1000 0 1 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1200 0 0 {name=l149 lab=trim2}
+C {lab_pin.sym} 520 1170 0 1 {name=l150 lab=trim2_b}
+C {lab_pin.sym} 520 1230 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 520 1200 0 1 {name=l152 lab=vss}
+T {trim inverters: static, minimum} -60 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l153 lab=trim0_b}
+C {lab_pin.sym} 20 1470 0 1 {name=l154 lab=plate0}
+C {lab_pin.sym} 20 1530 0 1 {name=l155 lab=vint}
+C {lab_pin.sym} 20 1500 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1500 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 230 1500 0 0 {name=l157 lab=trim1_b}
+C {lab_pin.sym} 270 1470 0 1 {name=l158 lab=plate1}
+C {lab_pin.sym} 270 1530 0 1 {name=l159 lab=vint}
+C {lab_pin.sym} 270 1500 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1500 0 0 {name=l161 lab=trim1_b}
+C {lab_pin.sym} 520 1470 0 1 {name=l162 lab=plate2}
+C {lab_pin.sym} 520 1530 0 1 {name=l163 lab=vint}
+C {lab_pin.sym} 520 1500 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 1500 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 1500 0 0 {name=l165 lab=trim2_b}
+C {lab_pin.sym} 770 1470 0 1 {name=l166 lab=plate3}
+C {lab_pin.sym} 770 1530 0 1 {name=l167 lab=vint}
+C {lab_pin.sym} 770 1500 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1500 0 0 {name=l169 lab=trim2_b}
+C {lab_pin.sym} 1020 1470 0 1 {name=l170 lab=plate4}
+C {lab_pin.sym} 1020 1530 0 1 {name=l171 lab=vint}
+C {lab_pin.sym} 1020 1500 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1500 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1230 1500 0 0 {name=l173 lab=trim2_b}
+C {lab_pin.sym} 1270 1470 0 1 {name=l174 lab=plate5}
+C {lab_pin.sym} 1270 1530 0 1 {name=l175 lab=vint}
+C {lab_pin.sym} 1270 1500 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1500 0 0 {name=l177 lab=trim2_b}
+C {lab_pin.sym} 1520 1470 0 1 {name=l178 lab=plate6}
+C {lab_pin.sym} 1520 1530 0 1 {name=l179 lab=vint}
+C {lab_pin.sym} 1520 1500 0 1 {name=l180 lab=vss}
+T {keepers: an unused unit's plate sits at vint, so it holds no charge and has a dc path} -60 1545 0 0 0.2 0.2 {}

@@ -40,42 +40,42 @@ C {lab_pin.sym} 620 170 0 1 {name=l18 lab=tail}
 C {lab_pin.sym} 620 230 0 1 {name=l19 lab=first}
 C {lab_pin.sym} 620 200 0 1 {name=l20 lab=tail}
 T {input: 80 uA near weak inversion for gm and noise, body at source for headroom} 540 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M6 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M6 l=0.5u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l21 lab=diode}
 C {lab_pin.sym} 320 370 0 1 {name=l22 lab=diode}
 C {lab_pin.sym} 320 430 0 1 {name=l23 lab=diode_low}
 C {lab_pin.sym} 320 400 0 1 {name=l24 lab=vss}
-T {self-cascode top: four times the lower w/l, keeps diode near 0.44 V} 240 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M7 l=0.5u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-cascode top: nine times the lower w/l, diode at the gate voltage of m11} 240 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M7 l=0.5u w=144u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l25 lab=diode}
 C {lab_pin.sym} 620 370 0 1 {name=l26 lab=first}
 C {lab_pin.sym} 620 430 0 1 {name=l27 lab=first_low}
 C {lab_pin.sym} 620 400 0 1 {name=l28 lab=vss}
-T {self-cascode top: raises first-stage output resistance for dc gain} 540 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M8 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {self-cascode top: as m6, first-stage output resistance for dc gain} 540 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M8 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 600 0 0 {name=l29 lab=diode}
 C {lab_pin.sym} 320 570 0 1 {name=l30 lab=diode_low}
 C {lab_pin.sym} 320 630 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l32 lab=vss}
-T {mirror bottom: long for output resistance} 240 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M9 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror bottom: long for output resistance, wide for a low diode} 240 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M9 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l33 lab=diode}
 C {lab_pin.sym} 620 570 0 1 {name=l34 lab=first_low}
 C {lab_pin.sym} 620 630 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l36 lab=vss}
-T {mirror bottom: long for output resistance} 540 645 0 0 0.2 0.2 {}
+T {mirror bottom: long for output resistance, wide for a low diode} 540 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M10 l=0.5u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l37 lab=pbias}
 C {lab_pin.sym} 920 -30 0 1 {name=l38 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l39 lab=out}
 C {lab_pin.sym} 920 0 0 1 {name=l40 lab=vdd}
 T {output source: 28 units, 290 uA} 840 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M11 l=0.7u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M11 l=0.7u w=76u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 400 0 0 {name=l41 lab=first}
 C {lab_pin.sym} 920 370 0 1 {name=l42 lab=out}
 C {lab_pin.sym} 920 430 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l44 lab=vss}
-T {output: weak inversion, gm 4.9 mS against the 4.5 kOhm load} 840 445 0 0 0.2 0.2 {}
+T {output: narrow so its gate sits at the diode, gm 3.8 mS against the 4.5 kOhm load} 840 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R1 w=1e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 1 {name=l45 lab=first}
 C {lab_pin.sym} 1200 230 0 1 {name=l46 lab=zero}
@@ -83,7 +83,7 @@ T {zero nulling: about 1.1 kOhm} 1140 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C1 model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 1 {name=l47 lab=zero}
 C {lab_pin.sym} 1200 430 0 1 {name=l48 lab=out}
-T {miller: 0.66 pF for 185 MHz loop unity} 1140 445 0 0 0.2 0.2 {}
+T {miller: 0.66 pF for 170 MHz loop unity} 1140 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 1500 230 0 1 {name=l50 lab=vss}

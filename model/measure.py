@@ -65,7 +65,21 @@ def read_raw(path):
 
     if complex_data:
         values = values[:, 0::2] + 1j * values[:, 1::2]
+    _check_values(values, names, path)
     return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
+def _check_values(values, names, path):
+    """Refuse what a flipped byte or a broken run leaves: non-finite values, a scale that does not rise."""
+    bad = ~np.isfinite(values)
+    if np.any(bad):
+        point, column = np.argwhere(bad)[0]
+        raise MeasureError(f"{path}: non-finite value of {names[column]} at point {point}")
+    if names[0] in ("time", "frequency") and len(values) > 1:
+        scale = np.real(values[:, 0])
+        falls = np.nonzero(np.diff(scale) <= 0)[0]
+        if len(falls):
+            raise MeasureError(f"{path}: {names[0]} does not increase strictly at point {falls[0] + 1}")
 
 
 def _header_int(header, key, path):

@@ -106,6 +106,38 @@ def test_raw_garbled(tmp_path):
         measure.read_raw(path)
 
 
+def test_raw_time_running_backwards(tmp_path):
+    path = tmp_path / "flip.raw"
+    time = np.linspace(0, 1e-9, 100)
+    write_raw(path, ["time", "v(a)"], [time, time])
+    data = bytearray(path.read_bytes())
+    # the sign bit of the 41st time value
+    data[len(data) - 100 * 16 + 40 * 16 + 7] ^= 0x80
+    path.write_bytes(bytes(data))
+    with pytest.raises(MeasureError, match="does not increase"):
+        measure.read_raw(path)
+
+
+def test_raw_time_repeated(tmp_path):
+    path = tmp_path / "repeat.raw"
+    time = np.array([0.0, 1e-10, 1e-10, 2e-10])
+    write_raw(path, ["time", "v(a)"], [time, time], binary=False)
+    with pytest.raises(MeasureError, match="does not increase"):
+        measure.read_raw(path)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_raw_non_finite(tmp_path, binary, bad):
+    path = tmp_path / "nan.raw"
+    time = np.linspace(0, 1e-9, 20)
+    values = np.ones(20)
+    values[7] = bad
+    write_raw(path, ["time", "v(a)"], [time, values], binary)
+    with pytest.raises(MeasureError, match="non-finite value of v\\(a\\) at point 7"):
+        measure.read_raw(path)
+
+
 def test_missing_trace(tmp_path):
     path = tmp_path / "a.raw"
     write_raw(path, ["time", "v(a)"], [np.arange(3.0), np.arange(3.0)])

@@ -1,18 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import convert, duty, startup
+from benches import convert, startup
 from model import measure
-
-
-def test_duty_windows_follow_the_source():
-    time = np.linspace(0, 300e-9, 3001)
-    source = np.where(time < 100e-9, 0.2, np.where(time < 200e-9, 0.3, 0.4))
-    bounds = duty.windows(time, source)
-    assert len(bounds) == 3
-    assert bounds[0][0] == 0
-    assert bounds[1][0] == pytest.approx(100e-9, abs=0.2e-9)
-    assert bounds[2][1] == pytest.approx(300e-9)
 
 
 def test_carrier_settled_time():
@@ -50,13 +40,24 @@ def test_wavefront_count(count):
     assert list(counts) == [count, count]
 
 
+def add_rank_a(waves, time, clock, code_of_clock):
+    """Rank A samples that toggle code_of_clock[n] phases in clock n, as a running ring does."""
+    clocks = int(time[-1] // clock) + 1
+    state = np.zeros(31, dtype=bool)
+    levels = np.zeros((clocks, 31), dtype=bool)
+    for n in range(clocks):
+        state = state ^ (np.arange(31) < code_of_clock(n))
+        levels[n] = state
+    index = (time // clock).astype(int)
+    for k in range(31):
+        waves[f"v(a{k})"] = np.where(levels[index, k], 1.2, 0.0)
+
+
 def test_mean_code_over_whole_carrier_periods():
     clock = 5e-9
     time = np.arange(0, 200 * clock, clock / 20)
     waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
-    code_of_clock = np.where((time // clock) % 2 == 0, 10, 14)
-    for k in range(31):
-        waves[f"v(d{k})"] = np.where(code_of_clock > k, 1.2, 0.0)
+    add_rank_a(waves, time, clock, lambda n: 10 if n % 2 == 0 else 14)
     carrier = 8 * clock
     waves["v(xdut.vctl)"] = np.where(((time + 1e-9) % carrier) < carrier / 2, 1.2, 0.0)
     code, clocks = convert.mean_code(waves, 0.6, whole_periods=True)
@@ -72,8 +73,7 @@ def test_mean_code_needs_carrier_edges():
     time = np.arange(0, 60 * clock, clock / 20)
     waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0),
              "v(xdut.vctl)": np.zeros_like(time)}
-    for k in range(31):
-        waves[f"v(d{k})"] = np.zeros_like(time)
+    add_rank_a(waves, time, clock, lambda n: 0)
     with pytest.raises(measure.MeasureError):
         convert.mean_code(waves, 0.6, whole_periods=True)
 
@@ -84,11 +84,35 @@ def test_mean_code_weights_the_window_ends():
     time = np.arange(0, (settle + 28) * clock, clock / 200)
     waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
     # one odd clock right at the window's start: with weights it counts only a quarter
-    code_of_clock = np.where(time // clock == settle + 2, 31, 10)
-    for k in range(31):
-        waves[f"v(d{k})"] = np.where(code_of_clock > k, 1.2, 0.0)
+    add_rank_a(waves, time, clock, lambda n: 31 if n == settle + 2 else 10)
     carrier = 10 * clock
     waves["v(xdut.vctl)"] = np.where(((time - (settle + 1.75) * clock) % carrier) < carrier / 2, 1.2, 0.0)
     code, clocks = convert.mean_code(waves, 0.6, whole_periods=True)
     assert clocks == pytest.approx(20.0, abs=0.01)
     assert code == pytest.approx(10 + 21 * 0.25 / 20, abs=0.01)
+
+
+def test_codes_difference_rank_a():
+    clock = 5e-9
+    settle = convert.SETTLE_CLOCKS
+    time = np.arange(0, (settle + 10) * clock, clock / 20)
+    waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
+    add_rank_a(waves, time, clock, lambda n: n % 7)
+    edges, values = convert.codes(waves, 0.6)
+    # the clock starts high, so rising edge k lies at (k + 1) clocks and samples clock k + 1;
+    # its code counts the phases that moved since the edge before
+    assert list(values) == [n % 7 for n in range(settle + 1, settle + 1 + len(values))]
+    assert edges[0] == pytest.approx((settle + 1) * clock, abs=clock / 10)
+
+
+def test_force_release_needs_the_modulator_after_it():
+    time = np.linspace(0, 400e-9, 40001)
+    force = np.where(time < 261.5e-9, 1.2, 0.0)
+    carrier = 26e-9
+    running = np.where((time % carrier) < carrier / 2, 1.2, 0.0)
+    waves = {"time": time, "v(tm_force)": force,
+             "v(xdut.vctl)": np.where(time < 261.5e-9, 1.2, running)}
+    assert startup.force_released(waves, 0.6) == pytest.approx(261.5e-9, abs=0.02e-9)
+    # vctl stuck high after the release: the force never let go
+    waves["v(xdut.vctl)"] = np.full_like(time, 1.2)
+    assert startup.force_released(waves, 0.6) is None

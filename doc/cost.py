@@ -1,0 +1,69 @@
+"""Simulation cost of a sign-off run, from its run folders: the README's cost table.
+
+usage: python3 doc/cost.py build/signoff/seivco/spec
+"""
+
+import re
+import sys
+from pathlib import Path
+
+CIRCUITS = {
+    "loop": "ota, intnet, comp, dacsw (AC)",
+    "vco": "vco and clocked rank A",
+    "carrier": "adsm and vco",
+    "duty": "adsm and vco",
+    "startup": "seivco (adsm, vco, rank A)",
+    "convert": "seivco (adsm, vco, rank A)",
+}
+UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def seconds(text):
+    match = re.fullmatch(r"([0-9.eE+-]+?)([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise ValueError(f"unreadable time {text!r}")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def deck_cost(folder):
+    """CPU-seconds and simulated seconds of every transient in one run folder."""
+    cpu = 0.0
+    simulated = 0.0
+    for log in sorted(folder.glob("*.log")):
+        text = log.read_text(errors="replace")
+        cpu += sum(float(value) for value in re.findall(r"(?:Transient|AC) analysis time = ([0-9.eE+-]+)", text))
+        cpu += sum(float(value) for value in re.findall(r"^# ngspice cpu ([0-9.]+) s", text, re.M))
+    for deck in sorted(folder.glob("*.sp")):
+        for line in deck.read_text(errors="replace").splitlines():
+            fields = line.split()
+            if len(fields) >= 3 and fields[0].lower() == "tran":
+                simulated += seconds(fields[2])
+    return cpu, simulated
+
+
+def main():
+    spec = Path(sys.argv[1])
+    if not spec.is_dir():
+        sys.exit(f"{spec}: no such run folder")
+    print("| Bench | Circuit | Runs | CPU-s a run | Simulated ns a run | CPU-s a simulated ns |")
+    print("|---|---|---|---|---|---|")
+    for bench, circuit in CIRCUITS.items():
+        runs = [path for path in sorted((spec / bench).glob("*")) if path.is_dir()]
+        if not runs:
+            sys.exit(f"{spec / bench}: no runs")
+        costs = [deck_cost(run) for run in runs]
+        cpu = [cost for cost, _ in costs]
+        simulated = [time for _, time in costs]
+        if bench == "loop":
+            print(f"| {bench} | {circuit} | {len(runs)} | {min(cpu):.1f} to {max(cpu):.1f} | AC | |")
+            continue
+        if min(cpu) <= 0 or min(simulated) <= 0:
+            sys.exit(f"{bench}: a run without a CPU time or a transient")
+        rates = [c / (1e9 * s) for c, s in costs]
+        print(f"| {bench} | {circuit} | {len(runs)} | {min(cpu):.0f} to {max(cpu):.0f} "
+              f"| {1e9 * min(simulated):.0f} to {1e9 * max(simulated):.0f} "
+              f"| {min(rates):.2f} to {max(rates):.2f} |")
+
+
+if __name__ == "__main__":
+    main()
