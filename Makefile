@@ -11,7 +11,7 @@ BENCH ?= carrier
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: netlist sim convert-long signoff test pytest pending plots clean
+.PHONY: netlist sim convert-long accuracy signoff test pytest pending plots cost clean
 
 netlist: $(NETLISTS)
 
@@ -33,12 +33,32 @@ signoff: netlist
 	  /usr/bin/time -f "cpu $$config: %U s user, %e s wall" signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
+# every bench at tt with the shared settings and with reltol ten times tighter, the latter in a
+# copy of the tree; doc/accuracy.rst records both
+ACCURACY := $(abspath build/accuracy)
+ACCURACY_BENCHES := loop vco carrier duty startup convert
+accuracy: netlist
+	rm -rf $(ACCURACY) && mkdir -p $(ACCURACY)
+	rsync -a --exclude build --exclude .git ./ $(ACCURACY)/tree/
+	sed -i 's/reltol=1e-3/reltol=1e-4/' $(ACCURACY)/tree/benches/settings.spice
+	grep -q 'reltol=1e-4' $(ACCURACY)/tree/benches/settings.spice
+	$(MAKE) -C $(ACCURACY)/tree netlist
+	for bench in $(ACCURACY_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(ACCURACY)/shared-$$bench > $(ACCURACY)/shared-$$bench.log 2>&1 & \
+	  (cd $(ACCURACY)/tree && signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(ACCURACY)/tight-$$bench > $(ACCURACY)/tight-$$bench.log 2>&1) & \
+	done; wait
+	grep -h "^[a-z]* tt:" $(ACCURACY)/*.log
+
 pytest:
 	python3 -m pytest -q tests
 
 # datasheet plots from the last signoff run
 plots:
 	python3 doc/plots.py build/signoff/seivco/spec
+
+# cost table of the last sign-off run
+cost:
+	python3 doc/cost.py build/signoff/seivco/spec
 
 pending:
 	@echo "== signoff/pending"

@@ -31,5 +31,6 @@ xvco vctl vctlb ring_en ibias
 .control
 tran 0.1n 180n uic
 write carrier.raw v(vctl) v(pwm) v(vdd)
+rusage trantime
 .endc
 .end

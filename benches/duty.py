@@ -1,65 +1,194 @@
 import os
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from model import measure
 
+ROOT = Path(__file__).resolve().parent.parent
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SETTINGS = ROOT / "benches/settings.spice"
+STAGES = 31
 VCM = 0.3
 FULL_SCALE = 0.25
-SETTLE_SHARE = 0.3
+INPUTS = [-0.5 + 0.125 * k for k in range(9)]
+SETTLE_PERIODS = 4
+PERIODS = 16
+IRREGULAR = 0.1
+
+# pauses of the transient while it counts carrier edges
+PAUSE = 5e-9
+PATIENCE = 60
+LONGEST = 20e-6
 
 
-def windows(time, source):
-    """Intervals over which the bench holds its input constant."""
-    steps = np.nonzero(np.abs(np.diff(source)) > 1e-3)[0]
-    bounds = [time[0]]
-    for index in steps:
-        if time[index] - bounds[-1] > 5e-9:
-            bounds.append(time[index])
-    bounds.append(time[-1])
-    return list(zip(bounds[:-1], bounds[1:]))
+def deck(index, u, periods, settle, settings):
+    """One input from the same charged start, run until settle + periods whole periods are seen."""
+    edges = settle + periods + 1
+    single_wavefront = " ".join(f"v(ph{k})={{vdd}}" if k % 2 else f"v(ph{k})=0" for k in range(STAGES))
+    phases = " ".join(f"ph{k}" for k in range(STAGES))
+    return f"""duty at u = {u:+.3f}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {STANDARD_CELLS}
+.include {ROOT}/spice/integrator.spice
+.include {ROOT}/spice/adsm.spice
+.include {ROOT}/spice/vco.spice
+.include {ROOT}/benches/fixture.spice
+.include {settings}
+
+xreference ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1
+
+Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
+Rin in_source vin 50
+Rforce tm_force 0 200
+Rlevel tm_level 0 200
+Ren vdd ring_en 200
+
+xadsm vin vcm vrefh vrefl ibias trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
+xvco vctl vctlb ring_en ibias
++ {phases}
++ vdd 0 vco
+
+.ic v(vdd)={{vdd}} v(vddd)={{vddd}}
+.ic {single_wavefront}
+
+.save v(vctl) v(vdd)
+.control
+let needed = {edges}
+let limit = {PAUSE:.3e}
+let counted = 0
+let idle = 0
+stop when time > $&limit
+tran 0.1n {LONGEST:.3e} uic
+
+* Each pause counts the rising edges at vctl so far, and the run ends once it holds enough:
+* every corner's carrier gets the same count of whole periods. Until the period is known the
+* pauses come every few ns; then each goes half a period past the edge still missing, as a
+* pause restarts the integration with short steps.
+while counted < needed
+  let points = length(time)
+  let final = time[points - 1]
+  let half = v(vdd)[points - 1] / 2
+  let high = v(vctl) gt half
+  let rising = (points - 1) * mean(high[1, points - 1] gt high[0, points - 2])
+  if rising > counted
+    let counted = rising
+    let idle = 0
+  else
+    let idle = idle + 1
+  end
+  if counted >= needed
+    break
+  end
+  if idle > {PATIENCE}
+    echo duty: no carrier edge in the last {PATIENCE} pauses
+    break
+  end
+  if final >= {LONGEST:.3e}
+    break
+  end
+  let limit = final + {PAUSE:.3e}
+  if counted >= 3
+    let previous = counted - 1
+    meas tran edge_last when v(vctl)=$&half rise=$&counted
+    meas tran edge_previous when v(vctl)=$&half rise=$&previous
+    let ahead = edge_last + (needed - counted + 0.5) * (edge_last - edge_previous)
+    if ahead > limit
+      let limit = ahead
+    end
+  end
+  delete all
+  stop when time > $&limit
+  resume
+end
+write duty{index}.raw v(vctl) v(vdd)
+.endc
+.end
+"""
 
 
-def duty_points(waves):
-    """Input u and mean duty at vctl over the whole periods of each settled window."""
+def failed(log):
+    text = log.read_text(errors="replace").lower()
+    return any(sign in text for sign in ("timestep too small", "simulation(s) aborted", "error:", "fatal"))
+
+
+def run_input(run, index, u, periods, settle, settings):
+    (run / f"duty{index}.sp").write_text(deck(index, u, periods, settle, settings))
+    log = run / f"duty{index}.log"
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", f"duty{index}.sp"], cwd=run, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    return code == 0 and not failed(log)
+
+
+def simulate(run, periods=PERIODS, settle=SETTLE_PERIODS, settings=SETTINGS, jobs=len(INPUTS)):
+    """Indices of the inputs whose simulation failed."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        passed = list(pool.map(lambda item: run_input(run, *item, periods, settle, settings),
+                               enumerate(INPUTS)))
+    return [index for index, ok in enumerate(passed) if not ok]
+
+
+def mean_duty(waves, periods, settle):
+    """Mean duty at vctl and mean period over the given count of whole periods, after the settling ones."""
     time = waves["time"]
     vdd = measure.trace(waves, "v(vdd)")[-1]
-    source = measure.trace(waves, "v(in_source)")
     vctl = measure.trace(waves, "v(vctl)")
     rising = measure.crossings(time, vctl, vdd / 2, +1)
     falling = measure.crossings(time, vctl, vdd / 2, -1)
+    if len(rising) < settle + periods + 1:
+        raise measure.MeasureError(f"{max(len(rising) - 1 - settle, 0)} whole periods after settling, "
+                                   f"{periods} needed")
+    edges = rising[settle:settle + periods + 1]
+    duty, period = measure.duty_cycles(edges, falling[(falling > edges[0]) & (falling < edges[-1])])
+    if np.any(np.abs(period / np.median(period) - 1) > IRREGULAR):
+        raise measure.MeasureError("a counted period is far from the others: a runt or a lost edge")
+    return float(np.mean(duty)), float(np.mean(period))
 
-    inputs = []
+
+def figures(duties):
+    """inl_pct, gain and offset_mv of the mean duties; a failing inl_pct alone if any is missing."""
+    if any(duty is None for duty in duties):
+        return {"inl_pct": 100.0}
+    inl, gain, offset = measure.best_fit_inl(INPUTS, duties)
+    return {"inl_pct": 100 * inl, "gain": gain, "offset_mv": 1e3 * FULL_SCALE * (0.5 - offset) / gain}
+
+
+def post(run, periods=PERIODS, settle=SETTLE_PERIODS):
     duties = []
-    for start, end in windows(time, source):
-        begin = start + SETTLE_SHARE * (end - start)
-        edges = rising[(rising > begin) & (rising < end)]
-        if len(edges) < 2:
-            continue
-        level = source[np.searchsorted(time, 0.5 * (start + end))]
-        window_falls = falling[(falling > edges[0]) & (falling < edges[-1])]
-        duty, _ = measure.duty_cycles(edges, window_falls)
-        inputs.append((level - VCM) / FULL_SCALE)
-        duties.append(float(np.mean(duty)))
-    return inputs, duties
+    for index, u in enumerate(INPUTS):
+        try:
+            duty, period = mean_duty(measure.read_raw(run / f"duty{index}.raw"), periods, settle)
+            print(f"# u {u:+.3f} duty {100 * duty:.5f} % over {periods} periods of {1e9 * period:.3f} ns")
+        except measure.MeasureError as error:
+            duty = None
+            print(f"# u {u:+.3f} {error}")
+        duties.append(duty)
+
+    results = figures(duties)
+    print(f"inl_pct = {results['inl_pct']:.6f}")
+    if "gain" in results:
+        print(f"gain = {results['gain']:.5f}")
+        print(f"offset_mv = {results['offset_mv']:.3f}")
+    return results
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    inputs, duties = duty_points(measure.read_raw(run / "duty.raw"))
-
-    print(f"points = {len(inputs)}")
-    if len(inputs) != 9:
-        # too few whole periods: a failing figure, not a crash
-        print("inl_pct = 100")
-        return
-    inl, gain, offset = measure.best_fit_inl(inputs, duties)
-    for u, duty in zip(inputs, duties):
-        print(f"# u {u:+.4f} duty {100 * duty:.5f} %")
-    print(f"inl_pct = {100 * inl:.6f}")
-    print(f"gain = {gain:.5f}")
-    print(f"offset_mv = {1e3 * FULL_SCALE * (0.5 - offset) / gain:.3f}")
+    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else len(INPUTS)
+    run = Path(os.environ["SIGNOFF_DIR"])
+    failures = simulate(run, jobs=jobs)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(INPUTS)} inputs of "
+          f"{SETTLE_PERIODS} settling and {PERIODS} counted periods")
+    if failures:
+        print(f"# simulation failed at u {' '.join(f'{INPUTS[index]:+.3f}' for index in failures)}")
+        sys.exit(1)
+    post(run)
 
 
 if __name__ == "__main__":

@@ -67,5 +67,6 @@ xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 .control
 tran 0.1n 360n uic
 write startup.raw all
+rusage trantime
 .endc
 .end

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading only, and fixed. A second reading of
-the plan added cases S1 to S5. The table keeps each finding with its failing case, its severity, the
-fix, and the bench, run or test that covers it. "Not built yet" means the part that carries the fix
+the plan added cases S1 to S5. A second round, D1 to D10, was held on the first transistor circuit
+by rerunning its benches, and its fixes were reviewed by reading, E1 to E5. The table keeps each
+finding with its failing case, its severity, the fix, and the bench, run or test that covers it. "Not built yet" means the part that carries the fix
 does not exist, and the item stands in ``signoff/pending``. Figures are from the schematic, in the
 runs that ``doc/failures.rst`` names.
 
@@ -77,7 +78,7 @@ runs that ``doc/failures.rst`` names.
      - An unloaded ring runs 10 to 30 % fast.
      - medium
      - Rank A of the sampler, clocked, on the ring phases.
-     - The ``vco`` bench carries rank A; ``startup`` and ``convert`` run the whole sampler. The
+     - The ``vco``, ``startup`` and ``convert`` benches carry the sampler (rank A), clocked. The
        ``carrier`` and ``duty`` benches carry the VCO on ``vctl`` but not rank A, which loads only the
        ring phases; with rank A they cost about three times as much CPU.
    * - R11
@@ -119,3 +120,92 @@ runs that ``doc/failures.rst`` names.
      - medium
      - Mode and trim update from the chain when ``scan_en`` falls, and each update opens a new window.
      - Not built yet (logic).
+   * - D1
+     - CI ran at its time limit: 6857 s of the 7200 s allowed; rank A made three quarters of a ring
+       run's cost, and the vco bench took 12.4 CPU-minutes for 256 ns.
+     - high
+     - Rank B and the XOR gates move into the logic and the convert post differences rank A's
+       samples; the vco bench takes each frequency from the transition rate of all 31 phases; the
+       convert runs start from a solved operating point and settle for 12 clocks; the carrier and
+       duty benches no longer carry an unused clock.
+     - ``.ci/run`` prints its wall time; the README's cost table (``doc/cost.py``) from run F.
+   * - D2
+     - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
+       process at code 3, ±13 % over temperature).
+     - high
+     - Hysteresis set by I·R, 4·τ within 22 % of the period, a 4-bit trim.
+     - Not built yet (the modulator's redesign); ``carrier`` at every corner shows the miss, listed
+       in ``signoff/pending``.
+   * - D3
+     - Loop delay about 2 ns against 0.7 ns.
+     - high
+     - Delay budgeted by part, measured by a hysteresis bench.
+     - Not built yet (the modulator's redesign).
+   * - D4
+     - The OTA's systematic offset (−3.66 mV) failed function_typical by 0.11 % of full scale.
+     - medium
+     - First-stage load sized to the output device's gate voltage: −0.05 mV in a follower at tt.
+     - ``convert`` at tt (function_typical) in run F; hand runs of the follower at four corners.
+   * - D5
+     - Integrator noise 38.4 µV rms at tt against 21 µV of the resistors.
+     - medium
+     - Lower-flicker OTA, R ≤ 7 kΩ, a noise bench.
+     - Not built yet (the modulator's redesign and the model).
+   * - D6
+     - The DAC switch to 0.55 V is 931 Ω at ss_cold.
+     - high
+     - Current steering at the 0.3 V side.
+     - Not built yet (the modulator's redesign); ``duty`` at ss_cold shows the miss.
+   * - D7
+     - The integration settings move the ring frequency by ±1.2 %.
+     - medium
+     - One set of settings (``benches/settings.spice``) in every transient bench; each bench's figure
+       checked once against reltol ten times tighter.
+     - ``doc/accuracy.rst`` (``make accuracy``).
+   * - D8
+     - The duty INL sat near its numerical floor, averaged over two or three periods.
+     - medium
+     - A fixed count of whole carrier periods an input, enough that doubling it or tightening the
+       settings moves the INL by at most 0.0015 % of period.
+     - ``duty`` bench; its convergence runs in ``doc/accuracy.rst``.
+   * - D9
+     - Convert and startup printed no figure at ff_cold, and the ring_en fault's vco runs stopped.
+     - medium
+     - The clock reaches ``clk`` through a pad node and a kit buffer, and the test-mode pins and
+       ``ring_en`` through kit buffers, as on chip; the convert runs start from a solved operating
+       point.
+     - Every bench at every corner in run F; ``doc/failures.rst`` gives the cause.
+   * - D10
+     - The raw reader accepted a time axis that runs backwards and non-finite values.
+     - medium
+     - ``read_raw`` refuses both with a clear error.
+     - ``tests/test_measure.py``: a flipped sign bit in the time data, a repeated time, NaN and
+       infinity in binary and ASCII files.
+   * - E1
+     - The revised CI budget did not add up, and count_match through the transistor ring would take
+       hours.
+     - high
+     - CI within 90 minutes priced from measured rates; count_match on the model bench with the RTL
+       counter; convert's forced segments exercise the transistor test path.
+     - The cost table and CI wall time of run F. The model bench is not built yet.
+   * - E2
+     - The loop-delay budget could not be met by the budgeted OTA.
+     - medium
+     - τ budgeted by part at ss_hot; loop unity ≥ 160 MHz there.
+     - Not built yet (the modulator's redesign); ``loop`` prints 126.5 MHz at ss_hot.
+   * - E3
+     - The 4-bit trim had no code to spare at the ff end.
+     - medium
+     - C0 = 0.66 C_nom, units of 0.06, nominal code 6.
+     - Not built yet (the modulator's redesign).
+   * - E4
+     - The resistors alone took the whole noise budget.
+     - medium
+     - R ≤ 7 kΩ with C_nom about 6 pF; OTA noise ≤ 0.4 of the resistors' power.
+     - Not built yet (the modulator's redesign and its noise bench).
+   * - E5
+     - The accuracy rule had no bound near a limit.
+     - medium
+     - The tighter figure must still meet its row and move by at most 10 % of the limit (duty INL
+       0.0015 % of period).
+     - ``doc/accuracy.rst``.

@@ -68,30 +68,39 @@ Mode switches on the rail side
 
 Time step collapse in the convert and vco runs
    With gear integration two of the five convert runs at tt stopped near 35 ns ("timestep too
-   small", node ``vdd``) in a quiet part of the clock period, and three at ff_cold. Trapezoidal steps
-   collapse too, at other instants: in a later run the positive input at ff_cold failed with both. A
-   larger gmin, a shunt resistance, more iterations per step, a looser truncation tolerance or a
-   smaller supply capacitor moved the instant but did not remove it. The vco bench at reltol 1e-3,
-   from three wavefronts with ``ring_en`` stuck high (the planted fault), stopped the same way at tt
-   and at one more corner in CI. Hand runs of that faulty ring passed with rank A removed, so the
-   clocked flip-flops' floating internal nodes are the likeliest cause; this was not shown. Fix:
-   the vco bench runs at reltol 1e-4 (the fault then ran at all four corners, 171.8 to 264.6 MHz),
-   and a convert run whose time step collapses with trapezoidal steps runs once more with gear.
-   With the VCO bias at 40 µA (below) the trajectories changed and new collapses came: in run E the
-   start-up bench at ff_cold stopped at 443 ns of 460, and the ring_en fault's vco runs at tt and
-   ff_cold, at reltol 1e-4, at 170 and 210 ns of 256. Both are listed as pending. At reltol 1e-3 the
-   fault-free vco runs now collapse too, at ss_cold and ff_cold (``signoff sim`` by hand).
-   Still open at ff_cold: with the VCO bias fix, four of the five convert runs there collapse with
-   both (the same decks collapse at the same instants, 24 to 83 ns, every time), so the bench
-   prints no figure at ff_cold. Gear with a 50 ps step limit, tried as a third setting, cost about
-   twice as much and was still running after 40 minutes. Backward Euler passed the collapse of the
-   faulty vco deck at ff_cold in a hand run of 40 ns; on two of the convert runs at ff_cold it had not
-   finished 120 ns after 17 minutes, and those hand runs were stopped.
+   small", node ``vdd``), three at ff_cold, and the ring_en fault's vco runs stopped at tt and
+   ff_cold; larger gmin, shunt resistance, more iterations, looser truncation tolerance, a smaller
+   supply capacitor and other methods each moved the instant without removing it.
+
+   Cause, in two parts. First, the benches drove ``clk`` from a 50 Ω source straight into a few
+   femtofarads of buffer gate, a node with a time constant under a picosecond. Fix: the clock comes
+   from a 100 fF pad node through a kit buffer (``sg13g2_buf_8``), with 20 fF of wire on ``clk``
+   (``benches/clock.spice``), and the test-mode pins and ``ring_en`` come through kit buffers, as on
+   chip. With that, every convert run at tt and four of five at ff_cold run to their end, where one
+   of five had at ff_cold before.
+
+   Second, the stops that remain are a NaN. With ``set ngdebug`` ngspice reports a node that is NaN
+   after one Newton iteration, and every retry starts from that iterate, so the step falls to
+   1e-22 s. The node it names is the netlist's first (``vdd`` before the clock fix, ``clk_pad``
+   after); moving the clock lines to the end of the deck gave the same stop time with ``vdd``. At
+   each stop some flip-flops of rank A are switching a latch, and the stacked keeper nodes of their
+   neighbours (between two devices that are both off) sit 0.15 to 0.28 V outside the rails, kicked
+   there by the clock. Runs that stop: the negative input of convert at ff_cold at 184 ns, and the
+   ring_en fault's vco run at ff_cold at 21 ns. Hand runs of these decks (diagnosis only): with
+   trapezoidal steps both pass their instant (to 200 and 40 ns), but the fault-free vco run at
+   ff_cold then stops at 47.5 ns, which gear steps pass; 10 fF on every rank A output moves the
+   convert stop to 64 ns; 1 fF on every inner node of a scratch copy of the flip-flop passes the
+   fault deck to 40 ns, 1 fF on its stacked nodes alone moves the stop to 12.3 ns; steps of 0.02 ns
+   or reltol 1e-4 pass the fault's instant. Each moves the instant, so none is a fix.
+   Floating-point trapping showed that the kit's PSP model raises invalid operations routinely, so
+   the device that returns the NaN was not found. Open, listed in ``signoff/pending``.
 
 Ring released too early after power-up
    With ``ring_en`` released 20 clocks after the supply ramp, the start-up bench never saw one settled
    wavefront at tt, ss_cold and ss_hot, because the wavefronts started during the ramp had not left the
-   ring. Fix: the bench releases ``ring_en`` 64 clocks after reset, as the logic will.
+   ring. Fix: the bench released ``ring_en`` 64 clocks after reset. It now follows the reset
+   sequence of the plan's revision 2, in which the VCO is forced high while ``ring_en`` is low for
+   32 clocks, so stray wavefronts drain into stage 0 within a few fast half periods.
 
 Carrier spread over the corners
    At trim code 3 the carrier is 38.5 MHz at tt but 27.7 MHz at ss_cold, 22.6 MHz at ss_hot and
@@ -103,6 +112,14 @@ Duty windows at ss_hot
    The duty bench holds each input for a time sized for a carrier of about 30 MHz. At ss_hot the
    carrier is 22.6 MHz, six of the nine windows held fewer than two whole periods after settling, and
    the bench printed its failing figure. Open, with the carrier.
+
+Converter start
+   The convert runs started with ``uic`` and settled for 24 clocks, because the VCO bias took about
+   100 ns to charge its gates. Fix: each run now starts from a solved operating point, with the
+   ring's phases (one wavefront) and the integrator output held by ``.ic`` while it is solved, so the
+   bias and every device's inner charge start settled. The ring counts 2 to 3 and 24 to 25 phases a
+   clock from the first clocks on (hand run at tt), and the runs settle for 12 clocks. A run whose
+   operating point is not found fails instead of falling back to a transient one.
 
 Converter gain at tt
    The convert bench at tt missed the 2 % of full scale: the codes at u = −0.5, 0 and +0.5 lay 1.5,
@@ -118,9 +135,22 @@ Converter gain at tt
    before they count.
 
 OTA systematic offset
-   With the VCO bias settled, the convert bench at tt still misses by 0.11 % of full scale (2.11 %),
-   with every code above the line. The OTA's mirror load holds its diode at 0.436 V while the output
-   device needs only 0.305 V at its 290 µA, so the first stage settles unbalanced and the input
-   offset is −3.66 mV (follower, hand run at tt). The modulator balances charge at ``vsum``, so the
-   duty moves by −4 V_os / 1 V: 0.5128 at u = 0. Open; the load four times wider brings the offset
-   to −0.67 mV and keeps the loop within its limits at every corner (``doc/attempts/function_typical.rst``).
+   With the VCO bias settled, the convert bench at tt still missed by 0.11 % of full scale (2.11 %),
+   with every code above the line. The OTA's mirror load held its diode at 0.436 V while the output
+   device needed only 0.305 V, so the first stage settled unbalanced and the input offset was
+   −3.66 mV (follower, hand run at tt). The modulator balances charge at ``vsum``, so the duty moved
+   by −4 V_os / 1 V: 0.5128 at u = 0. Fix: the self-cascode tops M6 and M7 at 144 µm (nine times the
+   lower devices' W/L), the bottoms M8 and M9 at 32 µm and the output device M11 at 76 µm, so the
+   diode sits at 0.360 V and M11's gate at 0.358 V. The follower offset is −0.05, +0.05, +0.01 and
+   −0.08 mV at tt, ss_cold, ss_hot and ff_cold (hand runs of a follower loaded by ``intnet`` and
+   ``comp``), and the convert bench at tt gives 0.47 % of full scale (``doc/attempts/function_typical.rst``).
+
+Floating trim plates
+   At trim code 3 the four capacitor units of ``trim2`` hang on an off switch, with no DC path. In
+   the loop bench at ss_cold the operating point then failed in Newton, gmin and source stepping
+   alike, and ngspice fell back to a false point (``vint`` 4 mV, ``vsum`` 0.42 V) at which the AC
+   analysis read a gain and phase; most OTA sizings near the final one printed either no unity
+   crossing or a false pass there. The ss_cold figures recorded for the third function_typical
+   attempt came from such a point. Fix: a minimum nMOS keeper on each unit, driven by the inverted
+   trim bit, ties an unused unit's plate to ``vint``, so the unit holds no charge, adds no load and
+   has a DC path. Every loop corner now converges by plain gmin stepping.

@@ -1,4 +1,7 @@
-"""Writes the datasheet plots doc/duty_tt.png and doc/carrier_tt.png from a signoff run."""
+"""Writes the datasheet plots doc/duty_tt.png and doc/carrier_tt.png from a signoff run.
+
+usage: python3 doc/plots.py build/signoff/seivco/spec
+"""
 
 import sys
 from pathlib import Path
@@ -17,9 +20,9 @@ HERE = Path(__file__).resolve().parent
 
 
 def duty_plot(run):
-    inputs, duties = duty.duty_points(measure.read_raw(run / "duty.raw"))
-    inputs = np.array(inputs)
-    duties = np.array(duties)
+    inputs = np.array(duty.INPUTS)
+    duties = np.array([duty.mean_duty(measure.read_raw(run / f"duty{index}.raw"), duty.PERIODS,
+                                      duty.SETTLE_PERIODS)[0] for index in range(len(inputs))])
     gain, offset = np.polyfit(inputs, duties, 1)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)

@@ -35,3 +35,14 @@ against the line between the codes of the VCO forced low and forced high, at u =
        ff_cold (limits 100 MHz and 55°). Six times wider left no unity crossing at ss_cold; a
        narrower output device (32 µm instead of 160 µm) cut the offset as well but lost the loop
        at ss_cold.
+   * - 4
+     - Applied: the self-cascode tops M6 and M7 at 144 µm, the bottoms M8 and M9 at 32 µm and the
+       output device M11 at 76 µm; keepers on the unused trim units (``doc/failures.rst``). Rank A
+       alone in the sampler, a buffered clock, runs from a solved operating point with 12 settling
+       clocks.
+     - 0.47 %
+     - Follower offset −0.05 mV at tt (hand run). ``signoff sim`` of convert at tt on commit 48ea12f:
+       forced codes 2.41 and 24.00, codes 7.83, 13.23 and 18.71 at u = −0.5, 0 and +0.5, 0.10, 0.08
+       and 0.47 % of full scale from the line. Loop at tt, ss_cold, ss_hot and ff_cold: unity 169.4,
+       177.9, 126.5 and 214.3 MHz, PM 64.8, 70.7, 67.1 and 61.2°. The ss_cold figures of attempt 3
+       came from a failed operating point (floating trim plates) and do not stand.
