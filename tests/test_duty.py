@@ -3,6 +3,7 @@ import pytest
 
 from benches import duty
 from model import measure
+from rawfiles import write_raw
 
 VDD = 1.2
 
@@ -20,20 +21,9 @@ def pwm(duties, period, step=10e-12, delay=1.3e-9, edge=40e-12):
     return {"time": time, "v(vctl)": np.interp(time, corners_t, corners_v), "v(vdd)": np.full(len(time), VDD)}
 
 
-def write_raw(path, waves):
+def write_waves(path, waves):
     names = list(waves)
-    points = len(waves["time"])
-    lines = [
-        "Title: duty test",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {points}",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    body = np.column_stack([waves[name] for name in names]).astype("<f8").tobytes()
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body)
+    write_raw(path, names, [waves[name] for name in names])
 
 
 def count():
@@ -47,7 +37,7 @@ def bowed(u):
 
 def write_run(folder, period, law=bowed):
     for index, u in enumerate(duty.INPUTS):
-        write_raw(folder / f"duty{index}.raw", pwm([law(u)] * (count() + 2), period))
+        write_waves(folder / f"duty{index}.raw", pwm([law(u)] * (count() + 2), period))
 
 
 # mean duty of one input
@@ -123,7 +113,7 @@ def test_post_figures_of_a_known_bow(tmp_path, period, capsys):
 
 def test_too_few_periods_fail(tmp_path, capsys):
     write_run(tmp_path, 26e-9)
-    write_raw(tmp_path / "duty3.raw", pwm([0.4] * (count() - 2), 26e-9))
+    write_waves(tmp_path / "duty3.raw", pwm([0.4] * (count() - 2), 26e-9))
     assert duty.post(tmp_path)["inl_pct"] == 100
     assert "inl_pct = 100" in capsys.readouterr().out
 
@@ -131,7 +121,7 @@ def test_too_few_periods_fail(tmp_path, capsys):
 def test_runt_pulse_fails(tmp_path):
     write_run(tmp_path, 26e-9)
     waves = glitched(pwm([0.4] * (count() + 2), 26e-9), 1.3e-9 + (count() - 1.9) * 26e-9)
-    write_raw(tmp_path / "duty5.raw", waves)
+    write_waves(tmp_path / "duty5.raw", waves)
     assert duty.post(tmp_path)["inl_pct"] == 100
 
 
