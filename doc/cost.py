@@ -7,6 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
+
 CIRCUITS = {
     "loop": "ota, intnet, comp, dacsw (AC)",
     "vco": "vco and clocked rank A",
@@ -15,29 +18,24 @@ CIRCUITS = {
     "startup": "seivco (adsm, vco, rank A)",
     "convert": "seivco (adsm, vco, rank A)",
 }
-UNITS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def seconds(text):
-    match = re.fullmatch(r"([0-9.eE+-]+?)([fpnum]?)s?", text.strip().lower())
-    if not match:
-        raise ValueError(f"unreadable time {text!r}")
-    return float(match.group(1)) * UNITS[match.group(2)]
 
 
 def deck_cost(folder):
-    """CPU-seconds and simulated seconds of every transient in one run folder."""
+    """CPU-seconds and simulated seconds of every transient in one run folder.
+
+    The simulated time is read from the raw files, because the duty decks pause and resume their
+    transient and stop before the end time that their tran line names.
+    """
     cpu = 0.0
     simulated = 0.0
     for log in sorted(folder.glob("*.log")):
         text = log.read_text(errors="replace")
         cpu += sum(float(value) for value in re.findall(r"(?:Transient|AC) analysis time = ([0-9.eE+-]+)", text))
         cpu += sum(float(value) for value in re.findall(r"^# ngspice cpu ([0-9.]+) s", text, re.M))
-    for deck in sorted(folder.glob("*.sp")):
-        for line in deck.read_text(errors="replace").splitlines():
-            fields = line.split()
-            if len(fields) >= 3 and fields[0].lower() == "tran":
-                simulated += seconds(fields[2])
+    for raw in sorted(folder.glob("*.raw")):
+        waves = measure.read_raw(raw)
+        if "time" in waves:
+            simulated += waves["time"][-1] - waves["time"][0]
     return cpu, simulated
 
 

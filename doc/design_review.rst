@@ -47,9 +47,10 @@ runs that ``doc/failures.rst`` names.
      - A 31-stage ring can run with three wavefronts after power-up.
      - high
      - ``en`` in every stage, stage 0's driven by ``ring_en``.
-     - ``vco`` bench starts from three wavefronts and prints ``wavefronts``. Fault
-       ``ring_en_stuck_high`` must fail ``vco_high``; in run E its runs at tt and ff_cold stopped with a collapsed
-       time step, so the fault stands in ``signoff/pending``.
+     - ``vco`` bench starts from three wavefronts with ``ring_en`` low and prints ``wavefronts``
+       (1 at every corner). Fault ``ring_en_stuck_high`` must fail ``vco_high``: it prints 234.7,
+       170.1 and 187.5 MHz at tt, ss_cold and ss_hot, but its run at ff_cold stops at 21 ns with a
+       NaN in a Newton iterate (``doc/failures.rst``), so the fault stands in ``signoff/pending``.
    * - R6
      - A search-then-measure bench could print the search's figure, and a dead modulator crashed the
        post.
@@ -167,7 +168,10 @@ runs that ``doc/failures.rst`` names.
      - medium
      - A fixed count of whole carrier periods an input, enough that doubling it or tightening the
        settings moves the INL by at most 0.0015 % of period.
-     - ``duty`` bench; its convergence runs in ``doc/accuracy.rst``.
+     - ``duty`` bench (4 settling and 16 counted periods an input). Doubling the count moves the
+       INL by 0.0011 %, but reltol 1e-4 moves it by 0.0073 %: at the shared settings the figure
+       carries numerical jitter, so the bench fails the accuracy rule (``doc/accuracy.rst``) and is
+       listed in ``signoff/pending``.
    * - D9
      - Convert and startup printed no figure at ff_cold, and the ring_en fault's vco runs stopped.
      - medium

@@ -4,15 +4,29 @@ Design failures
 Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
-benches then committed; E: ``.ci/run`` on a clean clone of 9089d55, the README's results). Comparator hysteresis and delay, DAC switch resistance,
-OTA gain and noise, and the VCO sizing trials come from hand runs of single blocks at the corners
-named, in scratch decks that are not committed.
+benches then committed; E: ``.ci/run`` on a clean clone of 9089d55; F: ``.ci/run`` on a clean clone
+of f122f1e, the README's results; hand: ``signoff sim`` of one bench at one corner on the working
+tree of the commit named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
+and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
+decks at the corners named, in scratch decks that are not committed.
+
+Run history
+   Run E, the clean-clone CI of 9089d55, took 7205 s of wall time and 38,404 CPU-seconds: duty
+   about 16 minutes for its 12 runs, carrier about one minute a run, vco 17 to 29 minutes a run,
+   start-up 38 to 40 minutes a run, convert 3750 to 5090 CPU-seconds a corner, and the ring_en
+   fault's vco runs 11 to 20 minutes each. Its convert bench at ff_cold was stopped by hand after
+   every input run there had collapsed. The sampler then carried rank B and the XOR gates, the
+   convert runs started with ``uic`` and settled for 24 clocks, the start-up bench ran 460 ns, and
+   the vco bench 256 ns at reltol 1e-4.
 
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
-   oscillator and has no stable DC point. Fix: every transient bench starts with ``uic``, charged
-   supplies and one wavefront set in the ring, and lets the bias circuits settle before it measures
-   (see the converter gain below for how long the VCO bias takes).
+   oscillator and has no stable DC point. Fix: the carrier and duty benches start with ``uic``,
+   charged supplies and one wavefront set in the ring, and let the bias circuits settle before they
+   measure; the start-up bench starts from zero by design. The vco and convert benches solve an
+   operating point with the ring's phases (and in convert the integrator output) held by ``.ic``,
+   which fixes the state that has no DC solution, so their bias circuits start settled (see the
+   converter start below).
 
 Time step too small with the second comparator
    With trapezoidal integration and a 0.5 ns step limit the carrier run stopped at 20 ns and at 104 ns
