@@ -6,8 +6,10 @@ reltol 1e-3, and a step limit of 0.1 ns from each deck's ``tran 0.1n``. Each ben
 was run once more at tt with reltol ten times tighter (1e-4), everything else equal, by
 ``make accuracy`` or by the same ``signoff sim`` in a copy of the tree. The rule is that the tighter
 figure still meets its row and that the two differ by at most 10 % of the limit (for the duty INL,
-0.0015 % of period). CPU-seconds are ngspice's own analysis time for one run (for the command
-benches, the sum over their parallel runs).
+0.0015 % of period). The seconds of each run are CPU-seconds where the table says so (getrusage
+summed over a command bench's parallel runs, or ``/usr/bin/time``), and otherwise ngspice's own
+analysis time, which this ngspice measures as elapsed time; those runs shared the machine with
+other runs (the tighter carrier run with run F), so their elapsed time overstates their CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -18,21 +20,21 @@ benches, the sum over their parallel runs).
      - Shared settings
      - reltol 1e-4
      - Difference (allowed)
-     - CPU-s
+     - Seconds
      - Run
    * - loop
      - unity_mhz (≥ 100 MHz)
      - 169.35
      - 169.35
      - 0.00 (10)
-     - 0.08, 0.26
+     - 0.08, 0.26 elapsed
      - ``signoff sim`` at tt, tree of f122f1e; AC, so only the operating point's tolerance changes
    * - vco
      - f_high_mhz (≤ 90 MHz)
      - 77.489
      - 78.329
      - 0.84 (9)
-     - 213, 482
+     - 213, 482 CPU
      - ``signoff sim`` at tt of the bench committed in 94a44c7; low_ratio_pct 9.907 and 9.798 (0.5
        allowed)
    * - carrier
@@ -40,14 +42,14 @@ benches, the sum over their parallel runs).
      - 38.825
      - 38.691
      - 0.13 (3.2)
-     - 123, 548
+     - 123, 548 elapsed
      - ``signoff sim`` at tt, tree of f122f1e
    * - duty
      - inl_pct (≤ 0.015 %)
      - 0.01201
      - 0.01127
      - 0.0007 (0.0015), by chance
-     - 1454, 1398
+     - 1454, 1398 CPU
      - ``signoff sim`` at tt of the bench committed in 94a44c7 (16 counted periods at reltol 1e-3,
        4 at 1e-4). Fails the rule: see below
    * - startup

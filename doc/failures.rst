@@ -123,9 +123,11 @@ Carrier spread over the corners
    Open.
 
 Duty windows at ss_hot
-   The duty bench holds each input for a time sized for a carrier of about 30 MHz. At ss_hot the
+   The duty bench held each input for a time sized for a carrier of about 30 MHz. At ss_hot the
    carrier is 22.6 MHz, six of the nine windows held fewer than two whole periods after settling, and
-   the bench printed its failing figure. Open, with the carrier.
+   the bench printed its failing figure. Fix: each input runs on its own until it has seen 4 settling
+   and 16 counted whole periods, whatever the corner's carrier (0.0139 % at ss_hot in run F). The
+   count passes the twice-the-count check but not the tighter-settings one (``doc/accuracy.rst``).
 
 Converter start
    The convert runs started with ``uic`` and settled for 24 clocks, because the VCO bias took about
