@@ -129,7 +129,8 @@ runs that ``doc/failures.rst`` names.
        samples; the vco bench takes each frequency from the transition rate of all 31 phases; the
        convert runs start from a solved operating point and settle for 12 clocks; the carrier and
        duty benches no longer carry an unused clock.
-     - ``.ci/run`` prints its wall time; the README's cost table (``doc/cost.py``) from run F.
+     - ``.ci/run`` prints its wall time: 4815 s in run F (33,378 CPU-seconds); the README's cost
+       table (``doc/cost.py``) from run F.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
        process at code 3, ±13 % over temperature).
@@ -178,7 +179,10 @@ runs that ``doc/failures.rst`` names.
      - The clock reaches ``clk`` through a pad node and a kit buffer, and the test-mode pins and
        ``ring_en`` through kit buffers, as on chip; the convert runs start from a solved operating
        point.
-     - Every bench at every corner in run F; ``doc/failures.rst`` gives the cause.
+     - Run F: every bench prints its figures at every corner but convert at ff_cold, whose
+       u = −0.5 run still stops at 184 ns with a NaN in a Newton iterate; the ring_en fault's run at
+       ff_cold stops the same way. ``doc/failures.rst`` gives the cause found and what is still
+       open; both stand in ``signoff/pending``.
    * - D10
      - The raw reader accepted a time axis that runs backwards and non-finite values.
      - medium
