@@ -25,10 +25,9 @@ same line between the codes of the VCO forced low and forced high.
 
 ## Results
 
-Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout
-is extracted yet and the model is not built. Run F is `.ci/run` (so `signoff run
-signoff/seivco.toml`) on a clean clone of commit f122f1e; the figures at tt of the other rows
-are from the same run.
+Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
+extracted yet and the model is not built. Run F is `.ci/run` (so `signoff run signoff/seivco.toml`)
+on a clean clone of commit f122f1e.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -56,18 +55,19 @@ function row has no figure at ff_cold: its u = −0.5 run stops at 184 ns with a
 iterate while rank A's flip-flops switch (`doc/failures.rst`). All of these stand in
 `signoff/pending`.
 
-Planted faults in run F: `cc_halved` (Miller capacitor halved) fails `loop_pm` at every corner (34.9 to 43.2°), as it
-must. `ring_en_stuck_high` keeps three wavefronts and prints f_high of 234.7, 170.1 and 187.5 MHz at
-tt, ss_cold and ss_hot, but its run at ff_cold stops at 21 ns with the same NaN, so the fault is not
-shown caught at every corner and stands in `signoff/pending`; `comp_tail_removed` can't show a pass turning into a fail while `carrier` misses at
-three corners, and stands in `signoff/pending`.
+Planted faults in run F: `cc_halved` (Miller capacitor halved) fails `loop_pm` at every corner (34.9
+to 43.2°), as it must. `ring_en_stuck_high` keeps three wavefronts and prints f_high of 234.7, 170.1
+and 187.5 MHz at tt, ss_cold and ss_hot, but its run at ff_cold stops at 21 ns with the same NaN, so
+the fault is not shown caught at every corner and stands in `signoff/pending`; `comp_tail_removed`
+can't show a pass turning into a fail while `carrier` misses at three corners, and stands in
+`signoff/pending`.
 
 Other figures at tt (run F): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.68 MHz, and the
-ring's supply current 155.9 µA forced high and 94.2 µA forced low, rank A 202 µA from `vddd`
-(vco bench); duty gain 0.506 per unit of u and input offset 0.73 mV; forced codes 2.41 and 24.00 per clock, and 7.83, 13.23 and 18.71 at u = −0.5, 0 and +0.5. In the
-same vco run at tt the one-phase period of the earlier bench gives 77.497 MHz against the
-all-phase rate's 77.489 MHz. The OTA's systematic input offset is −0.05 mV at tt (a follower loaded
-by `intnet` and `comp`, hand run).
+ring's supply current 155.9 µA forced high and 94.2 µA forced low, rank A 202 µA from `vddd` (vco
+bench); duty gain 0.506 per unit of u and input offset 0.73 mV; forced codes 2.41 and 24.00 per
+clock, and 7.83, 13.23 and 18.71 at u = −0.5, 0 and +0.5. In the same vco run at tt the one-phase
+period of the earlier bench gives 77.497 MHz against the all-phase rate's 77.489 MHz. The OTA's
+systematic input offset is −0.05 mV at tt (a follower loaded by `intnet` and `comp`, hand run).
 
 ![duty and INL at tt](doc/duty_tt.png)
 
