@@ -54,18 +54,20 @@ other runs (the tighter carrier run with run F), so their elapsed time overstate
        4 at 1e-4). Fails the rule: see below
    * - startup
      - settle_us (≤ 5 µs)
-     - STARTUP_SHARED
-     - STARTUP_TIGHT
-     - STARTUP_DIFF (0.5)
-     - STARTUP_CPU
-     - STARTUP_RUN
+     - 0.2616
+     - 0.2616
+     - 0.0000 (0.5)
+     - 1430, 1133 elapsed
+     - run F at tt, and ``signoff sim`` at tt in a copy of the tree of f122f1e; the figure is the end
+       of the reset sequence, which both runs reach settled
    * - convert
      - code_error_pct_fs (≤ 2 % of full scale)
-     - CONVERT_SHARED
-     - CONVERT_TIGHT
-     - CONVERT_DIFF (0.2)
-     - CONVERT_CPU
-     - CONVERT_RUN
+     - 0.4726
+     - 0.1274
+     - 0.345 (0.2)
+     - 2440, 4610 CPU
+     - run F at tt, and ``signoff sim`` at tt in a copy of the tree of f122f1e. Fails the rule:
+       see below
 
 The duty INL at reltol 1e-3 is set by numerical jitter, not by the circuit. The duty of single
 periods scatters by 0.007 to 0.023 % of period (about 10 ps) at reltol 1e-3 and by 0.0003 to
@@ -81,3 +83,10 @@ sign-off at reltol 1e-3 therefore carry about ±0.007 % of numerical scatter, an
 accuracy rule; it stands in ``signoff/pending`` (``duty_numerical_floor``). A duty bench at reltol
 1e-4 with 2 to 4 counted periods costs about as much as the present one (1398 CPU-s with four), but
 leaves the single set of settings, and needs its own check at 1e-5.
+
+The convert bench fails the rule too. At reltol 1e-4 the forced-high code rises from 24.00 to 24.35
+a clock (the ring runs 1.5 % faster, as the plan's accuracy budget expects), the forced-low code
+stays at 2.41, and the codes at u = −0.5, 0 and +0.5 lie −0.09, −0.01 and +0.13 % of full scale from
+their line, against +0.10, +0.08 and +0.47 % at the shared settings. Both figures meet the row, but
+they differ by 0.345 % of full scale against the 0.2 % allowed: at the shared settings part of the
+error at u = +0.5 is numerical. It stands in ``signoff/pending`` (``convert_numerical_floor``).

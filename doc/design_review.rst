@@ -163,7 +163,8 @@ runs that ``doc/failures.rst`` names.
      - medium
      - One set of settings (``benches/settings.spice``) in every transient bench; each bench's figure
        checked once against reltol ten times tighter.
-     - ``doc/accuracy.rst`` (``make accuracy``).
+     - ``doc/accuracy.rst`` (``make accuracy``): loop, vco, carrier and startup meet the rule; duty
+       and convert do not, and stand in ``signoff/pending``.
    * - D8
      - The duty INL sat near its numerical floor, averaged over two or three periods.
      - medium
