@@ -46,8 +46,9 @@ on a clean clone of commit f122f1e.
 | model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
 
-The duty INL at the shared integration settings carries about ±0.007 % of numerical scatter
-(`doc/accuracy.rst`), so the duty rows are read with that in mind. The misses at ss_cold (duty
+The duty INL at the shared integration settings carries about ±0.007 % of numerical scatter, and
+the convert figure at tt falls from 0.47 to 0.13 % of full scale at reltol 1e-4 (`doc/accuracy.rst`);
+both benches fail the accuracy rule and are read with that in mind. The misses at ss_cold (duty
 INL, duty gain 0.524 and offset 9.1 mV, and with them the function row) come from the DAC switch to
 `vrefh`, which is nearly off at 1.08 V and −20 °C; the carrier misses at the three outer corners
 come from the spread of the hysteresis and the loop delay, which the 3-bit trim can't reach. The
