@@ -40,8 +40,8 @@ ACCURACY_BENCHES := loop vco carrier duty startup convert
 accuracy: netlist
 	rm -rf $(ACCURACY) && mkdir -p $(ACCURACY)
 	rsync -a --exclude build --exclude .git ./ $(ACCURACY)/tree/
-	sed -i 's/reltol=1e-3/reltol=1e-4/' $(ACCURACY)/tree/benches/settings.spice
-	grep -q 'reltol=1e-4' $(ACCURACY)/tree/benches/settings.spice
+	sed -i 's/reltol=1e-4/reltol=1e-5/' $(ACCURACY)/tree/benches/settings.spice
+	grep -q 'reltol=1e-5' $(ACCURACY)/tree/benches/settings.spice
 	$(MAKE) -C $(ACCURACY)/tree netlist
 	for bench in $(ACCURACY_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(ACCURACY)/shared-$$bench > $(ACCURACY)/shared-$$bench.log 2>&1 & \

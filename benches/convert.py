@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import vco
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,10 +15,16 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs
 STAGES = 31
 CLOCK_PERIOD = 5e-9
 FIRST_EDGE = 1.2e-9
-SETTLE_CLOCKS = 12
-FORCED_CLOCKS = 16
+SETTLE_CLOCKS = 8
+FORCED_CLOCKS = 8
 VCM = 0.3
+# trial delays of rank A's sampling instant behind the clk crossing
+SAMPLING_DELAY_MAX = 1e-9
+SAMPLING_DELAY_STEP = 5e-12
 FULL_SCALE = 0.25
+# integrator output held while the operating point is solved, above the comparator's upper
+# threshold at every corner, so that the comparator's state is unique
+VINT_START = 0.35
 SAMPLES = " ".join(f"a{k}" for k in range(STAGES))
 
 
@@ -35,15 +42,17 @@ def segments(clocks):
 def deck(name, force, level, u, clocks):
     """One run from a computed operating point.
 
-    The ring's phases and the integrator output are held by .ic while the operating point is
-    solved, so the VCO bias, the OTA and every device's inner charge start settled; only the
-    modulator's first periods and rank A's first samples remain to settle.
+    The ring's phases, the integrator output and the OTA's summing node are held by .ic while the
+    operating point is solved, so the VCO bias, the OTA (its inputs balanced) and every device's
+    inner charge start settled; only the modulator's first periods, the bias lines' answer to the
+    running ring and rank A's first samples remain to settle.
     """
     stop = FIRST_EDGE + (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD
     wavefront = " ".join(
         f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
     )
     saved = " ".join(f"v({net})" for net in SAMPLES.split())
+    saved += " " + " ".join(f"v(xdut.ph{k})" for k in range(STAGES))
     return f"""convert run {name}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -77,7 +86,7 @@ xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 + pwm vdd vddd 0 seivco
 
 .ic {wavefront}
-.ic v(xdut.xadsm.vint)=0.25
+.ic v(xdut.xadsm.vint)={VINT_START} v(xdut.xadsm.xintegrator.vsum)={VCM}
 .options noinit
 .save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .control
@@ -129,27 +138,88 @@ def codes(waves, threshold):
     return edges[1:], measure.popcount_codes(samples[1:] ^ samples[:-1])
 
 
-def mean_code(waves, threshold, whole_periods):
-    """Mean code; over whole carrier periods, each clock weighted by its share of the window.
+def mean_code(waves, threshold):
+    """Mean code of every counted clock: the forced runs' count, which the rate replaces."""
+    _, values = codes(waves, threshold)
+    if len(values) < 2:
+        raise measure.MeasureError("fewer than two counted clocks")
+    return float(values.mean()), len(values)
 
-    The code at edge n counts the transitions since edge n - 1, so a clock whose interval holds a
-    window end counts in proportion to the part inside.
+
+def sampling_delay(ring, edges, values):
+    """Delay of rank A's sampling instant behind the clk crossing, found from its own codes.
+
+    The delay is the middle of the first run of trial delays at which the ring's transitions
+    between the delayed clock edges match rank A's codes best. Returns the delay and the
+    transitions by which the codes still differ from the ring there.
+    """
+    trials = np.arange(0, SAMPLING_DELAY_MAX, SAMPLING_DELAY_STEP)
+    mismatch = np.array([
+        np.sum(np.abs(values - np.diff(np.searchsorted(ring, edges + delay)))) for delay in trials
+    ])
+    best = np.flatnonzero(mismatch == mismatch.min())
+    run = best[:np.argmax(np.diff(np.append(best, best[-1] + 2)) > 1) + 1]
+    return float(trials[run].mean()), int(mismatch.min())
+
+
+def whole_period_code(waves, threshold):
+    """Mean code over the whole carrier periods inside the counted clocks.
+
+    The window runs from the first to the last rising edge of vctl among the counted clocks. The
+    clocks wholly inside it count with rank A's codes. Each of the two clocks cut by a window end
+    holds part of a fast and part of a slow stretch of the ring, so a share of its code would be
+    wrong by up to a quarter of the code span; its part inside the window counts instead the ring's
+    transitions there (the interpolated crossings of all 31 phases, up to rank A's sampling
+    instant), which is what rank A would have counted had it sampled at the carrier edge. Returns
+    the mean code, the clocks in the window, the sampling delay and the transitions by which rank
+    A's codes differ from the ring's over all counted clocks.
     """
     edges, values = codes(waves, threshold)
     if len(values) < 2:
         raise measure.MeasureError("fewer than two counted clocks")
-    if not whole_periods:
-        return float(values.mean()), len(values)
     time = waves["time"]
     rising = measure.crossings(time, measure.trace(waves, "v(xdut.vctl)"), threshold, +1)
     rising = rising[(rising >= edges[0]) & (rising <= edges[-1])]
     if len(rising) < 2:
         raise measure.MeasureError("fewer than two carrier edges in the counting window")
-    starts = edges[:-1]
-    ends = edges[1:]
-    inside = np.clip(np.minimum(ends, rising[-1]) - np.maximum(starts, rising[0]), 0, None)
-    weights = inside / (ends - starts)
-    return float(np.sum(weights * values[1:]) / np.sum(weights)), float(np.sum(weights))
+    first, last = rising[0], rising[-1]
+    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
+    ring = vco.transitions(time, levels, threshold)
+    # codes() pairs each code with the later of its two clock edges; take the earlier one too
+    clk = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
+    index = int(np.searchsorted(clk, edges[0]))
+    clock_edges = clk[index - 1:index + len(values)]
+    delay, mismatch = sampling_delay(ring, clock_edges, values)
+    instants = clock_edges + delay
+    # values[n] counts the ring's transitions between instants[n] and instants[n + 1]
+    whole = (instants[:-1] >= first) & (instants[1:] <= last)
+    if not np.any(whole):
+        raise measure.MeasureError("no whole clock between two carrier edges")
+    inner = np.flatnonzero(whole)
+    inner_start, inner_end = instants[inner[0]], instants[inner[-1] + 1]
+
+    def ring_count(start, stop):
+        return int(np.count_nonzero((ring >= start) & (ring < stop)))
+
+    total = ring_count(first, inner_start) + int(np.sum(values[whole])) + ring_count(inner_end, last)
+    return total / ((last - first) / CLOCK_PERIOD), (last - first) / CLOCK_PERIOD, delay, mismatch
+
+
+def forced_code(waves, threshold):
+    """Code of a forced run from the transition rate of all 31 phases over the counted clocks.
+
+    Full scale may be taken as the frequency span between the VCO forced low and forced high: a
+    clock holds 2 * 31 * f * T transitions on average, free of the one-transition quantisation
+    of a count over a few clocks.
+    """
+    time = waves["time"]
+    edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
+    if len(edges) < SETTLE_CLOCKS + 2:
+        raise measure.MeasureError(f"{len(edges)} clock edges, {SETTLE_CLOCKS + 2} needed")
+    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
+    frequency, _, _ = vco.transition_rate(vco.transitions(time, levels, threshold),
+                                          edges[SETTLE_CLOCKS - 1], time[-1])
+    return 2 * STAGES * frequency * CLOCK_PERIOD
 
 
 def power_mw(waves, clocks):
@@ -179,7 +249,15 @@ def main():
         waves = measure.read_raw(run / f"{name}.raw")
         threshold = measure.trace(waves, "v(vddd)")[-1] / 2
         try:
-            results[name] = mean_code(waves, threshold, whole_periods=not name.startswith("forced"))
+            if name.startswith("forced"):
+                counted, clocks_counted = mean_code(waves, threshold)
+                print(f"# {name}: mean counted code {counted:.4f} over {clocks_counted} clocks")
+                results[name] = (forced_code(waves, threshold), clocks_counted)
+            else:
+                code, window, delay, missed = whole_period_code(waves, threshold)
+                print(f"# {name}: rank A samples {1e12 * delay:.0f} ps after the clk crossing; its codes "
+                      f"differ from the ring's transitions by {missed} over the counted clocks")
+                results[name] = (code, window)
         except measure.MeasureError as error:
             print(f"# {name}: {error}")
             results[name] = (float("nan"), 0)

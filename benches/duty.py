@@ -16,9 +16,12 @@ STAGES = 31
 VCM = 0.3
 FULL_SCALE = 0.25
 INPUTS = [-0.5 + 0.125 * k for k in range(9)]
-SETTLE_PERIODS = 4
-PERIODS = 16
+SETTLE_PERIODS = 3
+PERIODS = 4
 IRREGULAR = 0.1
+# integrator output held while the operating point is solved, above the comparator's upper
+# threshold at every corner, so that the comparator's state is unique
+VINT_START = 0.35
 
 # pauses of the transient while it counts carrier edges
 PAUSE = 5e-9
@@ -27,7 +30,12 @@ LONGEST = 20e-6
 
 
 def deck(index, u, periods, settle, settings):
-    """One input from the same charged start, run until settle + periods whole periods are seen."""
+    """One input from a solved operating point, run until settle + periods whole periods are seen.
+
+    The ring's phases (one wavefront), the integrator output and the OTA's summing node are held by
+    .ic while the operating point is solved: the VCO bias and the OTA start settled, the OTA's inputs
+    balanced, and the first edge comes within a half period.
+    """
     edges = settle + periods + 1
     single_wavefront = " ".join(f"v(ph{k})={{vdd}}" if k % 2 else f"v(ph{k})=0" for k in range(STAGES))
     phases = " ".join(f"ph{k}" for k in range(STAGES))
@@ -54,8 +62,9 @@ xvco vctl vctlb ring_en ibias
 + {phases}
 + vdd 0 vco
 
-.ic v(vdd)={{vdd}} v(vddd)={{vddd}}
 .ic {single_wavefront}
+.ic v(xadsm.vint)={VINT_START} v(xadsm.xintegrator.vsum)={VCM}
+.options noinit
 
 .save v(vctl) v(vdd)
 .control
@@ -64,7 +73,7 @@ let limit = {PAUSE:.3e}
 let counted = 0
 let idle = 0
 stop when time > $&limit
-tran 0.1n {LONGEST:.3e} uic
+tran 0.1n {LONGEST:.3e}
 
 * Each pause counts the rising edges at vctl so far, and the run ends once it holds enough:
 * every corner's carrier gets the same count of whole periods. Until the period is known the
@@ -114,7 +123,9 @@ write duty{index}.raw v(vctl) v(vdd)
 
 def failed(log):
     text = log.read_text(errors="replace").lower()
-    return any(sign in text for sign in ("timestep too small", "simulation(s) aborted", "error:", "fatal"))
+    # a failed operating point falls back to a transient one from zero: no settled start
+    signs = ("timestep too small", "simulation(s) aborted", "error:", "fatal", "transient op", "stepping failed")
+    return any(sign in text for sign in signs)
 
 
 def run_input(run, index, u, periods, settle, settings):

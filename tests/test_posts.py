@@ -53,43 +53,68 @@ def add_rank_a(waves, time, clock, code_of_clock):
         waves[f"v(a{k})"] = np.where(levels[index, k], 1.2, 0.0)
 
 
-def test_mean_code_over_whole_carrier_periods():
+def modulated_ring(clock, clocks, carrier, duty, fast, slow, delay, step=10e-12):
+    """A 31-stage ring whose wavefront moves fast transitions a clock while vctl is high and slow
+    ones while it is low, with rank A sampling it delay after each rising clock edge.
+
+    Returns the waves and the time of every ring transition.
+    """
+    time = np.arange(0, clocks * clock, step)
+    vctl_high = ((time + 0.3 * carrier) % carrier) < duty * carrier
+    rate = np.where(vctl_high, fast, slow) / clock
+    position = np.concatenate([[0.0], np.cumsum(rate[:-1] * step)])
+    moves = np.floor(position).astype(int)
+    transitions = np.interp(np.arange(1, moves[-1] + 1), position, time)
+    waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0),
+             "v(xdut.vctl)": np.where(vctl_high, 1.2, 0.0)}
+    start = np.array([k % 2 for k in range(31)], dtype=bool)
+    # transition j toggles stage j mod 31
+    level = np.array([start[k] ^ (((moves - k - 1) // 31 + 1) % 2 == 1) for k in range(31)])
+    for k in range(31):
+        waves[f"v(xdut.ph{k})"] = np.where(level[k], 1.2, 0.0)
+    edges = np.arange(clock, clocks * clock, clock)
+    sampled = np.searchsorted(time, edges + delay)
+    held = np.searchsorted(edges, time, side="right") - 1
+    for k in range(31):
+        samples = np.append(start[k], level[k][np.minimum(sampled, len(time) - 1)])
+        waves[f"v(a{k})"] = np.where(samples[held + 1], 1.2, 0.0)
+    return waves, transitions
+
+
+def test_whole_period_code_counts_the_ring_between_carrier_edges():
     clock = 5e-9
-    time = np.arange(0, 200 * clock, clock / 20)
-    waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
-    add_rank_a(waves, time, clock, lambda n: 10 if n % 2 == 0 else 14)
-    carrier = 8 * clock
-    waves["v(xdut.vctl)"] = np.where(((time + 1e-9) % carrier) < carrier / 2, 1.2, 0.0)
-    code, clocks = convert.mean_code(waves, 0.6, whole_periods=True)
-    assert code == pytest.approx(12.0, abs=1e-3)
-    # whole carrier periods of eight clocks each
-    assert clocks / 8 == pytest.approx(round(clocks / 8), abs=0.01)
-    forced, _ = convert.mean_code(waves, 0.6, whole_periods=False)
-    assert forced == pytest.approx(12.0, abs=0.05)
+    waves, transitions = modulated_ring(clock, 60, carrier=6.3 * clock, duty=0.4, fast=24.0,
+                                        slow=2.4, delay=0.2e-9)
+    code, window, delay, mismatch = convert.whole_period_code(waves, 0.6)
+    time = waves["time"]
+    rising = measure.crossings(time, waves["v(xdut.vctl)"], 0.6, +1)
+    edges, _ = convert.codes(waves, 0.6)
+    rising = rising[(rising >= edges[0]) & (rising <= edges[-1])]
+    inside = np.count_nonzero((transitions >= rising[0]) & (transitions < rising[-1]))
+    assert window == pytest.approx((rising[-1] - rising[0]) / clock)
+    assert code == pytest.approx(inside / window, abs=1.5 / window)
+    assert delay == pytest.approx(0.2e-9, abs=0.05e-9)
+    assert mismatch == 0
+    # the law: slow + duty * (fast - slow) transitions a clock
+    assert code == pytest.approx(2.4 + 0.4 * 21.6, abs=0.1)
 
 
-def test_mean_code_needs_carrier_edges():
+def test_whole_period_code_needs_carrier_edges():
+    clock = 5e-9
+    waves, _ = modulated_ring(clock, 40, carrier=6.3 * clock, duty=0.4, fast=24.0, slow=2.4,
+                              delay=0.2e-9)
+    waves["v(xdut.vctl)"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        convert.whole_period_code(waves, 0.6)
+
+
+def test_mean_code_of_a_forced_run():
     clock = 5e-9
     time = np.arange(0, 60 * clock, clock / 20)
-    waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0),
-             "v(xdut.vctl)": np.zeros_like(time)}
-    add_rank_a(waves, time, clock, lambda n: 0)
-    with pytest.raises(measure.MeasureError):
-        convert.mean_code(waves, 0.6, whole_periods=True)
-
-
-def test_mean_code_weights_the_window_ends():
-    clock = 5e-9
-    settle = convert.SETTLE_CLOCKS
-    time = np.arange(0, (settle + 28) * clock, clock / 200)
     waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
-    # one odd clock right at the window's start: with weights it counts only a quarter
-    add_rank_a(waves, time, clock, lambda n: 31 if n == settle + 2 else 10)
-    carrier = 10 * clock
-    waves["v(xdut.vctl)"] = np.where(((time - (settle + 1.75) * clock) % carrier) < carrier / 2, 1.2, 0.0)
-    code, clocks = convert.mean_code(waves, 0.6, whole_periods=True)
-    assert clocks == pytest.approx(20.0, abs=0.01)
-    assert code == pytest.approx(10 + 21 * 0.25 / 20, abs=0.01)
+    add_rank_a(waves, time, clock, lambda n: 10 if n % 2 == 0 else 14)
+    code, clocks = convert.mean_code(waves, 0.6)
+    assert code == pytest.approx(12.0, abs=0.1)
 
 
 def test_codes_difference_rank_a():
@@ -103,6 +128,26 @@ def test_codes_difference_rank_a():
     # its code counts the phases that moved since the edge before
     assert list(values) == [n % 7 for n in range(settle + 1, settle + 1 + len(values))]
     assert edges[0] == pytest.approx((settle + 1) * clock, abs=clock / 10)
+
+
+def test_forced_code_from_the_transition_rate():
+    clock = 5e-9
+    spacing = 0.2e-9
+    period = 2 * 31 * spacing
+    time = np.arange(0, (convert.SETTLE_CLOCKS + 10) * clock, spacing / 10)
+    waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
+    for k in range(31):
+        waves[f"v(xdut.ph{k})"] = np.where(((time - k * spacing) % period) < period / 2, 1.2, 0.0)
+    # one transition every spacing: clock / spacing transitions a clock
+    assert convert.forced_code(waves, 0.6) == pytest.approx(clock / spacing, rel=1e-3)
+
+
+def test_forced_code_needs_the_settling_clocks():
+    clock = 5e-9
+    time = np.arange(0, convert.SETTLE_CLOCKS * clock, clock / 20)
+    waves = {"time": time, "v(clk)": np.where((time % clock) < clock / 2, 1.2, 0.0)}
+    with pytest.raises(measure.MeasureError):
+        convert.forced_code(waves, 0.6)
 
 
 def test_force_release_needs_the_modulator_after_it():
