@@ -16,7 +16,7 @@ STAGES = 31
 VCM = 0.3
 FULL_SCALE = 0.25
 INPUTS = [-0.5 + 0.125 * k for k in range(9)]
-SETTLE_PERIODS = 3
+SETTLE_PERIODS = 2
 PERIODS = 4
 IRREGULAR = 0.1
 # integrator output held while the operating point is solved, above the comparator's upper

@@ -125,9 +125,54 @@ Carrier spread over the corners
 Duty windows at ss_hot
    The duty bench held each input for a time sized for a carrier of about 30 MHz. At ss_hot the
    carrier is 22.6 MHz, six of the nine windows held fewer than two whole periods after settling, and
-   the bench printed its failing figure. Fix: each input runs on its own until it has seen 4 settling
-   and 16 counted whole periods, whatever the corner's carrier (0.0139 % at ss_hot in run F). The
-   count passes the twice-the-count check but not the tighter-settings one (``doc/accuracy.rst``).
+   the bench printed its failing figure. Fix: each input runs on its own until it has seen its
+   settling and counted whole periods, whatever the corner's carrier.
+
+Numerical error at reltol 1e-3
+   At the shared settings of run F (gear, reltol 1e-3) the duty and convert figures moved by more
+   than the accuracy rule allows when reltol was divided by ten (``doc/accuracy.rst``). Hand runs at
+   tt of the same benches in copies of the tree with other settings, everything else equal:
+
+   - f_high of the vco bench: 77.489 MHz at reltol 1e-3, 78.207 with a 25 ps step limit, 78.303
+     with ``trtol=1``, 78.329 at 1e-4 and 78.403 at 1e-5 (213, 389, 404, 482 and 927 CPU-s; the
+     second to fifth on a loaded machine).
+   - Mean duty of 8 periods after 4 settling ones from a charged start, at u = −0.375 and +0.375:
+     30.88253 and 68.80594 % at 1e-3, 30.85914 and 68.78913 % with the 25 ps step limit, 30.87013
+     and 68.80231 % with ``trtol=1``, 30.87118 and 68.80294 % at 1e-4, 30.87437 and 68.80617 % at
+     1e-5 (180, 471, 411, 504 and 925 CPU-s for the two). At 1e-4 both sit 0.0032 % below 1e-5, an
+     offset that the INL's best-fit line removes; at 1e-3 the two errors differ by 0.008 %, which
+     it does not.
+   - Duty of single settled periods scatters by about ±0.003 % at 1e-4 and ±0.0003 % at 1e-5.
+
+   Cause: reltol 1e-3 lets the ring's stage delays and the integrator's threshold crossings carry
+   errors that differ from input to input; a step limit alone makes them worse, a tighter truncation
+   tolerance alone does not reach 1e-4 for less cost. Fix: the shared settings are gear and reltol
+   1e-4, in every transient bench; each bench's figure is checked against 1e-5.
+
+Duty start kicked by the held integrator output
+   With only ``vint`` held by ``.ic`` while the operating point was solved, the OTA's inputs were
+   left unbalanced (``vsum`` off ``vcm``), its first stage sat at a rail, and at release ``vint``
+   swung to 0.8 V; the first carrier edge at u = −0.5 came after 87 ns (hand run at tt, reltol
+   1e-4). Fix: ``vsum`` is held at ``vcm`` too, so the OTA starts balanced; the first edge then
+   comes within 11 to 29 ns at tt. Single-period duties at reltol 1e-5 show the modulator settled
+   from the third period after the first rising edge at every input (at u = +0.5: 75.11493,
+   75.12374, 75.11914, then 75.119 ± 0.0003 %). The bench lets 2 periods settle and counts 4: at
+   1e-5 the INL reads 0.01207 % after 2 settling periods and 0.01183 % after 3, 0.0002 % apart,
+   and the bench runs one period less an input (``doc/accuracy.rst``).
+
+Convert window ends weighted by their share
+   The convert post averaged the codes over whole carrier periods by weighting each of the two
+   clocks cut by a window end with the share of its time inside. Such a clock holds a slow and a
+   fast stretch of the ring, so its share of transitions is not its share of time: the error is up
+   to a quarter of the code span at each end, about 0.25 % of full scale a clock end over 40
+   clocks, and it changes from run to run with the carrier's phase to the clock. On synthetic
+   waves of a known ring (``tests/test_posts.py``) it read 11.023, 10.979 and 11.129 for 11.043,
+   11.036 and 11.033. Two convert runs at tt and reltol 1e-4 that differed in their start and
+   settling (12 clocks from ``vint`` alone held, 8 from the balanced start) gave 0.13 and 1.10 % of
+   full scale; their weighted means at u = +0.5 differed by 0.196 codes over 34.1 and 27.3
+   clocks, within what the weighting's error allows, so neither figure can be trusted. Fix: the clocks wholly inside
+   the window count with rank A's codes, and the two cut clocks count the ring's own transitions
+   between the carrier edge and rank A's sampling instant, which the post finds from the codes.
 
 Converter start
    The convert runs started with ``uic`` and settled for 24 clocks, because the VCO bias took about

@@ -124,24 +124,37 @@ make plots        # the plots in doc/, from the last sign-off run
 ## Benches
 
 Every transient bench takes its integration settings from `benches/settings.spice` (gear, reltol
-1e-3, steps of at most 0.1 ns), and every bench that clocks rank A takes its clock from
+1e-4, steps of at most 0.1 ns), and every bench that clocks rank A takes its clock from
 `benches/clock.spice`: a 50 Ω source into a 100 fF pad node and a kit buffer, as the chip is clocked.
+Each bench's main figure is checked once against reltol 1e-5 (`doc/accuracy.rst`).
 
 | Bench | Circuit | Run | Figures |
 |---|---|---|---|
 | loop | ota, intnet, comp, dacsw | AC loop gain at `vint` by two injections, an inductor across C_int for the DC point | unity_mhz, pm_deg, dc_gain_db |
 | vco | vco, clocked rank A, the modulator's drivers | three wavefronts with `ring_en` low, released at 10 ns, forced high, then low at 53 ns; 124 ns | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
 | carrier | adsm, vco | u = 0 from a charged start, 180 ns, periods after 60 ns | fc_mhz |
-| duty | adsm, vco | nine inputs from −0.5 to +0.5, one run each in parallel, each until 4 settling and 16 counted whole periods are seen | inl_pct, gain, offset_mv |
+| duty | adsm, vco | nine inputs from −0.5 to +0.5, one run each in parallel from a solved operating point, each until 2 settling and 4 counted whole periods are seen | inl_pct, gain, offset_mv |
 | startup | seivco | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 360 ns | settle_us |
-| convert | seivco | five runs in parallel from a solved operating point: forced low and forced high (16 counted clocks), u = −0.5, 0, +0.5 (40 counted clocks), each after 12 settling clocks | code_error_pct_fs, power_mw |
+| convert | seivco | five runs in parallel from a solved operating point: forced low and forced high (8 counted clocks), u = −0.5, 0, +0.5 (32 counted clocks), each after 8 settling clocks | code_error_pct_fs, power_mw, code_low, code_high |
 
 The vco bench takes each frequency from the transition rate of all 31 phases: the interpolated
 mid-supply crossings of every phase, both directions, over a window of a multiple of four
-transition spacings. A window then needs no whole period of the slow ring. In the convert bench the
-mean code is taken over whole carrier periods, with the clocks at the window's ends weighted by the
-share that lies inside; the CI runs count 40 clocks an input and `make convert-long` the 150 of the
-model agreement row.
+transition spacings. A window then needs no whole period of the slow ring.
+
+The duty and convert runs start from a solved operating point in which `.ic` holds the ring's
+phases (one wavefront), the integrator output (0.35 V, above the comparator's upper threshold, so
+its state is unique) and the OTA's summing node (at `vcm`, so the OTA starts balanced); the bias
+circuits then start settled and the first carrier edge comes within half a period.
+
+In the convert bench, full scale is the frequency span between the VCO forced low and forced high,
+as the specification allows: `code_low` and `code_high` are 2·31·f·T, from the transition rate of
+all phases over the counted clocks, free of the one-transition quantisation of a short count (the
+post prints the counted mean codes beside them). The codes at u = −0.5, 0 and +0.5 are rank A's,
+averaged over the whole carrier periods inside the counted clocks: the clocks wholly inside the
+window count with their codes, and the two clocks cut by the window's ends count the ring's
+transitions (all phases' interpolated crossings) between the carrier edge and rank A's sampling
+instant, which the post finds from the codes themselves. The CI runs count 32 clocks an input and
+`make convert-long` the 150 of the model agreement row.
 
 ## Simulation cost
 
