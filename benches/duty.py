@@ -16,8 +16,8 @@ STAGES = 31
 VCM = 0.3
 FULL_SCALE = 0.25
 INPUTS = [-0.5 + 0.125 * k for k in range(9)]
-SETTLE_PERIODS = 2
-PERIODS = 4
+SETTLE_PERIODS = 1
+PERIODS = 2
 IRREGULAR = 0.1
 # integrator output held while the operating point is solved, above the comparator's upper
 # threshold at every corner, so that the comparator's state is unique

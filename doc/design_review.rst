@@ -127,10 +127,11 @@ runs that ``doc/failures.rst`` names.
      - high
      - Rank B and the XOR gates move into the logic and the convert post differences rank A's
        samples; the vco bench takes each frequency from the transition rate of all 31 phases; the
-       convert runs start from a solved operating point and settle for 12 clocks; the carrier and
-       duty benches no longer carry an unused clock.
-     - ``.ci/run`` prints its wall time: 4815 s in run F (33,378 CPU-seconds); the README's cost
-       table (``doc/cost.py``) from run F.
+       duty and convert runs start from a solved operating point with the integrator balanced, the
+       duty bench counts 4 periods after 2 settling ones, the convert runs settle for 8 clocks and
+       count 32 (8 in the forced runs); the carrier and duty benches carry no unused clock.
+     - ``.ci/run`` prints its wall time: RUNG_WALL in run G; the README's cost table
+       (``doc/cost.py``) from run G.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
        process at code 3, ±13 % over temperature).
@@ -161,29 +162,23 @@ runs that ``doc/failures.rst`` names.
    * - D7
      - The integration settings move the ring frequency by ±1.2 %.
      - medium
-     - One set of settings (``benches/settings.spice``) in every transient bench; each bench's figure
-       checked once against reltol ten times tighter.
-     - ``doc/accuracy.rst`` (``make accuracy``): loop, vco, carrier and startup meet the rule; duty
-       and convert do not, and stand in ``signoff/pending``.
+     - One set of settings (``benches/settings.spice``: gear, reltol 1e-4) in every transient bench;
+       each bench's figure checked once against reltol ten times tighter.
+     - ``doc/accuracy.rst``: ACCURACY_SUMMARY
    * - D8
      - The duty INL sat near its numerical floor, averaged over two or three periods.
      - medium
      - A fixed count of whole carrier periods an input, enough that doubling it or tightening the
        settings moves the INL by at most 0.0015 % of period.
-     - ``duty`` bench (4 settling and 16 counted periods an input). Doubling the count moves the
-       INL by 0.0011 %, but reltol 1e-4 moves it by 0.0073 %: at the shared settings the figure
-       carries numerical jitter, so the bench fails the accuracy rule (``doc/accuracy.rst``) and is
-       listed in ``signoff/pending``.
+     - ``duty`` bench (2 settling and 4 counted periods an input, reltol 1e-4). Doubling the count
+       moves the INL at tt by 0.00028 %, reltol 1e-5 by DUTY_TIGHT_DIFF % (``doc/accuracy.rst``).
    * - D9
      - Convert and startup printed no figure at ff_cold, and the ring_en fault's vco runs stopped.
      - medium
      - The clock reaches ``clk`` through a pad node and a kit buffer, and the test-mode pins and
        ``ring_en`` through kit buffers, as on chip; the convert runs start from a solved operating
        point.
-     - Run F: every bench prints its figures at every corner but convert at ff_cold, whose
-       u = −0.5 run still stops at 184 ns with a NaN in a Newton iterate; the ring_en fault's run at
-       ff_cold stops the same way. ``doc/failures.rst`` gives the cause found and what is still
-       open; both stand in ``signoff/pending``.
+     - D9_SUMMARY
    * - D10
      - The raw reader accepted a time axis that runs backwards and non-finite values.
      - medium

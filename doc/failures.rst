@@ -107,7 +107,15 @@ Time step collapse in the convert and vco runs
    fault deck to 40 ns, 1 fF on its stacked nodes alone moves the stop to 12.3 ns; steps of 0.02 ns
    or reltol 1e-4 pass the fault's instant. Each moves the instant, so none is a fix.
    Floating-point trapping showed that the kit's PSP model raises invalid operations routinely, so
-   the device that returns the NaN was not found. Open, listed in ``signoff/pending``.
+   the device that returns the NaN was not found. A ``show all`` after the stop of the fault's
+   vco run at ff_cold (hand run) lists every device's operating values as NaN, since the whole
+   solution vector is, so it names no device either.
+
+   The shared settings then moved to reltol 1e-4 for accuracy (see below), not to pass these
+   stops. At 1e-4 the ring_en fault's vco run at ff_cold runs to its end (253.9 MHz, hand run) and
+   so do the five convert runs at ff_cold (hand run), as in the run named in the README. That is
+   the settings moving the instant again: the cause is not found, and a stop may come back at
+   another instant or corner. Open, listed in ``signoff/pending`` (``nan_stops``).
 
 Ring released too early after power-up
    With ``ring_en`` released 20 clocks after the supply ramp, the start-up bench never saw one settled
@@ -156,9 +164,10 @@ Duty start kicked by the held integrator output
    1e-4). Fix: ``vsum`` is held at ``vcm`` too, so the OTA starts balanced; the first edge then
    comes within 11 to 29 ns at tt. Single-period duties at reltol 1e-5 show the modulator settled
    from the third period after the first rising edge at every input (at u = +0.5: 75.11493,
-   75.12374, 75.11914, then 75.119 ± 0.0003 %). The bench lets 2 periods settle and counts 4: at
-   1e-5 the INL reads 0.01207 % after 2 settling periods and 0.01183 % after 3, 0.0002 % apart,
-   and the bench runs one period less an input (``doc/accuracy.rst``).
+   75.12374, 75.11914, then 75.119 ± 0.0003 %), but the INL hardly sees it: at 1e-5 it reads
+   0.01199, 0.01231 and 0.01172 % over 2 periods after 1, 2 and 3 settling ones, and 0.01186,
+   0.01207 and 0.01183 % over 4. The bench lets 1 period settle and counts 2, which the accuracy
+   rule's count and settings checks accept (``doc/accuracy.rst``), to keep CI within its time.
 
 Convert window ends weighted by their share
    The convert post averaged the codes over whole carrier periods by weighting each of the two

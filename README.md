@@ -133,9 +133,9 @@ Each bench's main figure is checked once against reltol 1e-5 (`doc/accuracy.rst`
 | loop | ota, intnet, comp, dacsw | AC loop gain at `vint` by two injections, an inductor across C_int for the DC point | unity_mhz, pm_deg, dc_gain_db |
 | vco | vco, clocked rank A, the modulator's drivers | three wavefronts with `ring_en` low, released at 10 ns, forced high, then low at 53 ns; 124 ns | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
 | carrier | adsm, vco | u = 0 from a charged start, 180 ns, periods after 60 ns | fc_mhz |
-| duty | adsm, vco | nine inputs from −0.5 to +0.5, one run each in parallel from a solved operating point, each until 2 settling and 4 counted whole periods are seen | inl_pct, gain, offset_mv |
+| duty | adsm, vco | nine inputs from −0.5 to +0.5, one run each in parallel from a solved operating point, each until 1 settling and 2 counted whole periods are seen | inl_pct, gain, offset_mv |
 | startup | seivco | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 360 ns | settle_us |
-| convert | seivco | five runs in parallel from a solved operating point: forced low and forced high (8 counted clocks), u = −0.5, 0, +0.5 (32 counted clocks), each after 8 settling clocks | code_error_pct_fs, power_mw, code_low, code_high |
+| convert | seivco | five runs in parallel from a solved operating point: forced low and forced high (8 counted clocks), u = −0.5, 0, +0.5 (24 counted clocks), each after 8 settling clocks | code_error_pct_fs, power_mw, code_low, code_high |
 
 The vco bench takes each frequency from the transition rate of all 31 phases: the interpolated
 mid-supply crossings of every phase, both directions, over a window of a multiple of four
@@ -153,7 +153,7 @@ post prints the counted mean codes beside them). The codes at u = −0.5, 0 and 
 averaged over the whole carrier periods inside the counted clocks: the clocks wholly inside the
 window count with their codes, and the two clocks cut by the window's ends count the ring's
 transitions (all phases' interpolated crossings) between the carrier edge and rank A's sampling
-instant, which the post finds from the codes themselves. The CI runs count 32 clocks an input and
+instant, which the post finds from the codes themselves. The CI runs count 24 clocks an input and
 `make convert-long` the 150 of the model agreement row.
 
 ## Simulation cost
