@@ -105,8 +105,9 @@ def run_segment(run, segment):
                               stderr=subprocess.STDOUT).returncode
     text = (run / f"{name}.log").read_text(errors="replace")
     failed = code != 0 or "simulation(s) aborted" in text or "interrupted" in text.lower()
-    # a failed operating point falls back to a transient one from zero: no settled start
-    if "transient op" in text.lower() or "stepping failed" in text.lower():
+    # a failed operating point falls back to a transient one from zero: no settled start; gmin
+    # stepping may fail before source stepping finds the point, which is then a good start
+    if "transient op" in text.lower() or "source stepping failed" in text.lower():
         print(f"# {name}: the operating point was not found")
         failed = True
     return name, failed

@@ -123,8 +123,10 @@ write duty{index}.raw v(vctl) v(vdd)
 
 def failed(log):
     text = log.read_text(errors="replace").lower()
-    # a failed operating point falls back to a transient one from zero: no settled start
-    signs = ("timestep too small", "simulation(s) aborted", "error:", "fatal", "transient op", "stepping failed")
+    # a failed operating point falls back to a transient one from zero: no settled start; gmin
+    # stepping may fail before source stepping finds the point, which is then a good start
+    signs = ("timestep too small", "simulation(s) aborted", "error:", "fatal", "transient op",
+             "source stepping failed")
     return any(sign in text for sign in signs)
 
 

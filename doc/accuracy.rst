@@ -27,11 +27,12 @@ CPU they needed.
      - Tighter run
 ACCURACY_ROWS
 
-Duty. The nine inputs run from a solved operating point (``doc/failures.rst``), let 2 whole periods
-settle and count 4. At reltol 1e-5 single settled periods agree to ±0.0003 % of period; at 1e-4
-they scatter by about ±0.003 %, but the mean over 4 periods carries little of it. Counts at tt from
-one run each (the first periods of a longer run are the run of the shorter count, up to the pauses
-that end it):
+Duty. The nine inputs run from a solved operating point (``doc/failures.rst``), let 1 whole period
+settle and count 2. At reltol 1e-5 single settled periods agree to ±0.0003 % of period; at 1e-4
+they scatter by about ±0.003 %, but the INL carries little of it. INL at tt for other counts, each
+read from one longer run (the first periods of a longer run are the run of the shorter count, up to
+the pauses that end it: 3 settling and 4 counted periods gave 0.01129 % both as a run of its own
+and from the first periods of the run of 8):
 
 .. list-table::
    :header-rows: 1
@@ -39,24 +40,26 @@ that end it):
    * - Settling, counted periods
      - reltol 1e-4
      - reltol 1e-5
-   * - 2, 4 (the bench)
+   * - 1, 2 (the bench)
+     - 0.01177 %
+     - 0.01199 %
+   * - 1, 4
+     - 0.01164 %
+     - 0.01186 %
+   * - 1, 8
+     - 0.01132 %
+     -
+   * - 2, 4
      - 0.01161 %
      - 0.01207 %
-   * - 2, 8
-     - 0.01133 %
-     -
    * - 3, 4
      - 0.01129 %
      - 0.01183 %
-   * - 3, 8
-     - 0.01112 %
-     -
 
-The 1e-4 column is one hand run of the bench with 8 counted periods (2729 CPU-s), the 1e-5 column
+The 1e-4 column is one hand run with 3 settling and 8 counted periods (2729 CPU-s), the 1e-5 column
 one with 3 settling and 4 counted periods (2834 CPU-s), both ``signoff sim`` at tt in copies of the
-tree of 3d05fc9, where the bench let 3 periods settle, with only the counts and the settings
-changed. Doubling the count moves the INL by
-0.00028 %, the tighter settings by 0.00046 %; both are within 0.0015 %.
+tree of 3d05fc9 with only the counts and the settings changed. For the bench's count, doubling it
+moves the INL by 0.00013 % and the tighter settings by 0.00022 %; both are within 0.0015 %.
 
 Convert. Full scale comes from the transition rate of the forced runs and the input codes from
 whole carrier periods, counted exactly (``README.md``, Benches), so the figure carries no counting

@@ -4,9 +4,9 @@ Design failures
 Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
-benches then committed; E: ``.ci/run`` on a clean clone of 9089d55; F: ``.ci/run`` on a clean clone
-of f122f1e, the README's results; hand: ``signoff sim`` of one bench at one corner on the working
-tree of the commit named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
+benches then committed; E, F, G and H: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90
+and 684a855, H being the README's results; hand: ``signoff sim`` of one bench at one corner on the
+working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.
 
@@ -18,6 +18,13 @@ Run history
    every input run there had collapsed. The sampler then carried rank B and the XOR gates, the
    convert runs started with ``uic`` and settled for 24 clocks, the start-up bench ran 460 ns, and
    the vco bench 256 ns at reltol 1e-4.
+
+   Run G, the clean-clone CI of 5b7ae90 (shared settings at reltol 1e-4), was stopped by hand after
+   49 minutes: its twelve duty runs (2 settling and 4 counted periods an input) took 1358 to 1852
+   CPU-seconds each, which priced the whole run near 100 minutes. Four accuracy runs at reltol
+   1e-5 shared the machine with it at the lowest priority. Fix: the duty bench counts 2 periods
+   after 1 settling one, and the convert runs count 24 clocks (the duty count checked against
+   twice the count, both against reltol 1e-5: ``doc/accuracy.rst``).
 
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
@@ -168,6 +175,14 @@ Duty start kicked by the held integrator output
    0.01199, 0.01231 and 0.01172 % over 2 periods after 1, 2 and 3 settling ones, and 0.01186,
    0.01207 and 0.01183 % over 4. The bench lets 1 period settle and counts 2, which the accuracy
    rule's count and settings checks accept (``doc/accuracy.rst``), to keep CI within its time.
+
+Operating point found by source stepping taken as a failure
+   In run H, seven of the nine duty runs of mismatch sample 1 were reported failed, so the sample
+   gave no INL: their operating point failed gmin stepping and was then found by source stepping,
+   and the bench's check took any "stepping failed" line as a failure. Fix: the duty and convert
+   benches fail a run whose operating point falls back to a transient one, or whose source
+   stepping fails, and accept one that source stepping finds (``tests/test_duty.py``). Not yet
+   rerun: the sample's figure comes with the next sign-off run.
 
 Convert window ends weighted by their share
    The convert post averaged the codes over whole carrier periods by weighting each of the two

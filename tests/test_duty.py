@@ -138,3 +138,18 @@ def test_garbled_raw_fails(tmp_path):
     assert duty.post(tmp_path)["inl_pct"] == 100
     path.write_bytes(b"Title: duty test\nNo. Variables: x\n")
     assert duty.post(tmp_path)["inl_pct"] == 100
+
+
+def test_operating_point_found_by_source_stepping_is_a_start(tmp_path):
+    log = tmp_path / "duty0.log"
+    log.write_text("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                   "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not duty.failed(log)
+
+
+@pytest.mark.parametrize("text", ["Warning: source stepping failed\nNote: Transient op started\n",
+                                  "Note: Transient op started\nNote: Transient op finished successfully\n"])
+def test_operating_point_fallback_fails(tmp_path, text):
+    log = tmp_path / "duty0.log"
+    log.write_text(text)
+    assert duty.failed(log)
