@@ -42,6 +42,8 @@ accuracy: netlist
 	rsync -a --exclude build --exclude .git ./ $(ACCURACY)/tree/
 	sed -i 's/reltol=1e-4/reltol=1e-5/' $(ACCURACY)/tree/benches/settings.spice
 	grep -q 'reltol=1e-5' $(ACCURACY)/tree/benches/settings.spice
+	sed -i 's/reltol=1e-3/reltol=1e-4/' $(ACCURACY)/tree/benches/startup.sp
+	grep -q 'reltol=1e-4' $(ACCURACY)/tree/benches/startup.sp
 	$(MAKE) -C $(ACCURACY)/tree netlist
 	for bench in $(ACCURACY_BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(ACCURACY)/shared-$$bench > $(ACCURACY)/shared-$$bench.log 2>&1 & \

@@ -1,2 +1,2 @@
-* integration settings shared by vco, carrier, duty, startup and convert
+* integration settings shared by vco, carrier, duty and convert
 .options method=gear reltol=1e-4

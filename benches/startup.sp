@@ -5,7 +5,8 @@ start-up from a supply ramp
 .include $ROOT/spice/vco.spice
 .include $ROOT/spice/sampler.spice
 .include $ROOT/spice/seivco.spice
-.include $ROOT/benches/settings.spice
+* own settings: reltol 1e-3, checked against 1e-4 (doc/accuracy.rst)
+.options method=gear reltol=1e-3
 
 * supplies ramp from zero in 50 ns
 Vvdd vdd_source 0 pwl(0 0 50n {vdd})

@@ -1,9 +1,10 @@
 Numerical accuracy
 ==================
 
-Every transient bench takes its integration settings from ``benches/settings.spice``: gear steps,
-reltol 1e-4, and a step limit of 0.1 ns from each deck's ``tran 0.1n``. Each bench's main figure
-was run once more at tt with reltol ten times tighter (1e-5), everything else equal. The rule is
+The vco, carrier, duty and convert benches take their integration settings from
+``benches/settings.spice``: gear steps, reltol 1e-4, and a step limit of 0.1 ns from each deck's
+``tran 0.1n``. The start-up bench sets its own, gear and reltol 1e-3. Each bench's main figure
+was run once more at tt with reltol ten times tighter, everything else equal. The rule is
 that the tighter figure still meets its row and that the two differ by at most 10 % of the limit
 (for the duty INL, 0.0015 % of period). The shared figures are those of run G (``.ci/run`` on a
 clean clone of 5b7ae90). The tighter runs are ``signoff sim`` at tt in a copy of the tree with
@@ -20,12 +21,59 @@ CPU they needed.
 
    * - Bench
      - Figure (limit)
-     - reltol 1e-4
-     - reltol 1e-5
+     - Shared, 1e-4
+     - Tighter, 1e-5
      - Difference (allowed)
      - Seconds (1e-4, 1e-5)
      - Tighter run
-ACCURACY_ROWS
+   * - loop
+     - unity_mhz (≥ 100 MHz)
+     - 169.35
+     - 169.35
+     - 0.00 (10)
+     - 0.0 elapsed, 1.8 CPU
+     - ``signoff sim`` at tt in a copy of the tree of 3d05fc9; AC, so only the operating point's
+       tolerance changes
+   * - vco
+     - f_high_mhz (≤ 90 MHz)
+     - 78.329
+     - 78.403
+     - 0.074 (9)
+     - 1523 elapsed (482 CPU in a hand run), 927 CPU
+     - ``signoff sim`` at tt in a copy of the tree of 0ea1a45, whose vco bench is the present one;
+       low_ratio_pct 9.798 and 9.792 (0.5 allowed)
+   * - carrier
+     - fc_mhz (32 to 45 MHz)
+     - 38.692
+     - 38.686
+     - 0.006 (3.2)
+     - 399 elapsed (174 CPU in a hand run), 249 CPU
+     - ``signoff sim`` at tt in a copy of the tree of 3d05fc9
+   * - duty
+     - inl_pct (≤ 0.015 %)
+     - 0.01177
+     - 0.01199
+     - 0.00022 (0.0015)
+     - 1006 CPU, 2834 CPU
+     - ``signoff sim`` at tt in a copy of the tree of 3d05fc9, with 3 settling and 4 counted
+       periods; the bench's 1 and 2 read from the same run (below)
+   * - startup
+     - settle_us (≤ 5 µs)
+     - 0.2616 (reltol 1e-3)
+     - 0.2616 (reltol 1e-4)
+     - 0.0000 (0.5)
+     - 1430 elapsed, 1769 elapsed
+     - run F at tt (reltol 1e-3, the bench unchanged since but for the settings line) and run H,
+       which ran it at reltol 1e-4 and read 0.2616 at every corner; the figure is the end of the
+       reset sequence, which both reach settled. A run at 1e-5 was stopped unfinished.
+   * - convert
+     - code_error_pct_fs (≤ 2 % of full scale)
+     - 0.2041
+     - 0.4163
+     - 0.212 (0.2): fails
+     - 3620 CPU, 6186 CPU for the three input runs
+     - ngspice on the decks that ``signoff sim`` wrote at tt in a copy of the tree of 3d05fc9, with
+       the bench's post over the first 24 of 32 counted clocks (below)
 
 Duty. The nine inputs run from a solved operating point (``doc/failures.rst``), let 1 whole period
 settle and count 2. At reltol 1e-5 single settled periods agree to ±0.0003 % of period; at 1e-4
@@ -63,7 +111,16 @@ moves the INL by 0.00013 % and the tighter settings by 0.00022 %; both are withi
 
 Convert. Full scale comes from the transition rate of the forced runs and the input codes from
 whole carrier periods, counted exactly (``README.md``, Benches), so the figure carries no counting
-quantisation. CONVERT_NOTE
+quantisation. Codes at u = −0.5, 0 and +0.5 of 7.9016, 13.4059 and 18.8605 at reltol 1e-4 (run H)
+against 7.9003, 13.4048 and 18.9533 at 1e-5, with full scale 2.3860 to 24.3362 against 2.3859 to
+24.3539: the code at u = +0.5, over the same 20.5 clocks of whole carrier periods, moves by 0.093
+codes, 0.42 % of full scale, and the figure by 0.212 % against the 0.2 % allowed, so the bench
+fails the rule by a little and stays in ``signoff/pending`` (``convert_numerical_floor``). Over the
+first 32 counted clocks of the same runs the figure is 0.2612 % at 1e-4 (a hand run at tt of the
+bench with 40 counted clocks) and 0.3461 % at 1e-5, 0.085 % apart; the tighter figure meets the
+row either way. At 1e-5 the input runs took 1775, 2327 and 2084 CPU-seconds (``/usr/bin/time``); the
+forced runs' time was not kept, because ``signoff sim`` was stopped at the bench's time limit
+after they had ended.
 
 Earlier shared settings. Run F used reltol 1e-3, at which the duty INL moved by 0.0073 % and the
 convert figure by 0.345 % of full scale against reltol 1e-4, and the ring ran 1.2 % slow; trials of

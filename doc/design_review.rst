@@ -128,9 +128,9 @@ runs that ``doc/failures.rst`` names.
      - Rank B and the XOR gates move into the logic and the convert post differences rank A's
        samples; the vco bench takes each frequency from the transition rate of all 31 phases; the
        duty and convert runs start from a solved operating point with the integrator balanced, the
-       duty bench counts 4 periods after 2 settling ones, the convert runs settle for 8 clocks and
-       count 32 (8 in the forced runs); the carrier and duty benches carry no unused clock.
-     - ``.ci/run`` prints its wall time: RUNG_WALL in run G; the README's cost table
+       duty bench counts 2 periods after 1 settling one, the convert runs settle for 8 clocks and
+       count 24 (8 in the forced runs); the carrier and duty benches carry no unused clock.
+     - ``.ci/run`` prints its wall time: 6585 s in run H, over the 90 minutes (``ci_time``); the README's cost table
        (``doc/cost.py``) from run G.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
@@ -162,23 +162,30 @@ runs that ``doc/failures.rst`` names.
    * - D7
      - The integration settings move the ring frequency by ±1.2 %.
      - medium
-     - One set of settings (``benches/settings.spice``: gear, reltol 1e-4) in every transient bench;
-       each bench's figure checked once against reltol ten times tighter.
-     - ``doc/accuracy.rst``: ACCURACY_SUMMARY
+     - One set of settings (``benches/settings.spice``: gear, reltol 1e-4) in the vco, carrier, duty
+       and convert benches, reltol 1e-3 in startup; each bench's figure checked once against reltol
+       ten times tighter.
+     - ``doc/accuracy.rst``: loop, vco, carrier and duty meet the rule against reltol 1e-5;
+       convert misses it by 0.012 % of full scale (0.212 against 0.2) and stands in
+       ``signoff/pending``; startup, at its own reltol 1e-3, reads the same 0.2616 µs at 1e-4.
    * - D8
      - The duty INL sat near its numerical floor, averaged over two or three periods.
      - medium
      - A fixed count of whole carrier periods an input, enough that doubling it or tightening the
        settings moves the INL by at most 0.0015 % of period.
-     - ``duty`` bench (2 settling and 4 counted periods an input, reltol 1e-4). Doubling the count
-       moves the INL at tt by 0.00028 %, reltol 1e-5 by DUTY_TIGHT_DIFF % (``doc/accuracy.rst``).
+     - ``duty`` bench (1 settling and 2 counted periods an input, reltol 1e-4). Doubling the count
+       moves the INL at tt by 0.00013 %, reltol 1e-5 by 0.00022 % (``doc/accuracy.rst``). The count
+       is checked at tt only; at ss_hot the INL reads 0.0184 % in run H.
    * - D9
      - Convert and startup printed no figure at ff_cold, and the ring_en fault's vco runs stopped.
      - medium
      - The clock reaches ``clk`` through a pad node and a kit buffer, and the test-mode pins and
        ``ring_en`` through kit buffers, as on chip; the convert runs start from a solved operating
        point.
-     - D9_SUMMARY
+     - Run H: every bench prints its figures at every corner, convert at ff_cold 1.15 % of full
+       scale, at the shared reltol 1e-4, which was chosen for accuracy. The NaN stops seen at
+       reltol 1e-3 are not explained (``doc/failures.rst``) and stand in ``signoff/pending``
+       (``nan_stops``). The ring_en fault fails ``vco_high`` at every corner in run H.
    * - D10
      - The raw reader accepted a time axis that runs backwards and non-finite values.
      - medium

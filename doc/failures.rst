@@ -26,6 +26,13 @@ Run history
    after 1 settling one, and the convert runs count 24 clocks (the duty count checked against
    twice the count, both against reltol 1e-5: ``doc/accuracy.rst``).
 
+   Run H, the clean-clone CI of 684a855, took 6585 s of wall time, over the 90 minutes allowed:
+   the specification's rows 5428 s, the faults 1144 s, and it ended SIGNOFF FAIL on one pending
+   row left standing after the ring_en fault was caught (``seivco:faults:ring_en_stuck_high``). The four start-up runs (about 20
+   CPU-minutes each at reltol 1e-4) started 56 minutes in, and the ring_en fault's vco runs after
+   the rows, so they set the tail. Fix, after run H: the start-up bench returns to reltol 1e-3,
+   at which it read the same 0.2616 µs (run F), and the stale row is removed. Open (``ci_time``).
+
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
    oscillator and has no stable DC point. Fix: the carrier and duty benches start with ``uic``,
@@ -120,7 +127,7 @@ Time step collapse in the convert and vco runs
 
    The shared settings then moved to reltol 1e-4 for accuracy (see below), not to pass these
    stops. At 1e-4 the ring_en fault's vco run at ff_cold runs to its end (253.9 MHz, hand run) and
-   so do the five convert runs at ff_cold (hand run), as in the run named in the README. That is
+   so do the five convert runs at ff_cold (hand run, and run H). That is
    the settings moving the instant again: the cause is not found, and a stop may come back at
    another instant or corner. Open, listed in ``signoff/pending`` (``nan_stops``).
 
@@ -162,7 +169,8 @@ Numerical error at reltol 1e-3
    Cause: reltol 1e-3 lets the ring's stage delays and the integrator's threshold crossings carry
    errors that differ from input to input; a step limit alone makes them worse, a tighter truncation
    tolerance alone does not reach 1e-4 for less cost. Fix: the shared settings are gear and reltol
-   1e-4, in every transient bench; each bench's figure is checked against 1e-5.
+   1e-4 in the vco, carrier, duty and convert benches; each bench's figure is checked against 1e-5.
+   The start-up bench keeps reltol 1e-3, at which its figure equals the one at 1e-4.
 
 Duty start kicked by the held integrator output
    With only ``vint`` held by ``.ic`` while the operating point was solved, the OTA's inputs were
@@ -203,8 +211,9 @@ Converter start
    100 ns to charge its gates. Fix: each run now starts from a solved operating point, with the
    ring's phases (one wavefront) and the integrator output held by ``.ic`` while it is solved, so the
    bias and every device's inner charge start settled. The ring counts 2 to 3 and 24 to 25 phases a
-   clock from the first clocks on (hand run at tt), and the runs settle for 12 clocks. A run whose
-   operating point is not found fails instead of falling back to a transient one.
+   clock from the first clocks on (hand run at tt). A run whose operating point is not found fails
+   instead of falling back to a transient one. The runs now also hold the OTA's summing node (see
+   the duty start above) and settle for 8 clocks.
 
 Converter gain at tt
    The convert bench at tt missed the 2 % of full scale: the codes at u = −0.5, 0 and +0.5 lay 1.5,

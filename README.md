@@ -26,55 +26,57 @@ same line between the codes of the VCO forced low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run F is `.ci/run` (so `signoff run signoff/seivco.toml`)
-on a clean clone of commit f122f1e.
+extracted yet and the model is not built. Run H is `.ci/run` (so `signoff run signoff/seivco.toml`)
+on a clean clone of commit 684a855.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | loop_unity | ≥ 100 MHz | 169.35 | 177.92 | 126.51 | 214.33 | met |
 | loop_pm | ≥ 55° | 64.83 | 70.66 | 67.12 | 61.23 | met |
-| vco_high | ≤ 90 MHz | 77.49 | 56.32 | 62.02 | 82.03 | met |
-| vco_low | ≥ 5 % of high, ss_cold | 9.91 | 13.67 | 13.19 | 8.44 | met |
-| carrier | 32 to 45 MHz | 38.83 | 27.77 | 22.70 | 61.30 | pending (trim search) |
-| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.13 to 43.16 | | | | met |
-| duty_inl | ≤ 0.015 % of period | 0.0120 | 0.0297 | 0.0139 | 0.0262 | pending |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0092 to 0.0191 | | | | pending |
+| vco_high | ≤ 90 MHz | 78.33 | 56.50 | 62.51 | 83.18 | met |
+| vco_low | ≥ 5 % of high, ss_cold | 9.80 | 13.62 | 13.09 | 8.32 | met |
+| carrier | 32 to 45 MHz | 38.69 | 27.77 | 22.70 | 60.91 | pending (trim search) |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 36.98 to 42.98 | | | | met |
+| duty_inl | ≤ 0.015 % of period | 0.0118 | 0.0325 | 0.0184 | 0.0063 | pending |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0075 to 0.0155, sample 1 no figure | | | | pending |
 | startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | met |
 | power | ≤ 3.5 mW at tt | 1.17 | | | | met |
-| function_typical | ≤ 2 % of full scale at tt | 0.47 | | | | met |
-| function | ≤ 2 % of full scale | 0.47 | 3.20 | 1.09 | no figure | pending |
+| function_typical | ≤ 2 % of full scale at tt | 0.20 | | | | met |
+| function | ≤ 2 % of full scale | 0.20 | 3.09 | 0.94 | 1.15 | pending |
 | model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
 
-The duty INL at the shared integration settings carries about ±0.007 % of numerical scatter, and
-the convert figure at tt falls from 0.47 to 0.13 % of full scale at reltol 1e-4 (`doc/accuracy.rst`);
-both benches fail the accuracy rule and are read with that in mind. The misses at ss_cold (duty
-INL, duty gain 0.524 and offset 9.1 mV, and with them the function row) come from the DAC switch to
-`vrefh`, which is nearly off at 1.08 V and −20 °C; the carrier misses at the three outer corners
-come from the spread of the hysteresis and the loop delay, which the 3-bit trim can't reach. The
-function row has no figure at ff_cold: its u = −0.5 run stops at 184 ns with a NaN in a Newton
-iterate while rank A's flip-flops switch (`doc/failures.rst`). All of these stand in
-`signoff/pending`.
+The misses at ss_cold (duty INL, duty gain 0.524 and offset 9.0 mV, and with them the function row)
+come from the DAC switch to `vrefh`, which is nearly off at 1.08 V and −20 °C. The duty INL at
+ss_hot (0.0184 %) misses too; in run F, at reltol 1e-3 with 4 settling and 16 counted periods, it
+read 0.0139 %, and the count of the present bench is checked at tt only, so whether 2 periods
+after 1 settling one suffice at ss_hot is not yet shown. The carrier misses at the three outer corners come from the
+spread of the hysteresis and the loop delay, which the 3-bit trim can't reach. Mismatch sample 1
+gives no duty INL: its bench took an operating point found by source stepping for a failed one,
+which is fixed in the commit after run H and not yet rerun (`doc/failures.rst`); samples 6 and 7
+read 0.0155 and 0.0151 %. All of these stand in `signoff/pending`.
 
-Planted faults in run F: `cc_halved` (Miller capacitor halved) fails `loop_pm` at every corner (34.9
-to 43.2°), as it must. `ring_en_stuck_high` keeps three wavefronts and prints f_high of 234.7, 170.1
-and 187.5 MHz at tt, ss_cold and ss_hot, but its run at ff_cold stops at 21 ns with the same NaN, so
-the fault is not shown caught at every corner and stands in `signoff/pending`; `comp_tail_removed`
-can't show a pass turning into a fail while `carrier` misses at three corners, and stands in
-`signoff/pending`.
+Planted faults in run H: `cc_halved` (Miller capacitor halved) fails `loop_pm` at every corner (34.9
+to 43.2°), as it must. `ring_en_stuck_high` keeps three wavefronts and fails `vco_high` at every
+corner (170.7 to 253.9 MHz against 90). `comp_tail_removed` can't show a pass turning into a fail while `carrier` misses at
+three corners, and stands in `signoff/pending`. Run H ended SIGNOFF FAIL, not OPEN, because
+`signoff/pending` still held a row for the ring_en fault, which is now caught; the row is removed
+after run H. In run H the start-up bench ran at reltol 1e-4 (0.2616 µs at every corner); it now
+runs at reltol 1e-3, as in run F, where it read the same.
 
-Other figures at tt (run F): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.68 MHz, and the
-ring's supply current 155.9 µA forced high and 94.2 µA forced low, rank A 202 µA from `vddd` (vco
-bench); duty gain 0.506 per unit of u and input offset 0.73 mV; forced codes 2.41 and 24.00 per
-clock, and 7.83, 13.23 and 18.71 at u = −0.5, 0 and +0.5. In the same vco run at tt the one-phase
-period of the earlier bench gives 77.497 MHz against the all-phase rate's 77.489 MHz. The OTA's
+Other figures at tt (run H): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.67 MHz, and the
+ring's supply current 155.8 µA forced high and 94.2 µA forced low, rank A 198 µA from `vddd` (vco
+bench), where the one-phase period of the bench's first form gives 78.336 MHz against the all-phase
+rate's 78.329 MHz; duty gain 0.506 per unit of u and input offset 0.79 mV; full scale 2.386 to
+24.336 codes a clock from the forced runs' transition rates (their counted codes 2.333 and 24.333
+over 9 clocks), and mean codes 7.902, 13.406 and 18.861 at u = −0.5, 0 and +0.5. The OTA's
 systematic input offset is −0.05 mV at tt (a follower loaded by `intnet` and `comp`, hand run).
 
 ![duty and INL at tt](doc/duty_tt.png)
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run F.
+The plots are drawn by `doc/plots.py` (`make plots`) from run H.
 
 ## Ports
 
@@ -123,10 +125,11 @@ make plots        # the plots in doc/, from the last sign-off run
 
 ## Benches
 
-Every transient bench takes its integration settings from `benches/settings.spice` (gear, reltol
-1e-4, steps of at most 0.1 ns), and every bench that clocks rank A takes its clock from
+The vco, carrier, duty and convert benches take their integration settings from
+`benches/settings.spice` (gear, reltol 1e-4, steps of at most 0.1 ns); the start-up bench keeps
+reltol 1e-3, at which its figure is the same. Every bench that clocks rank A takes its clock from
 `benches/clock.spice`: a 50 Ω source into a 100 fF pad node and a kit buffer, as the chip is clocked.
-Each bench's main figure is checked once against reltol 1e-5 (`doc/accuracy.rst`).
+Each bench's main figure is checked once against reltol ten times tighter (`doc/accuracy.rst`).
 
 | Bench | Circuit | Run | Figures |
 |---|---|---|---|
@@ -160,28 +163,31 @@ instant, which the post finds from the codes themselves. The CI runs count 24 cl
 
 The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
 iteration, so the cost of a run follows the transistors it carries and the time steps its edges
-force: rank A's 31 clocked flip-flops are most of the converter's devices and most of its cost. The
-table is written by `doc/cost.py` (`make cost`) from run F. The command benches (duty, convert) give
-the CPU-seconds of their ngspice runs, summed over the runs they start in parallel; the decks give
-ngspice's own analysis time, which this ngspice measures as elapsed time. Run F ran at a load
-average of 22 to 30 on 8 cores for most of its length, so the deck figures overstate their CPU
-time two to three times: the vco bench at tt took 213 CPU-seconds on a quiet machine (`/usr/bin/time`, hand
-run) against 414 to 614 s here.
+force: rank A's 31 clocked flip-flops are most of the converter's devices, and the ring's edges
+set the steps of every bench that carries it. Reltol 1e-4 costs about 2.3 to 2.8 times reltol 1e-3
+(`doc/failures.rst`). The table is written by `doc/cost.py` (`make cost`) from run H. The command
+benches (duty, convert) give the CPU-seconds of their ngspice runs, summed over the runs they start
+in parallel; the decks give ngspice's own analysis time, which this ngspice measures as elapsed
+time. Run H ran at a load average of 20 to 28 on 8 cores for most of its length, so the deck
+figures overstate their CPU time: on a quieter machine the vco bench at tt took 482 CPU-seconds,
+the carrier bench 166 to 174 and the start-up bench 1117 (`/usr/bin/time`, hand runs at reltol
+1e-4).
 
 | Bench | Circuit | Runs | Seconds a run | Measured as | Simulated ns a run | Seconds a simulated ns |
 |---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 4 | 0.1 to 0.1 | elapsed | AC | |
-| vco | vco and clocked rank A | 4 | 414 to 614 | elapsed | 124 to 124 | 3.34 to 4.95 |
-| carrier | adsm and vco | 12 | 86 to 143 | elapsed | 180 to 180 | 0.48 to 0.80 |
-| duty | adsm and vco | 12 | 1401 to 2050 | CPU | 3439 to 8730 | 0.23 to 0.41 |
-| startup | seivco (adsm, vco, rank A) | 4 | 1188 to 1430 | elapsed | 360 to 360 | 3.30 to 3.97 |
-| convert | seivco (adsm, vco, rank A) | 4 | 2134 to 2611 | CPU | 1009 to 1091 | 1.96 to 2.59 |
+| loop | ota, intnet, comp, dacsw (AC) | 4 | 0.0 to 0.1 | elapsed | AC | |
+| vco | vco and clocked rank A | 4 | 1326 to 1720 | elapsed | 124 to 124 | 10.69 to 13.87 |
+| carrier | adsm and vco | 12 | 183 to 489 | elapsed | 180 to 180 | 1.01 to 2.72 |
+| duty | adsm and vco | 12 | 829 to 1151 | CPU | 694 to 1814 | 0.63 to 1.19 |
+| startup | seivco (adsm, vco, rank A) | 4 | 1485 to 1769 | elapsed | 360 to 360 | 4.13 to 4.91 |
+| convert | seivco (adsm, vco, rank A) | 4 | 3085 to 4077 | CPU | 671 to 671 | 4.60 to 6.08 |
 
-Run F took 4815 s of wall time (80 minutes, as `.ci/run` printed) and 33,378 CPU-seconds on 8 cores:
-the specification's rows 4360 s, the planted faults 448 s. The duty bench's twelve runs (four corners
-and eight mismatch samples, about 19,000 CPU-seconds) are half of it, and the convert bench's four
-corners (about 9,400) most of the rest. In run F the duty runs came first and the start-up and
-convert runs last.
+Run H took 6585 s of wall time (110 minutes, as `.ci/run` printed) and 38,173 CPU-seconds on 8
+cores: the specification's rows 5428 s of wall time, the planted faults 1144 s. That is over
+the 90 minutes that CI is allowed here (`signoff/pending`, `ci_time`). The duty bench's twelve runs
+(four corners and eight mismatch samples, 12,043 CPU-seconds) and the convert bench's four
+corners (14,064) are most of it; the four start-up runs, single runs of about 20 CPU-minutes
+that the sign-off starts late, and the ring_en fault's vco runs after them set the tail.
 
 ## Files
 
