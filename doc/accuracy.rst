@@ -6,9 +6,9 @@ The vco, carrier, duty and convert benches take their integration settings from
 ``tran 0.1n``. The start-up bench sets its own, gear and reltol 1e-3. Each bench's main figure
 was run once more at tt with reltol ten times tighter, everything else equal. The rule is
 that the tighter figure still meets its row and that the two differ by at most 10 % of the limit
-(for the duty INL, 0.0015 % of period). The shared figures are those of run G (``.ci/run`` on a
-clean clone of 5b7ae90). The tighter runs are ``signoff sim`` at tt in a copy of the tree with
-reltol 1e-5, or, where ``signoff sim`` stopped them at the bench's time limit, ngspice on the deck
+(for the duty INL, 0.0015 % of period). The shared figures are those of run H (``.ci/run`` on a
+clean clone of 684a855) but for startup's. The tighter runs are ``signoff sim`` at tt in a copy of
+the tree with reltol 1e-5, or, where ``signoff sim`` stopped them at the bench's time limit, ngspice on the deck
 that it wrote, with the bench's own post; ``make accuracy`` runs the same pairs. Seconds are
 CPU-seconds where the table says so (getrusage summed over a command bench's parallel runs, or
 ``/usr/bin/time``), and otherwise ngspice's own analysis time, which this ngspice measures as

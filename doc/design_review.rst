@@ -131,7 +131,7 @@ runs that ``doc/failures.rst`` names.
        duty bench counts 2 periods after 1 settling one, the convert runs settle for 8 clocks and
        count 24 (8 in the forced runs); the carrier and duty benches carry no unused clock.
      - ``.ci/run`` prints its wall time: 6585 s in run H, over the 90 minutes (``ci_time``); the README's cost table
-       (``doc/cost.py``) from run G.
+       (``doc/cost.py``) from run H.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
        process at code 3, ±13 % over temperature).

@@ -48,7 +48,7 @@ on a clean clone of commit 684a855.
 
 The misses at ss_cold (duty INL, duty gain 0.524 and offset 9.0 mV, and with them the function row)
 come from the DAC switch to `vrefh`, which is nearly off at 1.08 V and −20 °C. The duty INL at
-ss_hot (0.0184 %) misses too; in run F, at reltol 1e-3 with 4 settling and 16 counted periods, it
+ss_hot (0.0184 %) misses too; in run F (`.ci/run` on f122f1e, reltol 1e-3, 4 settling and 16 counted periods) it
 read 0.0139 %, and the count of the present bench is checked at tt only, so whether 2 periods
 after 1 settling one suffice at ss_hot is not yet shown. The carrier misses at the three outer corners come from the
 spread of the hysteresis and the loop delay, which the 3-bit trim can't reach. Mismatch sample 1
