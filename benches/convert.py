@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import vco
+from benches import operating_point_failed, vco
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,9 +105,7 @@ def run_segment(run, segment):
                               stderr=subprocess.STDOUT).returncode
     text = (run / f"{name}.log").read_text(errors="replace")
     failed = code != 0 or "simulation(s) aborted" in text or "interrupted" in text.lower()
-    # a failed operating point falls back to a transient one from zero: no settled start; gmin
-    # stepping may fail before source stepping finds the point, which is then a good start
-    if "transient op" in text.lower() or "source stepping failed" in text.lower():
+    if operating_point_failed(text):
         print(f"# {name}: the operating point was not found")
         failed = True
     return name, failed
@@ -122,8 +120,9 @@ def simulate(run, runs):
 def codes(waves, threshold):
     """Transitions counted in each clock: the popcount of a xor the previous a.
 
-    Rank A is sampled half a clock after each rising edge; the first SETTLE_CLOCKS edges are
-    dropped, and the first code needs the sample before it.
+    Rank A is sampled half a clock after each rising edge; the first SETTLE_CLOCKS - 1 edges are
+    dropped. Returns the clock edges, one more than the codes: code n counts the transitions
+    between edges n and n + 1.
     """
     time = waves["time"]
     edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
@@ -136,7 +135,7 @@ def codes(waves, threshold):
         np.interp(instants, time, measure.trace(waves, f"v(a{k})")) > threshold
         for k in range(STAGES)
     ]).T
-    return edges[1:], measure.popcount_codes(samples[1:] ^ samples[:-1])
+    return edges, measure.popcount_codes(samples[1:] ^ samples[:-1])
 
 
 def mean_code(waves, threshold):
@@ -163,6 +162,12 @@ def sampling_delay(ring, edges, values):
     return float(trials[run].mean()), int(mismatch.min())
 
 
+def ring_transitions(waves, threshold):
+    """Interpolated crossings of all 31 ring phases, both directions, in time order."""
+    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
+    return vco.transitions(waves["time"], levels, threshold)
+
+
 def whole_period_code(waves, threshold):
     """Mean code over the whole carrier periods inside the counted clocks.
 
@@ -175,21 +180,16 @@ def whole_period_code(waves, threshold):
     the mean code, the clocks in the window, the sampling delay and the transitions by which rank
     A's codes differ from the ring's over all counted clocks.
     """
-    edges, values = codes(waves, threshold)
+    clock_edges, values = codes(waves, threshold)
     if len(values) < 2:
         raise measure.MeasureError("fewer than two counted clocks")
     time = waves["time"]
     rising = measure.crossings(time, measure.trace(waves, "v(xdut.vctl)"), threshold, +1)
-    rising = rising[(rising >= edges[0]) & (rising <= edges[-1])]
+    rising = rising[(rising >= clock_edges[1]) & (rising <= clock_edges[-1])]
     if len(rising) < 2:
         raise measure.MeasureError("fewer than two carrier edges in the counting window")
     first, last = rising[0], rising[-1]
-    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
-    ring = vco.transitions(time, levels, threshold)
-    # codes() pairs each code with the later of its two clock edges; take the earlier one too
-    clk = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
-    index = int(np.searchsorted(clk, edges[0]))
-    clock_edges = clk[index - 1:index + len(values)]
+    ring = ring_transitions(waves, threshold)
     delay, mismatch = sampling_delay(ring, clock_edges, values)
     instants = clock_edges + delay
     # values[n] counts the ring's transitions between instants[n] and instants[n + 1]
@@ -217,8 +217,7 @@ def forced_code(waves, threshold):
     edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
     if len(edges) < SETTLE_CLOCKS + 2:
         raise measure.MeasureError(f"{len(edges)} clock edges, {SETTLE_CLOCKS + 2} needed")
-    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
-    frequency, _, _ = vco.transition_rate(vco.transitions(time, levels, threshold),
+    frequency, _, _ = vco.transition_rate(ring_transitions(waves, threshold),
                                           edges[SETTLE_CLOCKS - 1], time[-1])
     return 2 * STAGES * frequency * CLOCK_PERIOD
 

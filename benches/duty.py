@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import operating_point_failed
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,12 +123,9 @@ write duty{index}.raw v(vctl) v(vdd)
 
 
 def failed(log):
-    text = log.read_text(errors="replace").lower()
-    # a failed operating point falls back to a transient one from zero: no settled start; gmin
-    # stepping may fail before source stepping finds the point, which is then a good start
-    signs = ("timestep too small", "simulation(s) aborted", "error:", "fatal", "transient op",
-             "source stepping failed")
-    return any(sign in text for sign in signs)
+    text = log.read_text(errors="replace")
+    signs = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
+    return any(sign in text.lower() for sign in signs) or operating_point_failed(text)
 
 
 def run_input(run, index, u, periods, settle, settings):

@@ -89,7 +89,7 @@ def test_whole_period_code_counts_the_ring_between_carrier_edges():
     time = waves["time"]
     rising = measure.crossings(time, waves["v(xdut.vctl)"], 0.6, +1)
     edges, _ = convert.codes(waves, 0.6)
-    rising = rising[(rising >= edges[0]) & (rising <= edges[-1])]
+    rising = rising[(rising >= edges[1]) & (rising <= edges[-1])]
     inside = np.count_nonzero((transitions >= rising[0]) & (transitions < rising[-1]))
     assert window == pytest.approx((rising[-1] - rising[0]) / clock)
     assert code == pytest.approx(inside / window, abs=1.5 / window)
@@ -125,9 +125,10 @@ def test_codes_difference_rank_a():
     add_rank_a(waves, time, clock, lambda n: n % 7)
     edges, values = convert.codes(waves, 0.6)
     # the clock starts high, so rising edge k lies at (k + 1) clocks and samples clock k + 1;
-    # its code counts the phases that moved since the edge before
+    # code n counts the phases that moved between edges n and n + 1
     assert list(values) == [n % 7 for n in range(settle + 1, settle + 1 + len(values))]
-    assert edges[0] == pytest.approx((settle + 1) * clock, abs=clock / 10)
+    assert len(edges) == len(values) + 1
+    assert edges[0] == pytest.approx(settle * clock, abs=clock / 10)
 
 
 def test_forced_code_from_the_transition_rate():
