@@ -117,13 +117,9 @@ def simulate(run, runs):
     return [name for name, failed in results if failed]
 
 
-def codes(waves, threshold):
-    """Transitions counted in each clock: the popcount of a xor the previous a.
-
-    Rank A is sampled half a clock after each rising edge; the first SETTLE_CLOCKS - 1 edges are
-    dropped. Returns the clock edges, one more than the codes: code n counts the transitions
-    between edges n and n + 1.
-    """
+def samples(waves, threshold):
+    """Rank A's samples, half a clock after each rising edge; the first SETTLE_CLOCKS - 1 edges
+    are dropped. Returns the clock edges and a row of 31 samples for each."""
     time = waves["time"]
     edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
     edges = edges[SETTLE_CLOCKS - 1:]
@@ -131,11 +127,21 @@ def codes(waves, threshold):
     kept = instants < time[-1]
     edges = edges[kept]
     instants = instants[kept]
-    samples = np.array([
+    held = np.array([
         np.interp(instants, time, measure.trace(waves, f"v(a{k})")) > threshold
         for k in range(STAGES)
     ]).T
-    return edges, measure.popcount_codes(samples[1:] ^ samples[:-1])
+    return edges, held
+
+
+def codes(waves, threshold):
+    """Transitions counted in each clock: the popcount of a xor the previous a.
+
+    Returns the clock edges, one more than the codes: code n counts the transitions between
+    edges n and n + 1.
+    """
+    edges, held = samples(waves, threshold)
+    return edges, measure.popcount_codes(held[1:] ^ held[:-1])
 
 
 def mean_code(waves, threshold):
@@ -171,38 +177,63 @@ def ring_transitions(waves, threshold):
 def whole_period_code(waves, threshold):
     """Mean code over the whole carrier periods inside the counted clocks.
 
-    The window runs from the first to the last rising edge of vctl among the counted clocks. The
-    clocks wholly inside it count with rank A's codes. Each of the two clocks cut by a window end
-    holds part of a fast and part of a slow stretch of the ring, so a share of its code would be
-    wrong by up to a quarter of the code span; its part inside the window counts instead the ring's
-    transitions there (the interpolated crossings of all 31 phases, up to rank A's sampling
-    instant), which is what rank A would have counted had it sampled at the carrier edge. Returns
-    the mean code, the clocks in the window, the sampling delay and the transitions by which rank
-    A's codes differ from the ring's over all counted clocks.
+    The window runs between the middles of two high stretches of vctl, a whole number of carrier
+    periods apart, the first and the last among the counted clocks; there the ring runs fast and
+    steady, so its count is interpolated between two transitions a fraction of a code apart. The
+    clocks wholly inside the window count with rank A's codes. Each of the two clocks cut by a
+    window end holds part of a fast and part of a slow stretch of the ring, so a share of its code
+    would be wrong by up to a quarter of the code span; its part inside the window counts instead
+    the ring's transitions there (the interpolated crossings of all 31 phases, up to the state that
+    rank A sampled), which is what rank A would have counted had it sampled at the window end.
+    Returns the mean code, the clocks in the window, the sampling delay and the transitions by
+    which rank A's codes differ from the ring's over all counted clocks.
     """
-    clock_edges, values = codes(waves, threshold)
+    clock_edges, held = samples(waves, threshold)
+    values = measure.popcount_codes(held[1:] ^ held[:-1])
     if len(values) < 2:
         raise measure.MeasureError("fewer than two counted clocks")
     time = waves["time"]
-    rising = measure.crossings(time, measure.trace(waves, "v(xdut.vctl)"), threshold, +1)
-    rising = rising[(rising >= clock_edges[1]) & (rising <= clock_edges[-1])]
-    if len(rising) < 2:
-        raise measure.MeasureError("fewer than two carrier edges in the counting window")
-    first, last = rising[0], rising[-1]
+    vctl = measure.trace(waves, "v(xdut.vctl)")
+    rising = measure.crossings(time, vctl, threshold, +1)
+    falling = measure.crossings(time, vctl, threshold, -1)
+    middles = []
+    for edge in rising:
+        after = falling[falling > edge]
+        if len(after):
+            middles.append((edge + after[0]) / 2)
+    middles = np.array(middles)
+    middles = middles[(middles >= clock_edges[1]) & (middles <= clock_edges[-1])]
+    if len(middles) < 2:
+        raise measure.MeasureError("fewer than two carrier periods in the counting window")
+    first, last = middles[0], middles[-1]
     ring = ring_transitions(waves, threshold)
     delay, mismatch = sampling_delay(ring, clock_edges, values)
     instants = clock_edges + delay
     # values[n] counts the ring's transitions between instants[n] and instants[n + 1]
     whole = (instants[:-1] >= first) & (instants[1:] <= last)
     if not np.any(whole):
-        raise measure.MeasureError("no whole clock between two carrier edges")
+        raise measure.MeasureError("no whole clock between two carrier periods' middles")
     inner = np.flatnonzero(whole)
-    inner_start, inner_end = instants[inner[0]], instants[inner[-1] + 1]
+    start, end = inner[0], inner[-1] + 1
+    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
 
-    def ring_count(start, stop):
-        return int(np.count_nonzero((ring >= start) & (ring < stop)))
+    def before(instant):
+        """Transitions before a window end, interpolated between the two around it."""
+        return np.interp(instant, ring, np.arange(1, len(ring) + 1))
 
-    total = ring_count(first, inner_start) + int(np.sum(values[whole])) + ring_count(inner_end, last)
+    def seen(n):
+        """Transitions before rank A's sample n: those after which the ring's state is the one
+        that rank A holds. A transition within a few ps of the sampling instant is then counted
+        on the side where rank A put it, as its codes do."""
+        guess = int(np.count_nonzero(ring < instants[n]))
+        candidates = [m for m in range(guess - 2, guess + 3) if 1 <= m < len(ring)]
+        middles = np.array([(ring[m - 1] + ring[m]) / 2 for m in candidates])
+        states = np.array([np.interp(middles, time, level) > threshold for level in levels]).T
+        distance = np.sum(states != held[n], axis=1)
+        return candidates[int(np.argmin(distance + 0.1 * np.abs(np.array(candidates) - guess)))]
+
+    total = ((seen(start) - before(first)) + int(np.sum(values[whole]))
+             + (before(last) - seen(end)))
     return total / ((last - first) / CLOCK_PERIOD), (last - first) / CLOCK_PERIOD, delay, mismatch
 
 

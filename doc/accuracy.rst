@@ -7,7 +7,7 @@ The vco, carrier, duty and convert benches take their integration settings from
 was run once more at tt with reltol ten times tighter, everything else equal. The rule is
 that the tighter figure still meets its row and that the two differ by at most 10 % of the limit
 (for the duty INL, 0.0015 % of period). The shared figures are those of run H (``.ci/run`` on a
-clean clone of 684a855) but for startup's. The tighter runs are ``signoff sim`` at tt in a copy of
+clean clone of 684a855) but for startup's and convert's. The tighter runs are ``signoff sim`` at tt in a copy of
 the tree with reltol 1e-5, or, where ``signoff sim`` stopped them at the bench's time limit, ngspice on the deck
 that it wrote, with the bench's own post; ``make accuracy`` runs the same pairs. Seconds are
 CPU-seconds where the table says so (getrusage summed over a command bench's parallel runs, or
@@ -68,12 +68,12 @@ CPU they needed.
        reset sequence, which both reach settled. A run at 1e-5 was stopped unfinished.
    * - convert
      - code_error_pct_fs (≤ 2 % of full scale)
-     - 0.2041
-     - 0.4163
-     - 0.212 (0.2): fails
-     - 3620 CPU, 6186 CPU for the three input runs
-     - ngspice on the decks that ``signoff sim`` wrote at tt in a copy of the tree of 3d05fc9, with
-       the bench's post over the first 24 of 32 counted clocks (below)
+     - 0.4203
+     - 0.4565
+     - 0.036 (0.2)
+     - 3301 CPU, 6414 CPU
+     - ``signoff sim`` at tt in a copy of the tree of 030eaa1 with reltol 1e-5, beside one of the
+       tree itself; both read with the present post (below)
 
 Duty. The nine inputs run from a solved operating point (``doc/failures.rst``), let 1 whole period
 settle and count 2. At reltol 1e-5 single settled periods agree to ±0.0003 % of period; at 1e-4
@@ -109,18 +109,21 @@ one with 3 settling and 4 counted periods (2834 CPU-s), both ``signoff sim`` at 
 tree of 3d05fc9 with only the counts and the settings changed. For the bench's count, doubling it
 moves the INL by 0.00013 % and the tighter settings by 0.00022 %; both are within 0.0015 %.
 
-Convert. Full scale comes from the transition rate of the forced runs and the input codes from
-whole carrier periods, counted exactly (``README.md``, Benches), so the figure carries no counting
-quantisation. Codes at u = −0.5, 0 and +0.5 of 7.9016, 13.4059 and 18.8605 at reltol 1e-4 (run H)
-against 7.9003, 13.4048 and 18.9533 at 1e-5, with full scale 2.3860 to 24.3362 against 2.3859 to
-24.3539: the code at u = +0.5, over the same 20.5 clocks of whole carrier periods, moves by 0.093
-codes, 0.42 % of full scale, and the figure by 0.212 % against the 0.2 % allowed, so the bench
-fails the rule by a little and stays in ``signoff/pending`` (``convert_numerical_floor``). Over the
-first 32 counted clocks of the same runs the figure is 0.2612 % at 1e-4 (a hand run at tt of the
-bench with 40 counted clocks) and 0.3461 % at 1e-5, 0.085 % apart; the tighter figure meets the
-row either way. At 1e-5 the input runs took 1775, 2327 and 2084 CPU-seconds (``/usr/bin/time``); the
-forced runs' time was not kept, because ``signoff sim`` was stopped at the bench's time limit
-after they had ended.
+Convert. Full scale comes from the transition rate of the forced runs and each input's code from
+whole carrier periods (``README.md``, Benches). The pair of runs above was read with the post that
+counts from the middle of one high stretch of ``vctl`` to the middle of another, with the fraction
+of a transition at each window end interpolated and the transitions around rank A's sampling
+instants counted on the side where rank A put them. Codes at u = −0.5, 0 and +0.5 of 7.8288,
+13.4041 and 18.9409 at reltol 1e-4 against 7.8385, 13.4165 and 18.9622 at 1e-5 over 13.9, 20.7 and
+13.6 clocks of whole carrier periods, with full scale 2.3860 to 24.3362 against 2.3859 to 24.3539;
+the errors are 0.2035, 0.1960 and 0.4203 % of full scale against 0.1794, 0.2121 and 0.4565 %. The
+two runs' CPU-seconds are the bench's own line (getrusage over its five parallel runs).
+
+The post before read the same runs as 0.2041 % (1e-4) and 0.4163 % (1e-5), 0.212 apart, which
+failed the rule: it counted whole transitions between two rising edges of ``vctl``, where the ring
+changes speed, and took the transitions near rank A's sampling instants from one sampling delay
+for all 31 flip-flops, so each window end could be a transition off, 0.05 to 0.07 codes, 0.22 to
+0.33 % of full scale over these windows (``doc/failures.rst``, Convert window ends counted whole).
 
 Earlier shared settings. Run F used reltol 1e-3, at which the duty INL moved by 0.0073 % and the
 convert figure by 0.345 % of full scale against reltol 1e-4, and the ring ran 1.2 % slow; trials of

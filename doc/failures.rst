@@ -206,6 +206,20 @@ Convert window ends weighted by their share
    the window count with rank A's codes, and the two cut clocks count the ring's own transitions
    between the carrier edge and rank A's sampling instant, which the post finds from the codes.
 
+Convert window ends counted whole
+   The post that replaced the weighting counted whole ring transitions between two rising edges of
+   ``vctl`` and took the transitions near rank A's sampling instants from one sampling delay for all
+   31 flip-flops. At a rising edge the ring changes speed, and the flip-flops sample 2 to 28 ps
+   after the clock crossing, each at its own delay, so each window end could be a transition off,
+   0.22 to 0.33 % of full scale over windows of 14 to 21 clocks. At tt, reltol 1e-4 and 1e-5 read
+   0.2041 and 0.4163 % of full scale, 0.212 apart against the 0.2 that the accuracy rule allows
+   (hand runs of 030eaa1). Fix: the window runs between the middles of two high stretches of
+   ``vctl``, where the ring runs fast and steady, with the fraction of a transition at each end
+   interpolated; at rank A's sampling instants, the transitions counted are those after which the
+   ring's state is the one that rank A holds. The same runs then read 0.4203 and 0.4565 %
+   (``doc/accuracy.rst``); synthetic waves with flip-flops at five different delays and five carrier
+   phases read the law within 0.003 codes (``tests/test_posts.py``).
+
 Converter start
    The convert runs started with ``uic`` and settled for 24 clocks, because the VCO bias took about
    100 ns to charge its gates. Fix: each run now starts from a solved operating point, with the

@@ -53,14 +53,15 @@ def add_rank_a(waves, time, clock, code_of_clock):
         waves[f"v(a{k})"] = np.where(levels[index, k], 1.2, 0.0)
 
 
-def modulated_ring(clock, clocks, carrier, duty, fast, slow, delay, step=10e-12):
+def modulated_ring(clock, clocks, carrier, duty, fast, slow, delay, step=10e-12, phase=0.3):
     """A 31-stage ring whose wavefront moves fast transitions a clock while vctl is high and slow
-    ones while it is low, with rank A sampling it delay after each rising clock edge.
+    ones while it is low, with rank A sampling it delay after each rising clock edge (one delay,
+    or one for each flip-flop).
 
     Returns the waves and the time of every ring transition.
     """
     time = np.arange(0, clocks * clock, step)
-    vctl_high = ((time + 0.3 * carrier) % carrier) < duty * carrier
+    vctl_high = ((time + phase * carrier) % carrier) < duty * carrier
     rate = np.where(vctl_high, fast, slow) / clock
     position = np.concatenate([[0.0], np.cumsum(rate[:-1] * step)])
     moves = np.floor(position).astype(int)
@@ -73,30 +74,49 @@ def modulated_ring(clock, clocks, carrier, duty, fast, slow, delay, step=10e-12)
     for k in range(31):
         waves[f"v(xdut.ph{k})"] = np.where(level[k], 1.2, 0.0)
     edges = np.arange(clock, clocks * clock, clock)
-    sampled = np.searchsorted(time, edges + delay)
+    delays = np.broadcast_to(delay, (31,))
     held = np.searchsorted(edges, time, side="right") - 1
     for k in range(31):
+        sampled = np.searchsorted(time, edges + delays[k])
         samples = np.append(start[k], level[k][np.minimum(sampled, len(time) - 1)])
         waves[f"v(a{k})"] = np.where(samples[held + 1], 1.2, 0.0)
     return waves, transitions
 
 
-def test_whole_period_code_counts_the_ring_between_carrier_edges():
+def test_whole_period_code_counts_the_ring_over_whole_carrier_periods():
     clock = 5e-9
     waves, transitions = modulated_ring(clock, 60, carrier=6.3 * clock, duty=0.4, fast=24.0,
                                         slow=2.4, delay=0.2e-9)
     code, window, delay, mismatch = convert.whole_period_code(waves, 0.6)
-    time = waves["time"]
-    rising = measure.crossings(time, waves["v(xdut.vctl)"], 0.6, +1)
-    edges, _ = convert.codes(waves, 0.6)
-    rising = rising[(rising >= edges[1]) & (rising <= edges[-1])]
-    inside = np.count_nonzero((transitions >= rising[0]) & (transitions < rising[-1]))
-    assert window == pytest.approx((rising[-1] - rising[0]) / clock)
-    assert code == pytest.approx(inside / window, abs=1.5 / window)
+    # whole carrier periods: the window is a whole number of them
+    periods = window / 6.3
+    assert periods == pytest.approx(round(periods), abs=1e-3)
     assert delay == pytest.approx(0.2e-9, abs=0.05e-9)
     assert mismatch == 0
-    # the law: slow + duty * (fast - slow) transitions a clock
-    assert code == pytest.approx(2.4 + 0.4 * 21.6, abs=0.1)
+    # the law: slow + duty * (fast - slow) transitions a clock, without a whole transition's
+    # quantisation at the window ends (1 / window = 0.04 codes here)
+    assert code == pytest.approx(2.4 + 0.4 * 21.6, abs=0.005)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.13, 0.37, 0.61, 0.89])
+def test_whole_period_code_does_not_depend_on_the_carrier_phase(phase):
+    clock = 5e-9
+    carrier = 6.3 * clock
+    waves, _ = modulated_ring(clock, 60, carrier=carrier, duty=0.7, fast=24.0, slow=2.4,
+                              delay=0.2e-9, phase=phase)
+    code, _, _, _ = convert.whole_period_code(waves, 0.6)
+    assert code == pytest.approx(2.4 + 0.7 * 21.6, abs=0.005)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.13, 0.37, 0.61, 0.89])
+def test_whole_period_code_counts_as_rank_a_samples(phase):
+    # flip-flops that sample 40 to 160 ps after the clock, so that no one delay gives their codes
+    clock = 5e-9
+    delays = 40e-12 + 120e-12 * (np.arange(31) % 5) / 4
+    waves, _ = modulated_ring(clock, 60, carrier=6.3 * clock, duty=0.3, fast=24.0, slow=2.4,
+                              delay=delays, phase=phase)
+    code, _, _, mismatch = convert.whole_period_code(waves, 0.6)
+    assert code == pytest.approx(2.4 + 0.3 * 21.6, abs=0.005)
 
 
 def test_whole_period_code_needs_carrier_edges():
