@@ -177,9 +177,10 @@ def ring_transitions(waves, threshold):
 def whole_period_code(waves, threshold):
     """Mean code over the whole carrier periods inside the counted clocks.
 
-    The window runs between the middles of two high stretches of vctl, a whole number of carrier
-    periods apart, the first and the last among the counted clocks; there the ring runs fast and
-    steady, so its count is interpolated between two transitions a fraction of a code apart. The
+    The window runs between two instants half the median high stretch of vctl after a rising edge,
+    a whole number of carrier periods apart, the first and the last among the counted clocks; there
+    the ring runs fast and steady, so its count is interpolated between two transitions a fraction
+    of a code apart. A high stretch cut by the run's end still marks its instant. The
     clocks wholly inside the window count with rank A's codes. Each of the two clocks cut by a
     window end holds part of a fast and part of a slow stretch of the ring, so a share of its code
     would be wrong by up to a quarter of the code span; its part inside the window counts instead
@@ -196,23 +197,23 @@ def whole_period_code(waves, threshold):
     vctl = measure.trace(waves, "v(xdut.vctl)")
     rising = measure.crossings(time, vctl, threshold, +1)
     falling = measure.crossings(time, vctl, threshold, -1)
-    middles = []
-    for edge in rising:
-        after = falling[falling > edge]
-        if len(after):
-            middles.append((edge + after[0]) / 2)
-    middles = np.array(middles)
-    middles = middles[(middles >= clock_edges[1]) & (middles <= clock_edges[-1])]
-    if len(middles) < 2:
+    stretches = [after[0] - edge for edge in rising
+                 for after in [falling[falling > edge]] if len(after)]
+    if not stretches:
+        raise measure.MeasureError("no whole high stretch of vctl")
+    # the same carrier phase in every period: half the median high stretch after each rising edge
+    ends = rising + np.median(stretches) / 2
+    ends = ends[(ends >= clock_edges[1]) & (ends <= clock_edges[-1])]
+    if len(ends) < 2:
         raise measure.MeasureError("fewer than two carrier periods in the counting window")
-    first, last = middles[0], middles[-1]
+    first, last = ends[0], ends[-1]
     ring = ring_transitions(waves, threshold)
     delay, mismatch = sampling_delay(ring, clock_edges, values)
     instants = clock_edges + delay
     # values[n] counts the ring's transitions between instants[n] and instants[n + 1]
     whole = (instants[:-1] >= first) & (instants[1:] <= last)
     if not np.any(whole):
-        raise measure.MeasureError("no whole clock between two carrier periods' middles")
+        raise measure.MeasureError("no whole clock between the window's ends")
     inner = np.flatnonzero(whole)
     start, end = inner[0], inner[-1] + 1
     levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]

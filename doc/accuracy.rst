@@ -68,9 +68,9 @@ CPU they needed.
        reset sequence, which both reach settled. A run at 1e-5 was stopped unfinished.
    * - convert
      - code_error_pct_fs (≤ 2 % of full scale)
-     - 0.4203
-     - 0.4565
-     - 0.036 (0.2)
+     - 0.3896
+     - 0.3810
+     - 0.009 (0.2)
      - 3301 CPU, 6414 CPU
      - ``signoff sim`` at tt in a copy of the tree of 030eaa1 with reltol 1e-5, beside one of the
        tree itself; both read with the present post (below)
@@ -110,13 +110,14 @@ tree of 3d05fc9 with only the counts and the settings changed. For the bench's c
 moves the INL by 0.00013 % and the tighter settings by 0.00022 %; both are within 0.0015 %.
 
 Convert. Full scale comes from the transition rate of the forced runs and each input's code from
-whole carrier periods (``README.md``, Benches). The pair of runs above was read with the post that
-counts from the middle of one high stretch of ``vctl`` to the middle of another, with the fraction
-of a transition at each window end interpolated and the transitions around rank A's sampling
-instants counted on the side where rank A put them. Codes at u = −0.5, 0 and +0.5 of 7.8288,
-13.4041 and 18.9409 at reltol 1e-4 against 7.8385, 13.4165 and 18.9622 at 1e-5 over 13.9, 20.7 and
-13.6 clocks of whole carrier periods, with full scale 2.3860 to 24.3362 against 2.3859 to 24.3539;
-the errors are 0.2035, 0.1960 and 0.4203 % of full scale against 0.1794, 0.2121 and 0.4565 %. The
+whole carrier periods (``README.md``, Benches). The pair of runs above was read with the present
+post, which counts between instants half the median high stretch of ``vctl`` after a rising edge,
+with the fraction of a transition at each window end interpolated and the transitions around rank
+A's sampling instants counted on the side where rank A put them. Codes at u = −0.5, 0 and +0.5 of
+7.8288, 13.4034 and 18.9341 at reltol 1e-4 against 7.8382, 13.4157 and 18.9456 at 1e-5 over 13.9,
+20.7 and 20.5 clocks of whole carrier periods, with full scale 2.3860 to 24.3362 against 2.3859 to
+24.3539; the errors are 0.2036, 0.1931 and 0.3896 % of full scale against 0.1808, 0.2086 and
+0.3810 %. The
 two runs' CPU-seconds are the bench's own line (getrusage over its five parallel runs).
 
 The post before read the same runs as 0.2041 % (1e-4) and 0.4163 % (1e-5), 0.212 apart, which

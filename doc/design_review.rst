@@ -166,7 +166,7 @@ runs that ``doc/failures.rst`` names.
        and convert benches, reltol 1e-3 in startup; each bench's figure checked once against reltol
        ten times tighter.
      - ``doc/accuracy.rst``: loop, vco, carrier, duty and convert meet the rule against reltol
-       1e-5 (convert 0.4203 against 0.4565 % of full scale, hand runs at tt of 030eaa1 read with
+       1e-5 (convert 0.3896 against 0.3810 % of full scale, hand runs at tt of 030eaa1 read with
        the present post); startup, at its own reltol 1e-3, reads the same 0.2616 µs at 1e-4.
    * - D8
      - The duty INL sat near its numerical floor, averaged over two or three periods.

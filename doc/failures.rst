@@ -4,8 +4,8 @@ Design failures
 Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
-benches then committed; E, F, G and H: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90
-and 684a855, H being the README's results; hand: ``signoff sim`` of one bench at one corner on the
+benches then committed; E, F, G, H and I: ``.ci/run`` on clean clones of 9089d55, f122f1e,
+5b7ae90, 684a855 and 20bb17d; hand: ``signoff sim`` of one bench at one corner on the
 working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.
@@ -213,12 +213,16 @@ Convert window ends counted whole
    after the clock crossing, each at its own delay, so each window end could be a transition off,
    0.22 to 0.33 % of full scale over windows of 14 to 21 clocks. At tt, reltol 1e-4 and 1e-5 read
    0.2041 and 0.4163 % of full scale, 0.212 apart against the 0.2 that the accuracy rule allows
-   (hand runs of 030eaa1). Fix: the window runs between the middles of two high stretches of
-   ``vctl``, where the ring runs fast and steady, with the fraction of a transition at each end
-   interpolated; at rank A's sampling instants, the transitions counted are those after which the
-   ring's state is the one that rank A holds. The same runs then read 0.4203 and 0.4565 %
+   (hand runs of 030eaa1). Fix: the window ends lie half the median high stretch of ``vctl``
+   after a rising edge, where the ring runs fast and steady, with the fraction of a transition at
+   each end interpolated; at rank A's sampling instants, the transitions counted are those after
+   which the ring's state is the one that rank A holds. The same runs then read 0.3896 and 0.3810 %
    (``doc/accuracy.rst``); synthetic waves with flip-flops at five different delays and five carrier
-   phases read the law within 0.003 codes (``tests/test_posts.py``).
+   phases read the law within 0.003 codes (``tests/test_posts.py``). A first form of the fix took
+   the middles of whole high stretches only; in run I its window at ss_hot, u = +0.5 (a 22.7 MHz
+   carrier, 2.7 periods in the counted clocks, the last high stretch cut by the run's end) held
+   one such middle, so the bench printed no code there and the function row read 100 % of full
+   scale. The ends now need no falling edge after them: the same raw files read 1.118 % there.
 
 Converter start
    The convert runs started with ``uic`` and settled for 24 clocks, because the VCO bias took about

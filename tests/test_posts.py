@@ -119,6 +119,18 @@ def test_whole_period_code_counts_as_rank_a_samples(phase):
     assert code == pytest.approx(2.4 + 0.3 * 21.6, abs=0.005)
 
 
+@pytest.mark.parametrize("phase", [0.0, 0.2, 0.4, 0.6, 0.8])
+def test_whole_period_code_of_a_slow_carrier(phase):
+    # 2.7 carrier periods in the 24 counted clocks, the last high stretch cut by the run's end
+    clock = 5e-9
+    clocks = convert.SETTLE_CLOCKS + 24 + 1
+    waves, _ = modulated_ring(clock, clocks, carrier=8.8 * clock, duty=0.75, fast=24.0, slow=2.4,
+                              delay=0.2e-9, phase=phase)
+    code, window, _, _ = convert.whole_period_code(waves, 0.6)
+    assert window == pytest.approx(8.8 * round(window / 8.8), abs=1e-3)
+    assert code == pytest.approx(2.4 + 0.75 * 21.6, abs=0.005)
+
+
 def test_whole_period_code_needs_carrier_edges():
     clock = 5e-9
     waves, _ = modulated_ring(clock, 40, carrier=6.3 * clock, duty=0.4, fast=24.0, slow=2.4,

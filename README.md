@@ -153,8 +153,9 @@ In the convert bench, full scale is the frequency span between the VCO forced lo
 as the specification allows: `code_low` and `code_high` are 2·31·f·T, from the transition rate of
 all phases over the counted clocks, free of the one-transition quantisation of a short count (the
 post prints the counted mean codes beside them). The codes at u = −0.5, 0 and +0.5 are rank A's,
-averaged over the whole carrier periods inside the counted clocks. The window runs between the
-middles of two high stretches of `vctl`, where the ring runs fast and steady; the clocks wholly
+averaged over the whole carrier periods inside the counted clocks. The window runs between two
+instants half the median high stretch of `vctl` after a rising edge, where the ring runs fast and
+steady; the clocks wholly
 inside it count with their codes, and the two clocks cut by its ends count the ring's transitions
 (all phases' interpolated crossings) between the window end and rank A's sample: the fraction of
 a transition at the window end is interpolated between the two transitions around it, and at the
