@@ -4,8 +4,8 @@ Design failures
 Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
-benches then committed; E, F, G, H and I: ``.ci/run`` on clean clones of 9089d55, f122f1e,
-5b7ae90, 684a855 and 20bb17d; hand: ``signoff sim`` of one bench at one corner on the
+benches then committed; E to J: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90,
+684a855, 20bb17d and 595a037, J being the README's results; hand: ``signoff sim`` of one bench at one corner on the
 working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.
@@ -31,7 +31,17 @@ Run history
    row left standing after the ring_en fault was caught (``seivco:faults:ring_en_stuck_high``). The four start-up runs (about 20
    CPU-minutes each at reltol 1e-4) started 56 minutes in, and the ring_en fault's vco runs after
    the rows, so they set the tail. Fix, after run H: the start-up bench returns to reltol 1e-3,
-   at which it read the same 0.2616 µs (run F), and the stale row is removed. Open (``ci_time``).
+   at which it read the same 0.2616 µs (run F), and the stale row is removed.
+
+   Run I, the clean-clone CI of 20bb17d, ran its specification's rows in 3502 s; its convert bench
+   printed no code at ss_hot, u = +0.5 (``Convert window ends counted whole``, below), so the
+   function row read 100 % of full scale there. It was stopped by hand at 5440 s in its fault runs,
+   after run J had started beside it.
+
+   Run J, the clean-clone CI of 595a037, took 5115 s of wall time (the rows 3916 s, the faults
+   1190 s) and 30,835 CPU-seconds, within the 90 minutes, and ended SIGNOFF OPEN; the README's
+   results and cost table are its figures. Run I's fault runs shared the machine for its first
+   21 minutes. The landing CI of 030eaa1, run after an earlier session, took 4845 s.
 
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation

@@ -26,8 +26,8 @@ same line between the codes of the VCO forced low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run H is `.ci/run` (so `signoff run signoff/seivco.toml`)
-on a clean clone of commit 684a855.
+extracted yet and the model is not built. Run J is `.ci/run` (so `signoff run signoff/seivco.toml`)
+on a clean clone of commit 595a037; it ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -38,45 +38,43 @@ on a clean clone of commit 684a855.
 | carrier | 32 to 45 MHz | 38.69 | 27.77 | 22.70 | 60.91 | pending (trim search) |
 | carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 36.98 to 42.98 | | | | met |
 | duty_inl | ≤ 0.015 % of period | 0.0118 | 0.0325 | 0.0184 | 0.0063 | pending |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0075 to 0.0155, sample 1 no figure | | | | pending |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0075 to 0.0155 | | | | pending |
 | startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | met |
 | power | ≤ 3.5 mW at tt | 1.17 | | | | met |
-| function_typical | ≤ 2 % of full scale at tt | 0.20 | | | | met |
-| function | ≤ 2 % of full scale | 0.20 | 3.09 | 0.94 | 1.15 | pending |
+| function_typical | ≤ 2 % of full scale at tt | 0.39 | | | | met |
+| function | ≤ 2 % of full scale | 0.39 | 3.13 | 1.12 | 0.96 | pending |
 | model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
 
 The misses at ss_cold (duty INL, duty gain 0.524 and offset 9.0 mV, and with them the function row)
 come from the DAC switch to `vrefh`, which is nearly off at 1.08 V and −20 °C. The duty INL at
-ss_hot (0.0184 %) misses too; in run F (`.ci/run` on f122f1e, reltol 1e-3, 4 settling and 16 counted periods) it
-read 0.0139 %, and the count of the present bench is checked at tt only, so whether 2 periods
-after 1 settling one suffice at ss_hot is not yet shown. The carrier misses at the three outer corners come from the
-spread of the hysteresis and the loop delay, which the 3-bit trim can't reach. Mismatch sample 1
-gives no duty INL: its bench took an operating point found by source stepping for a failed one,
-which is fixed in the commit after run H and not yet rerun (`doc/failures.rst`); samples 6 and 7
-read 0.0155 and 0.0151 %. All of these stand in `signoff/pending`.
+ss_hot (0.0184 %) misses too; the bench's count (1 settling and 2 counted periods) is checked at tt
+only, so whether it suffices at ss_hot is not yet shown. The carrier misses at the three outer
+corners come from the spread of the hysteresis and the loop delay, which the 3-bit trim can't
+reach. Two of the eight mismatch samples miss the duty INL: samples 6 and 7 read 0.0155 and
+0.0151 %. All of these stand in `signoff/pending`.
 
-Planted faults in run H: `cc_halved` (Miller capacitor halved) fails `loop_pm` at every corner (34.9
-to 43.2°), as it must. `ring_en_stuck_high` keeps three wavefronts and fails `vco_high` at every
-corner (170.7 to 253.9 MHz against 90). `comp_tail_removed` can't show a pass turning into a fail while `carrier` misses at
-three corners, and stands in `signoff/pending`. Run H ended SIGNOFF FAIL, not OPEN, because
-`signoff/pending` still held a row for the ring_en fault, which is now caught; the row is removed
-after run H. In run H the start-up bench ran at reltol 1e-4 (0.2616 µs at every corner); it now
-runs at reltol 1e-3, as in run F, where it read the same.
+Planted faults (run J):
 
-Other figures at tt (run H): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.67 MHz, and the
+| Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | State |
+|---|---|---|---|---|---|---|
+| `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 38.75 | 43.22 | 42.01 | 34.92 | caught |
+| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 237.36 | 170.70 | 188.46 | 253.88 | caught |
+| `comp_tail_removed`: comparator tail opened | carrier | | | | | pending: `carrier` misses at three corners without the fault |
+
+Other figures at tt (run J): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.67 MHz, and the
 ring's supply current 155.8 µA forced high and 94.2 µA forced low, rank A 198 µA from `vddd` (vco
 bench), where the one-phase period of the bench's first form gives 78.336 MHz against the all-phase
 rate's 78.329 MHz; duty gain 0.506 per unit of u and input offset 0.79 mV; full scale 2.386 to
 24.336 codes a clock from the forced runs' transition rates (their counted codes 2.333 and 24.333
-over 9 clocks), and mean codes 7.902, 13.406 and 18.861 at u = −0.5, 0 and +0.5. The OTA's
+over 9 clocks), and mean codes 7.829, 13.403 and 18.934 at u = −0.5, 0 and +0.5. The OTA's
 systematic input offset is −0.05 mV at tt (a follower loaded by `intnet` and `comp`, hand run).
 
 ![duty and INL at tt](doc/duty_tt.png)
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run H.
+The plots are drawn by `doc/plots.py` (`make plots`) from run J.
 
 ## Ports
 
@@ -169,29 +167,28 @@ The kit's PSP transistor model costs about 13 µs of CPU for each transistor at 
 iteration, so the cost of a run follows the transistors it carries and the time steps its edges
 force: rank A's 31 clocked flip-flops are most of the converter's devices, and the ring's edges
 set the steps of every bench that carries it. Reltol 1e-4 costs about 2.3 to 2.8 times reltol 1e-3
-(`doc/failures.rst`). The table is written by `doc/cost.py` (`make cost`) from run H. The command
+(`doc/failures.rst`). The table is written by `doc/cost.py` (`make cost`) from run J. The command
 benches (duty, convert) give the CPU-seconds of their ngspice runs, summed over the runs they start
 in parallel; the decks give ngspice's own analysis time, which this ngspice measures as elapsed
-time. Run H ran at a load average of 20 to 28 on 8 cores for most of its length, so the deck
-figures overstate their CPU time: on a quieter machine the vco bench at tt took 482 CPU-seconds,
-the carrier bench 166 to 174 and the start-up bench 1117 (`/usr/bin/time`, hand runs at reltol
-1e-4).
+time. Run J ran at a load average near 24 on 8 cores for most of its length, so the deck figures
+overstate their CPU time: on a quieter machine the vco bench at tt took 482 CPU-seconds, the
+carrier bench 166 to 174 and the start-up bench 1117 at reltol 1e-4 (`/usr/bin/time`, hand runs).
 
 | Bench | Circuit | Runs | Seconds a run | Measured as | Simulated ns a run | Seconds a simulated ns |
 |---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 4 | 0.0 to 0.1 | elapsed | AC | |
-| vco | vco and clocked rank A | 4 | 1326 to 1720 | elapsed | 124 to 124 | 10.69 to 13.87 |
-| carrier | adsm and vco | 12 | 183 to 489 | elapsed | 180 to 180 | 1.01 to 2.72 |
-| duty | adsm and vco | 12 | 829 to 1151 | CPU | 694 to 1814 | 0.63 to 1.19 |
-| startup | seivco (adsm, vco, rank A) | 4 | 1485 to 1769 | elapsed | 360 to 360 | 4.13 to 4.91 |
-| convert | seivco (adsm, vco, rank A) | 4 | 3085 to 4077 | CPU | 671 to 671 | 4.60 to 6.08 |
+| loop | ota, intnet, comp, dacsw (AC) | 4 | 0.0 to 0.0 | elapsed | AC | |
+| vco | vco and clocked rank A | 4 | 1249 to 1567 | elapsed | 124 to 124 | 10.07 to 12.64 |
+| carrier | adsm and vco | 12 | 115 to 339 | elapsed | 180 to 180 | 0.64 to 1.89 |
+| duty | adsm and vco | 12 | 638 to 900 | CPU | 694 to 1814 | 0.49 to 0.92 |
+| startup | seivco (adsm, vco, rank A) | 4 | 828 to 1006 | elapsed | 360 to 360 | 2.30 to 2.79 |
+| convert | seivco (adsm, vco, rank A) | 4 | 2802 to 3754 | CPU | 671 to 671 | 4.18 to 5.59 |
 
-Run H took 6585 s of wall time (110 minutes, as `.ci/run` printed) and 38,173 CPU-seconds on 8
-cores: the specification's rows 5428 s of wall time, the planted faults 1144 s. That is over
-the 90 minutes that CI is allowed here (`signoff/pending`, `ci_time`). The duty bench's twelve runs
-(four corners and eight mismatch samples, 12,043 CPU-seconds) and the convert bench's four
-corners (14,064) are most of it; the four start-up runs, single runs of about 20 CPU-minutes
-that the sign-off starts late, and the ring_en fault's vco runs after them set the tail.
+Run J took 5115 s of wall time (85 minutes, as `.ci/run` printed) and 30,835 CPU-seconds on 8
+cores: the specification's rows 3916 s of wall time, the planted faults 1190 s. The duty bench's
+twelve runs (four corners and eight mismatch samples, 9246 CPU-seconds) and the convert bench's
+four corners (12,958) are most of it. The sign-off runs the faults after the specification's rows;
+there the ring_en fault's four vco runs, two at a time on an otherwise idle machine, set the tail.
+For the first 21 minutes of run J, the fault runs of an earlier CI run still shared the machine.
 
 ## Files
 
