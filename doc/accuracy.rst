@@ -118,7 +118,8 @@ A's sampling instants counted on the side where rank A put them. Codes at u = âˆ
 20.7 and 20.5 clocks of whole carrier periods, with full scale 2.3860 to 24.3362 against 2.3859 to
 24.3539; the errors are 0.2036, 0.1931 and 0.3896 % of full scale against 0.1808, 0.2086 and
 0.3810 %. The
-two runs' CPU-seconds are the bench's own line (getrusage over its five parallel runs).
+two runs' CPU-seconds are the bench's own line (getrusage over its five parallel runs). Run J,
+the README's results, read the same 0.3896 % at tt.
 
 The post before read the same runs as 0.2041 % (1e-4) and 0.4163 % (1e-5), 0.212 apart, which
 failed the rule: it counted whole transitions between two rising edges of ``vctl``, where the ring
