@@ -153,13 +153,12 @@ all phases over the counted clocks, free of the one-transition quantisation of a
 post prints the counted mean codes beside them). The codes at u = −0.5, 0 and +0.5 are rank A's,
 averaged over the whole carrier periods inside the counted clocks. The window runs between two
 instants half the median high stretch of `vctl` after a rising edge, where the ring runs fast and
-steady; the clocks wholly
-inside it count with their codes, and the two clocks cut by its ends count the ring's transitions
-(all phases' interpolated crossings) between the window end and rank A's sample: the fraction of
-a transition at the window end is interpolated between the two transitions around it, and at the
-sample the transitions counted are those after which the ring's state is the one that rank A
-holds. The CI runs count 24 clocks an input and
-`make convert-long` the 150 of the model agreement row.
+steady; the clocks wholly inside it count with their codes, and the two clocks cut by its ends count
+the ring's transitions (all phases' interpolated crossings) between the window end and rank A's
+sample: the fraction of a transition at the window end is interpolated between the two transitions
+around it, and at the sample the transitions counted are those after which the ring's state is the
+one that rank A holds. The CI runs count 24 clocks an input and `make convert-long` the 150 of the
+model agreement row.
 
 ## Simulation cost
 
