@@ -168,10 +168,13 @@ def sampling_delay(ring, edges, values):
     return float(trials[run].mean()), int(mismatch.min())
 
 
+def ring_levels(waves):
+    return [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
+
+
 def ring_transitions(waves, threshold):
     """Interpolated crossings of all 31 ring phases, both directions, in time order."""
-    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
-    return vco.transitions(waves["time"], levels, threshold)
+    return vco.transitions(waves["time"], ring_levels(waves), threshold)
 
 
 def whole_period_code(waves, threshold):
@@ -197,17 +200,19 @@ def whole_period_code(waves, threshold):
     vctl = measure.trace(waves, "v(xdut.vctl)")
     rising = measure.crossings(time, vctl, threshold, +1)
     falling = measure.crossings(time, vctl, threshold, -1)
-    stretches = [after[0] - edge for edge in rising
-                 for after in [falling[falling > edge]] if len(after)]
-    if not stretches:
+    next_falling = np.searchsorted(falling, rising, side="right")
+    whole_stretch = next_falling < len(falling)
+    if not np.any(whole_stretch):
         raise measure.MeasureError("no whole high stretch of vctl")
+    stretches = falling[next_falling[whole_stretch]] - rising[whole_stretch]
     # the same carrier phase in every period: half the median high stretch after each rising edge
     ends = rising + np.median(stretches) / 2
     ends = ends[(ends >= clock_edges[1]) & (ends <= clock_edges[-1])]
     if len(ends) < 2:
         raise measure.MeasureError("fewer than two carrier periods in the counting window")
     first, last = ends[0], ends[-1]
-    ring = ring_transitions(waves, threshold)
+    levels = ring_levels(waves)
+    ring = vco.transitions(time, levels, threshold)
     delay, mismatch = sampling_delay(ring, clock_edges, values)
     instants = clock_edges + delay
     # values[n] counts the ring's transitions between instants[n] and instants[n + 1]
@@ -216,7 +221,6 @@ def whole_period_code(waves, threshold):
         raise measure.MeasureError("no whole clock between the window's ends")
     inner = np.flatnonzero(whole)
     start, end = inner[0], inner[-1] + 1
-    levels = [measure.trace(waves, f"v(xdut.ph{k})") for k in range(STAGES)]
 
     def before(instant):
         """Transitions before a window end, interpolated between the two around it."""

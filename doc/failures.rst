@@ -219,8 +219,8 @@ Convert window ends weighted by their share
 Convert window ends counted whole
    The post that replaced the weighting counted whole ring transitions between two rising edges of
    ``vctl`` and took the transitions near rank A's sampling instants from one sampling delay for all
-   31 flip-flops. At a rising edge the ring changes speed, and the flip-flops sample 2 to 28 ps
-   after the clock crossing, each at its own delay, so each window end could be a transition off,
+   31 flip-flops. At a rising edge the ring changes speed, and the flip-flops sample near 2 to 28 ps
+   after the clock crossing at tt (the fitted delay of each run), each at its own delay, so each window end could be a transition off,
    0.22 to 0.33 % of full scale over windows of 14 to 21 clocks. At tt, reltol 1e-4 and 1e-5 read
    0.2041 and 0.4163 % of full scale, 0.212 apart against the 0.2 that the accuracy rule allows
    (hand runs of 030eaa1). Fix: the window ends lie half the median high stretch of ``vctl``

@@ -85,8 +85,8 @@ def modulated_ring(clock, clocks, carrier, duty, fast, slow, delay, step=10e-12,
 
 def test_whole_period_code_counts_the_ring_over_whole_carrier_periods():
     clock = 5e-9
-    waves, transitions = modulated_ring(clock, 60, carrier=6.3 * clock, duty=0.4, fast=24.0,
-                                        slow=2.4, delay=0.2e-9)
+    waves, _ = modulated_ring(clock, 60, carrier=6.3 * clock, duty=0.4, fast=24.0, slow=2.4,
+                              delay=0.2e-9)
     code, window, delay, mismatch = convert.whole_period_code(waves, 0.6)
     # whole carrier periods: the window is a whole number of them
     periods = window / 6.3
@@ -98,24 +98,17 @@ def test_whole_period_code_counts_the_ring_over_whole_carrier_periods():
     assert code == pytest.approx(2.4 + 0.4 * 21.6, abs=0.005)
 
 
-@pytest.mark.parametrize("phase", [0.0, 0.13, 0.37, 0.61, 0.89])
-def test_whole_period_code_does_not_depend_on_the_carrier_phase(phase):
-    clock = 5e-9
-    carrier = 6.3 * clock
-    waves, _ = modulated_ring(clock, 60, carrier=carrier, duty=0.7, fast=24.0, slow=2.4,
-                              delay=0.2e-9, phase=phase)
-    code, _, _, _ = convert.whole_period_code(waves, 0.6)
-    assert code == pytest.approx(2.4 + 0.7 * 21.6, abs=0.005)
+# one delay for all flip-flops, or 40 to 160 ps apart, so that no one delay gives their codes
+DELAYS = {"one": 0.2e-9, "spread": 40e-12 + 120e-12 * (np.arange(31) % 5) / 4}
 
 
+@pytest.mark.parametrize("delay", ["one", "spread"])
 @pytest.mark.parametrize("phase", [0.0, 0.13, 0.37, 0.61, 0.89])
-def test_whole_period_code_counts_as_rank_a_samples(phase):
-    # flip-flops that sample 40 to 160 ps after the clock, so that no one delay gives their codes
+def test_whole_period_code_does_not_depend_on_the_carrier_phase(phase, delay):
     clock = 5e-9
-    delays = 40e-12 + 120e-12 * (np.arange(31) % 5) / 4
     waves, _ = modulated_ring(clock, 60, carrier=6.3 * clock, duty=0.3, fast=24.0, slow=2.4,
-                              delay=delays, phase=phase)
-    code, _, _, mismatch = convert.whole_period_code(waves, 0.6)
+                              delay=DELAYS[delay], phase=phase)
+    code, _, _, _ = convert.whole_period_code(waves, 0.6)
     assert code == pytest.approx(2.4 + 0.3 * 21.6, abs=0.005)
 
 
