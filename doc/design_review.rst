@@ -130,8 +130,8 @@ runs that ``doc/failures.rst`` names.
        duty and convert runs start from a solved operating point with the integrator balanced, the
        duty bench counts 2 periods after 1 settling one, the convert runs settle for 8 clocks and
        count 24 (8 in the forced runs); the carrier and duty benches carry no unused clock.
-     - ``.ci/run`` prints its wall time: 5115 s in run J, within the 90 minutes (6585 s in run H
-       before the start-up bench returned to reltol 1e-3); the README's cost table
+     - ``.ci/run`` prints its wall time: 5115 s in run J, within the 90 minutes, but run K of the
+       same benches ran over them on a slower machine (``ci_time``); the README's cost table
        (``doc/cost.py``) from run J.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over

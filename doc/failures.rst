@@ -43,6 +43,11 @@ Run history
    results and cost table are its figures. Run I's fault runs shared the machine for its first
    21 minutes. The landing CI of 030eaa1, run after an earlier session, took 4845 s.
 
+   Run K, ``.ci/run`` on a fresh clone of 2105af2 (the post's figures unchanged: every value as in
+   run J), ran the specification's rows in 4354 s on a machine about 10 % slower (convert 3099 to
+   4255 CPU-seconds a corner against 2802 to 3754); at 5000 s its ring_en fault runs were still
+   going, two at a time, so it ends over the 90 minutes. Open (``ci_time``).
+
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
    oscillator and has no stable DC point. Fix: the carrier and duty benches start with ``uic``,

@@ -188,6 +188,8 @@ twelve runs (four corners and eight mismatch samples, 9246 CPU-seconds) and the 
 four corners (12,958) are most of it. The sign-off runs the faults after the specification's rows;
 there the ring_en fault's four vco runs, two at a time on an otherwise idle machine, set the tail.
 For the first 21 minutes of run J, the fault runs of an earlier CI run still shared the machine.
+Run K, the same benches on a fresh clone of 2105af2 on a slower machine, took 4354 s for the rows
+alone and ran over the 90 minutes (`signoff/pending`, `ci_time`).
 
 ## Files
 
