@@ -6,12 +6,13 @@ CELLS := ota intnet comp dacsw vco_stage vco_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/seivco.toml
-JOBS ?= $(shell nproc)
+# signoff starts every job at once; each ngspice run waits for a core in benches/pool.py
+JOBS ?= 64
 BENCH ?= carrier
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: netlist sim convert-long accuracy signoff test pytest pending plots cost clean
+.PHONY: netlist sim agreement vco-dload vco-start accuracy signoff test pytest pending plots cost clean
 
 netlist: $(NETLISTS)
 
@@ -23,17 +24,30 @@ build/netlist/%.spice: design/%.sch
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# the convert bench with 150 counted clocks per input; CI counts fewer
-convert-long: netlist
-	signoff sim $(CONFIG) convert -D convert_clocks=150 --corner $(CORNER) --out build/signoff/convert-long-$(CORNER)
+# outside CI: the agreement runs (adsm and vco with rank A's D inputs, 150 clocks an input)
+SETTINGS ?= gear-1e-4
+agreement: netlist
+	signoff sim $(CONFIG) agreement -D agreement_settings=$(SETTINGS) --corner $(CORNER) \
+	  --out build/signoff/agreement-$(CORNER)-$(SETTINGS)
+
+# outside CI: the vco bench with rank A's D inputs in place of the clocked flip-flops, every corner
+vco-dload: netlist
+	signoff sim $(CONFIG) vco -D vco_rank=dload --corner tt,ss_cold,ss_hot,ff_cold \
+	  --out build/signoff/vco-dload
+
+# outside CI: the vco bench from a seeded random start state
+SEED ?= 2026
+vco-start: netlist
+	signoff sim $(CONFIG) vco -D vco_start=$(SEED) --corner $(CORNER) \
+	  --out build/signoff/vco-start-$(CORNER)-$(SEED)
 
 signoff: netlist
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
-	  /usr/bin/time -f "cpu $$config: %U s user, %e s wall" signoff run $$config -j $(JOBS) || exit 1; \
+	  /usr/bin/time -f "cpu $$config: %U s user, %S s system, %e s wall" signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-# every bench at tt with the shared settings and with reltol ten times tighter, the latter in a
+# every bench at tt with its own settings and with reltol ten times tighter, the latter in a
 # copy of the tree; doc/accuracy.rst records both
 ACCURACY := $(abspath build/accuracy)
 ACCURACY_BENCHES := loop vco carrier duty startup convert
@@ -42,11 +56,13 @@ accuracy: netlist
 	rsync -a --exclude build --exclude .git ./ $(ACCURACY)/tree/
 	sed -i 's/reltol=1e-4/reltol=1e-5/' $(ACCURACY)/tree/benches/settings.spice
 	grep -q 'reltol=1e-5' $(ACCURACY)/tree/benches/settings.spice
-	sed -i 's/reltol=1e-3/reltol=1e-4/' $(ACCURACY)/tree/benches/startup.sp
-	grep -q 'reltol=1e-4' $(ACCURACY)/tree/benches/startup.sp
+	for deck in carrier startup; do \
+	  sed -i 's/reltol=1e-3/reltol=1e-4/' $(ACCURACY)/tree/benches/$$deck.sp && \
+	  grep -q 'reltol=1e-4' $(ACCURACY)/tree/benches/$$deck.sp || exit 1; \
+	done
 	$(MAKE) -C $(ACCURACY)/tree netlist
 	for bench in $(ACCURACY_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(ACCURACY)/shared-$$bench > $(ACCURACY)/shared-$$bench.log 2>&1 & \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(ACCURACY)/own-$$bench > $(ACCURACY)/own-$$bench.log 2>&1 & \
 	  (cd $(ACCURACY)/tree && signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out $(ACCURACY)/tight-$$bench > $(ACCURACY)/tight-$$bench.log 2>&1) & \
 	done; wait
 	grep -h "^[a-z]* tt:" $(ACCURACY)/*.log

@@ -1,4 +1,5 @@
 import os
+import sys
 from pathlib import Path
 
 from model import measure
@@ -8,7 +9,11 @@ SETTLE = 60e-9
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = measure.read_raw(run / "carrier.raw")
+    try:
+        waves = measure.read_raw(run / "carrier.raw", "transient")
+    except measure.MeasureError as error:
+        print(f"carrier: {error}", file=sys.stderr)
+        return 1
     time = waves["time"]
     vdd = measure.trace(waves, "v(vdd)")[-1]
     rising = measure.crossings(time, measure.trace(waves, "v(vctl)"), vdd / 2, +1)
@@ -19,7 +24,8 @@ def main():
         fc_mhz = measure.frequency(rising) / 1e6
     print(f"periods = {max(len(rising) - 1, 0)}")
     print(f"fc_mhz = {fc_mhz:.4f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

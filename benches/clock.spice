@@ -2,7 +2,8 @@
 * A 50 ohm source straight into a few fF of buffer gate makes a sub-picosecond node on
 * which the time step collapses; the pad capacitance and the kit driver are the chip's own.
 * The driver has its own supply at vddd, so that the converter's power leaves it out.
-Vclk clk_source 0 pulse(0 {vddd} 1.2n 50p 50p 2.45n 5n)
+* the includer sets clock_start, the first rising edge
+Vclk clk_source 0 pulse(0 {vddd} {clock_start} 50p 50p 2.45n 5n)
 Rclk clk_source clk_pad 50
 Cclk_pad clk_pad 0 100f
 Vclk_supply clk_supply 0 {vddd}

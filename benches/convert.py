@@ -1,22 +1,22 @@
 import os
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import operating_point_failed, vco
+from benches import pool, vco
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAGES = 31
 CLOCK_PERIOD = 5e-9
 FIRST_EDGE = 1.2e-9
-SETTLE_CLOCKS = 8
-FORCED_CLOCKS = 8
+# clocks before the count and counted, checked against longer runs (doc/accuracy.rst)
+SETTLE_CLOCKS = 6
+FORCED_SETTLE_CLOCKS = 4
+FORCED_CLOCKS = 4
 VCM = 0.3
 # trial delays of rank A's sampling instant behind the clk crossing
 SAMPLING_DELAY_MAX = 1e-9
@@ -26,20 +26,22 @@ FULL_SCALE = 0.25
 # threshold at every corner, so that the comparator's state is unique
 VINT_START = 0.35
 SAMPLES = " ".join(f"a{k}" for k in range(STAGES))
+# expected CPU-seconds of one run, its place in the queue for a core
+PRIORITY = 600
 
 
 def segments(clocks):
-    """Name, tm_force, tm_level, u and the clocks counted, for each run."""
+    """Name, tm_force, tm_level, u, the settling clocks and the clocks counted, for each run."""
     return [
-        ("forced_low", 1, 0, 0.0, FORCED_CLOCKS),
-        ("forced_high", 1, 1, 0.0, FORCED_CLOCKS),
-        ("negative", 0, 0, -0.5, clocks),
-        ("zero", 0, 0, 0.0, clocks),
-        ("positive", 0, 0, 0.5, clocks),
+        ("forced_low", 1, 0, 0.0, FORCED_SETTLE_CLOCKS, FORCED_CLOCKS),
+        ("forced_high", 1, 1, 0.0, FORCED_SETTLE_CLOCKS, FORCED_CLOCKS),
+        ("negative", 0, 0, -0.5, SETTLE_CLOCKS, clocks),
+        ("zero", 0, 0, 0.0, SETTLE_CLOCKS, clocks),
+        ("positive", 0, 0, 0.5, SETTLE_CLOCKS, clocks),
     ]
 
 
-def deck(name, force, level, u, clocks):
+def deck(name, force, level, u, settle, clocks):
     """One run from a computed operating point.
 
     The ring's phases, the integrator output and the OTA's summing node are held by .ic while the
@@ -47,22 +49,21 @@ def deck(name, force, level, u, clocks):
     inner charge start settled; only the modulator's first periods, the bias lines' answer to the
     running ring and rank A's first samples remain to settle.
     """
-    stop = FIRST_EDGE + (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD
+    stop = FIRST_EDGE + (settle + clocks + 1) * CLOCK_PERIOD
     wavefront = " ".join(
         f"v(xdut.ph{k})={{vdd}}" if k % 2 else f"v(xdut.ph{k})=0" for k in range(STAGES)
     )
     saved = " ".join(f"v({net})" for net in SAMPLES.split())
     saved += " " + " ".join(f"v(xdut.ph{k})" for k in range(STAGES))
     return f"""convert run {name}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {STANDARD_CELLS}
+{pool.header()}
 .include {ROOT}/spice/integrator.spice
 .include {ROOT}/spice/adsm.spice
 .include {ROOT}/spice/vco.spice
 .include {ROOT}/spice/sampler.spice
 .include {ROOT}/spice/seivco.spice
 .include {ROOT}/benches/fixture.spice
+.param clock_start={FIRST_EDGE}
 .include {ROOT}/benches/clock.spice
 .include {ROOT}/benches/settings.spice
 
@@ -97,32 +98,20 @@ write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 """
 
 
-def run_segment(run, segment):
-    name = segment[0]
-    (run / f"{name}.sp").write_text(deck(*segment))
-    with open(run / f"{name}.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
-    text = (run / f"{name}.log").read_text(errors="replace")
-    failed = code != 0 or "simulation(s) aborted" in text or "interrupted" in text.lower()
-    if operating_point_failed(text):
-        print(f"# {name}: the operating point was not found")
-        failed = True
-    return name, failed
-
-
 def simulate(run, runs):
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        results = list(pool.map(lambda segment: run_segment(run, segment), runs))
-    return [name for name, failed in results if failed]
+    """Names of the runs whose simulation failed."""
+    with ThreadPoolExecutor(max_workers=len(runs)) as threads:
+        passed = list(threads.map(lambda segment: pool.simulate(run, segment[0], deck(*segment), PRIORITY),
+                                  runs))
+    return [segment[0] for segment, ok in zip(runs, passed) if not ok]
 
 
-def samples(waves, threshold):
-    """Rank A's samples, half a clock after each rising edge; the first SETTLE_CLOCKS - 1 edges
+def samples(waves, threshold, settle=SETTLE_CLOCKS):
+    """Rank A's samples, half a clock after each rising edge; the first settle - 1 edges
     are dropped. Returns the clock edges and a row of 31 samples for each."""
     time = waves["time"]
     edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
-    edges = edges[SETTLE_CLOCKS - 1:]
+    edges = edges[settle - 1:]
     instants = edges + CLOCK_PERIOD / 2
     kept = instants < time[-1]
     edges = edges[kept]
@@ -134,19 +123,19 @@ def samples(waves, threshold):
     return edges, held
 
 
-def codes(waves, threshold):
+def codes(waves, threshold, settle=SETTLE_CLOCKS):
     """Transitions counted in each clock: the popcount of a xor the previous a.
 
     Returns the clock edges, one more than the codes: code n counts the transitions between
     edges n and n + 1.
     """
-    edges, held = samples(waves, threshold)
+    edges, held = samples(waves, threshold, settle)
     return edges, measure.popcount_codes(held[1:] ^ held[:-1])
 
 
-def mean_code(waves, threshold):
+def mean_code(waves, threshold, settle=SETTLE_CLOCKS):
     """Mean code of every counted clock: the forced runs' count, which the rate replaces."""
-    _, values = codes(waves, threshold)
+    _, values = codes(waves, threshold, settle)
     if len(values) < 2:
         raise measure.MeasureError("fewer than two counted clocks")
     return float(values.mean()), len(values)
@@ -177,7 +166,7 @@ def ring_transitions(waves, threshold):
     return vco.transitions(waves["time"], ring_levels(waves), threshold)
 
 
-def whole_period_code(waves, threshold):
+def whole_period_code(waves, threshold, settle=SETTLE_CLOCKS):
     """Mean code over the whole carrier periods inside the counted clocks.
 
     The window runs between two instants half the median high stretch of vctl after a rising edge,
@@ -192,7 +181,7 @@ def whole_period_code(waves, threshold):
     Returns the mean code, the clocks in the window, the sampling delay and the transitions by
     which rank A's codes differ from the ring's over all counted clocks.
     """
-    clock_edges, held = samples(waves, threshold)
+    clock_edges, held = samples(waves, threshold, settle)
     values = measure.popcount_codes(held[1:] ^ held[:-1])
     if len(values) < 2:
         raise measure.MeasureError("fewer than two counted clocks")
@@ -242,7 +231,7 @@ def whole_period_code(waves, threshold):
     return total / ((last - first) / CLOCK_PERIOD), (last - first) / CLOCK_PERIOD, delay, mismatch
 
 
-def forced_code(waves, threshold):
+def forced_code(waves, threshold, settle=FORCED_SETTLE_CLOCKS):
     """Code of a forced run from the transition rate of all 31 phases over the counted clocks.
 
     Full scale may be taken as the frequency span between the VCO forced low and forced high: a
@@ -251,10 +240,10 @@ def forced_code(waves, threshold):
     """
     time = waves["time"]
     edges = measure.crossings(time, measure.trace(waves, "v(clk)"), threshold, +1)
-    if len(edges) < SETTLE_CLOCKS + 2:
-        raise measure.MeasureError(f"{len(edges)} clock edges, {SETTLE_CLOCKS + 2} needed")
+    if len(edges) < settle + 2:
+        raise measure.MeasureError(f"{len(edges)} clock edges, {settle + 2} needed")
     frequency, _, _ = vco.transition_rate(ring_transitions(waves, threshold),
-                                          edges[SETTLE_CLOCKS - 1], time[-1])
+                                          edges[settle - 1], time[-1])
     return 2 * STAGES * frequency * CLOCK_PERIOD
 
 
@@ -269,28 +258,22 @@ def power_mw(waves, clocks):
     return 1e3 * energy / (time[-1] - start)
 
 
-def main():
-    clocks = int(sys.argv[1])
-    runs = segments(clocks)
-    run = Path(os.environ["SIGNOFF_DIR"])
-    failed = simulate(run, runs)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(runs)} runs of {clocks} clocks")
-    if failed:
-        print(f"# simulation failed: {' '.join(failed)}")
-        sys.exit(1)
-
+def post(run, clocks, runs):
     results = {}
-    for name, _, _, u, _ in runs:
-        waves = measure.read_raw(run / f"{name}.raw")
+    for name, _, _, u, settle, _ in runs:
+        try:
+            waves = measure.read_raw(run / f"{name}.raw", "transient")
+        except measure.MeasureError as error:
+            print(f"convert: {error}", file=sys.stderr)
+            return 1
         threshold = measure.trace(waves, "v(vddd)")[-1] / 2
         try:
             if name.startswith("forced"):
-                counted, clocks_counted = mean_code(waves, threshold)
+                counted, clocks_counted = mean_code(waves, threshold, settle)
                 print(f"# {name}: mean counted code {counted:.4f} over {clocks_counted} clocks")
-                results[name] = (forced_code(waves, threshold), clocks_counted)
+                results[name] = (forced_code(waves, threshold, settle), clocks_counted)
             else:
-                code, window, delay, missed = whole_period_code(waves, threshold)
+                code, window, delay, missed = whole_period_code(waves, threshold, settle)
                 print(f"# {name}: rank A samples {1e12 * delay:.0f} ps after the clk crossing; its codes "
                       f"differ from the ring's transitions by {missed} over the counted clocks")
                 results[name] = (code, window)
@@ -305,7 +288,7 @@ def main():
     print(f"code_low = {low:.4f}")
     print(f"code_high = {high:.4f}")
     errors = []
-    for name, _, _, u, _ in runs[2:]:
+    for name, _, _, u, _, _ in runs[2:]:
         code, counted = results[name]
         print(f"# u {u:+.2f}: mean code {code:.4f} over {counted:.1f} clocks")
         if not np.isfinite(code) or not high > low:
@@ -313,7 +296,21 @@ def main():
         else:
             errors.append(measure.code_error_pct_fs(u, code, low, high))
     print(f"code_error_pct_fs = {measure.worst(errors):.4f}")
+    return 0
+
+
+def main():
+    clocks = int(sys.argv[1])
+    runs = segments(clocks)
+    run = Path(os.environ["SIGNOFF_DIR"])
+    failed = simulate(run, runs)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(runs)} runs of {clocks} clocks")
+    if failed:
+        print(f"# simulation failed: {' '.join(failed)}")
+        return 1
+    return post(run, clocks, runs)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,17 +1,15 @@
 import os
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import operating_point_failed
+from benches import pool
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SETTINGS = ROOT / "benches/settings.spice"
 STAGES = 31
 VCM = 0.3
@@ -28,6 +26,8 @@ VINT_START = 0.35
 PAUSE = 5e-9
 PATIENCE = 60
 LONGEST = 20e-6
+# expected CPU-seconds of one input's run, its place in the queue for a core
+PRIORITY = 50
 
 
 def deck(index, u, periods, settle, settings):
@@ -41,9 +41,7 @@ def deck(index, u, periods, settle, settings):
     single_wavefront = " ".join(f"v(ph{k})={{vdd}}" if k % 2 else f"v(ph{k})=0" for k in range(STAGES))
     phases = " ".join(f"ph{k}" for k in range(STAGES))
     return f"""duty at u = {u:+.3f}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {STANDARD_CELLS}
+{pool.header()}
 .include {ROOT}/spice/integrator.spice
 .include {ROOT}/spice/adsm.spice
 .include {ROOT}/spice/vco.spice
@@ -56,7 +54,7 @@ Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
 Rin in_source vin 50
 Rforce tm_force 0 200
 Rlevel tm_level 0 200
-Ren vdd ring_en 200
+Ren ring_en 0 200
 
 xadsm vin vcm vrefh vrefl ibias trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
 xvco vctl vctlb ring_en ibias
@@ -122,26 +120,12 @@ write duty{index}.raw v(vctl) v(vdd)
 """
 
 
-def failed(log):
-    text = log.read_text(errors="replace")
-    signs = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
-    return any(sign in text.lower() for sign in signs) or operating_point_failed(text)
-
-
-def run_input(run, index, u, periods, settle, settings):
-    (run / f"duty{index}.sp").write_text(deck(index, u, periods, settle, settings))
-    log = run / f"duty{index}.log"
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", f"duty{index}.sp"], cwd=run, stdout=out,
-                              stderr=subprocess.STDOUT).returncode
-    return code == 0 and not failed(log)
-
-
-def simulate(run, periods=PERIODS, settle=SETTLE_PERIODS, settings=SETTINGS, jobs=len(INPUTS)):
+def simulate(run, periods=PERIODS, settle=SETTLE_PERIODS, settings=SETTINGS):
     """Indices of the inputs whose simulation failed."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        passed = list(pool.map(lambda item: run_input(run, *item, periods, settle, settings),
-                               enumerate(INPUTS)))
+    with ThreadPoolExecutor(max_workers=len(INPUTS)) as threads:
+        passed = list(threads.map(
+            lambda item: pool.simulate(run, f"duty{item[0]}", deck(*item, periods, settle, settings), PRIORITY),
+            enumerate(INPUTS)))
     return [index for index, ok in enumerate(passed) if not ok]
 
 
@@ -174,7 +158,7 @@ def post(run, periods=PERIODS, settle=SETTLE_PERIODS):
     duties = []
     for index, u in enumerate(INPUTS):
         try:
-            duty, period = mean_duty(measure.read_raw(run / f"duty{index}.raw"), periods, settle)
+            duty, period = mean_duty(measure.read_raw(run / f"duty{index}.raw", "transient"), periods, settle)
             print(f"# u {u:+.3f} duty {100 * duty:.5f} % over {periods} periods of {1e9 * period:.3f} ns")
         except measure.MeasureError as error:
             duty = None
@@ -190,9 +174,8 @@ def post(run, periods=PERIODS, settle=SETTLE_PERIODS):
 
 
 def main():
-    jobs = int(sys.argv[1]) if len(sys.argv) > 1 else len(INPUTS)
     run = Path(os.environ["SIGNOFF_DIR"])
-    failures = simulate(run, jobs=jobs)
+    failures = simulate(run)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(INPUTS)} inputs of "
           f"{SETTLE_PERIODS} settling and {PERIODS} counted periods")

@@ -1,2 +1,2 @@
-* integration settings shared by vco, carrier, duty and convert
+* integration settings of vco, duty and convert
 .options method=gear reltol=1e-4

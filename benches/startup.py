@@ -1,4 +1,5 @@
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,12 +10,15 @@ STAGES = 31
 TOLERANCE = 0.02
 FINAL_PERIODS = 3
 UNSETTLED_US = 99.0
+# probes: adsm, vco and the rank A load sit at the deck's top level
+PHASE = "v(ph{})"
+VCTL = "v(vctl)"
 
 
 def wavefront_counts(waves, instants, threshold):
     time = waves["time"]
     levels = np.array([
-        np.interp(instants, time, measure.trace(waves, f"v(xdut.ph{k})")) > threshold
+        np.interp(instants, time, measure.trace(waves, PHASE.format(k))) > threshold
         for k in range(STAGES)
     ])
     equal = levels == np.roll(levels, 1, axis=0)
@@ -55,7 +59,7 @@ def force_released(waves, threshold):
     release = measure.crossings(time, measure.trace(waves, "v(tm_force)"), threshold, -1)
     if len(release) == 0:
         return None
-    rising = measure.crossings(time, measure.trace(waves, "v(xdut.vctl)"), threshold, +1)
+    rising = measure.crossings(time, measure.trace(waves, VCTL), threshold, +1)
     if np.count_nonzero(rising > release[-1]) < 2:
         return None
     return release[-1]
@@ -63,7 +67,11 @@ def force_released(waves, threshold):
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = measure.read_raw(run / "startup.raw")
+    try:
+        waves = measure.read_raw(run / "startup.raw", "transient")
+    except measure.MeasureError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
     time = waves["time"]
     vdd = measure.trace(waves, "v(vdd)")[-1]
     rising = measure.crossings(time, measure.trace(waves, "v(pwm)"), vdd / 2, +1)
@@ -77,7 +85,8 @@ def main():
         print(f"settle_us = {UNSETTLED_US}")
     else:
         print(f"settle_us = {1e6 * max(carrier, ring, released):.4f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

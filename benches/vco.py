@@ -1,24 +1,114 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from benches import pool
 from model import measure
 
+ROOT = Path(__file__).resolve().parent.parent
 STAGES = 31
-# Each start and force edge kicks vbp and vbn by a few mV, and the bias lines recover with a
-# time constant near 15 ns; these settling times keep the two halves of each window within 0.3 %.
-SETTLE_HIGH = 15e-9
-SETTLE_LOW = 30e-9
-GUARD = 0.5e-9
+# The ring is held by ring_en low for HOLD: every start state drains to one wavefront and the
+# bias lines recover from the drain before the release (doc/accuracy.rst). The clock starts two
+# clocks before the release, so rank A is clocking when the ring starts.
+HOLD = 40e-9
+CLOCK_START = 31.2e-9
+FORCE_LOW = 35e-9
+# After the release the bias lines settle with a time constant near 15 ns; these settling times
+# keep the two halves of each window within 0.3 %.
+SETTLE_HIGH = 20e-9
+SETTLE_LOW = 20e-9
+WINDOW_HIGH = 20e-9
+WINDOW_LOW = 40e-9
 LEAST_SPACINGS = 8
 START = 0.5e-9
 INSTANTS = 6
 FAILED_HIGH_MHZ = 999.0
+# expected CPU-seconds of one run, its place in the queue for a core
+PRIORITY = 250
 ORDER = ["f_high_mhz", "f_low_mhz", "low_ratio_pct", "wavefronts", "vco_high_ua", "vco_low_ua",
          "rank_a_ua", "f_high_one_phase_mhz", "high_drift_pct", "low_drift_pct", "start_wavefronts",
          "drain_ns"]
+THREE_WAVEFRONTS = [0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 1, 0, 1,
+                    0, 1, 0]
+RANKS = {
+    "clocked": """.param clock_start={clock_start}
+.include {root}/spice/sampler.spice
+.include {root}/benches/clock.spice
+xrank {phases}
++ clk {samples}
++ vddd_rank 0 sampler""",
+    "dload": """.include {root}/spice/rank_a_load.spice
+xrank {phases}
++ vddd_rank 0 rank_a_load""",
+}
+
+
+def start_state(start):
+    """Levels of ph0..ph30 at the start: three wavefronts, or a seeded draw of any state."""
+    if start == "three":
+        return THREE_WAVEFRONTS
+    return list(np.random.default_rng(int(start)).integers(0, 2, STAGES))
+
+
+def deck(name, rank, start):
+    """The vco forced high, or forced low before the release, with rank A on its phases."""
+    phases = " ".join(f"ph{k}" for k in range(STAGES))
+    level = "{vddd}" if name == "high" else f"pwl(0 {{vddd}} {FORCE_LOW:.4g} {{vddd}} {FORCE_LOW + 0.1e-9:.4g} 0)"
+    stop = HOLD + (SETTLE_HIGH + WINDOW_HIGH if name == "high" else SETTLE_LOW + WINDOW_LOW)
+    initial = " ".join(f"v(ph{k})={{vdd}}" if high else f"v(ph{k})=0"
+                       for k, high in enumerate(start_state(start)))
+    saved = " ".join(f"v(ph{k})" for k in range(STAGES))
+    circuit = RANKS[rank].format(root=ROOT, phases=phases, clock_start=CLOCK_START,
+                                 samples=" ".join(f"a{k}" for k in range(STAGES)))
+    return f"""vco forced {name}, rank A {rank}
+{pool.header()}
+.include {ROOT}/spice/adsm.spice
+.include {ROOT}/spice/vco.spice
+.include {ROOT}/benches/settings.spice
+
+* supplies, metered for the vco and rank A
+Vvdd vdd_source 0 {{vdd}}
+Rvdd vdd_source vdd 0.5
+Cvdd vdd 0 200p
+Vvco vdd vdd_vco 0
+Vvddd vddd_source 0 {{vddd}}
+Rvddd vddd_source vddd 0.5
+Cvddd vddd 0 200p
+Vrank vddd vddd_rank 0
+
+Ibias vdd ibias 10u
+Rbias vdd ibias 10meg
+xreference ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1
+
+* logic outputs, buffered on vddd
+Vring_en ring_en_logic 0 pwl(0 0 {HOLD:.4g} 0 {HOLD + 0.1e-9:.4g} {{vddd}})
+xring_en ring_en ring_en_logic vddd 0 sg13g2_buf_2
+Vforce force_logic 0 {{vddd}}
+xforce tm_force force_logic vddd 0 sg13g2_buf_2
+Vlevel level_logic 0 {level}
+xlevel tm_level level_logic vddd 0 sg13g2_buf_2
+
+* vctl and vctlb through the modulator's own drivers, with the comparator held
+xdriver 0 vdd tm_force tm_level vctl vctlb d db pwm vdd 0 adsm_driver
+
+xvco vctl vctlb ring_en ibias
++ {phases}
++ vdd_vco 0 vco
+{circuit}
+
+.ic {initial}
+
+.save {saved} v(vdd) v(ring_en) v(vctl) i(Vvco) i(Vrank)
+.control
+tran 0.1n {stop:.4g}
+write {name}.raw {saved} v(vdd) v(ring_en) v(vctl) i(Vvco) i(Vrank)
+rusage trantime
+.endc
+.end
+"""
 
 
 def phases(waves):
@@ -78,67 +168,58 @@ def mean(time, signal, start, stop):
     return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def figures(waves):
-    time = waves["time"]
-    vdd = measure.trace(waves, "v(vdd)")
-    threshold = vdd[-1] / 2
-    levels = phases(waves)
-    edges = transitions(time, levels, threshold)
+def rate_and_drift(edges, start, stop, label):
+    try:
+        return transition_rate(edges, start, stop)
+    except measure.MeasureError as error:
+        print(f"forced {label}: {error}", file=sys.stderr)
+        return None, None, None
+
+
+def figures(high, low):
+    """Figures of the forced-high run and the forced-low run, each after the ring's release."""
     found = {}
+    starts = []
+    counts = []
+    spans = []
+    rates = {}
+    for label, waves, settle in (("high", high, SETTLE_HIGH), ("low", low, SETTLE_LOW)):
+        time = waves["time"]
+        threshold = measure.trace(waves, "v(vdd)")[-1] / 2
+        levels = phases(waves)
+        edges = transitions(time, levels, threshold)
+        release = measure.crossings(time, measure.trace(waves, "v(ring_en)"), threshold, +1)
+        starts.append(wavefront_count(time, levels, threshold, START))
+        if len(release) == 0:
+            rates[label] = None
+            continue
+        start, stop = release[0] + settle, time[-1]
+        rate, first, second = rate_and_drift(edges, start, stop, label)
+        rates[label] = rate
+        if rate is not None:
+            found[f"{label}_drift_pct"] = 100 * (second / first - 1)
+        instants = [release[0]] + list(np.linspace(start, stop, INSTANTS))
+        counts += [wavefront_count(time, levels, threshold, instant) for instant in instants]
+        current = measure.trace(waves, "i(vvco)")
+        spans.append((f"vco_{label}_ua", time, current, start, stop))
+        if label == "high":
+            if rate is not None:
+                pick = best_phase(time, levels, threshold, start)
+                found["f_high_one_phase_mhz"] = 1e-6 * one_phase_frequency(
+                    time, levels[pick], threshold, start, stop)
+            before = edges[edges < release[0]]
+            found["drain_ns"] = 1e9 * (before[-1] if len(before) else 0.0)
+            spans.append(("rank_a_ua", time, measure.trace(waves, "i(vrank)"), start, stop))
 
-    release = measure.crossings(time, measure.trace(waves, "v(ring_en)"), threshold, +1)
-    force_low = measure.crossings(time, measure.trace(waves, "v(vctl)"), threshold, -1)
-    start_high = release[0] + SETTLE_HIGH if len(release) else None
-    start_low = force_low[-1] + SETTLE_LOW if len(force_low) else None
-    stop_high = force_low[-1] - GUARD if len(force_low) else None
-
-    # forced high
-    f_high = None
-    if start_high is not None and stop_high is not None:
-        try:
-            f_high, f_first, f_second = transition_rate(edges, start_high, stop_high)
-            found["high_drift_pct"] = 100 * (f_second / f_first - 1)
-            pick = best_phase(time, levels, threshold, start_high)
-            found["f_high_one_phase_mhz"] = 1e-6 * one_phase_frequency(
-                time, levels[pick], threshold, start_high, stop_high)
-        except measure.MeasureError as error:
-            print(f"forced high: {error}", file=sys.stderr)
-
-    # forced low
-    f_low = None
-    if start_low is not None:
-        try:
-            f_low, f_first, f_second = transition_rate(edges, start_low, time[-1])
-            found["low_drift_pct"] = 100 * (f_second / f_first - 1)
-        except measure.MeasureError as error:
-            print(f"forced low: {error}", file=sys.stderr)
-
+    f_high, f_low = rates.get("high"), rates.get("low")
     found["f_high_mhz"] = FAILED_HIGH_MHZ if f_high is None else 1e-6 * f_high
     found["f_low_mhz"] = 0.0 if f_low is None else 1e-6 * f_low
     found["low_ratio_pct"] = 0.0 if f_high is None or f_low is None else 100 * f_low / f_high
-
-    # wavefronts
-    found["start_wavefronts"] = wavefront_count(time, levels, threshold, START)
-    instants = [release[0]] if len(release) else []
-    if start_high is not None and stop_high is not None:
-        instants += list(np.linspace(start_high, stop_high, INSTANTS))
-    if start_low is not None:
-        instants += list(np.linspace(start_low, time[-1], INSTANTS))
-    counts = [wavefront_count(time, levels, threshold, instant) for instant in instants]
+    found["start_wavefronts"] = max(starts)
     found["wavefronts"] = max(counts) if counts else STAGES
-    if len(release):
-        before = edges[edges < release[0]]
-        found["drain_ns"] = 1e9 * (before[-1] if len(before) else 0.0)
 
     # supply currents
-    vco = measure.trace(waves, "i(vvco)")
-    rank = measure.trace(waves, "i(vrank)")
-    spans = [("vco_high_ua", vco, start_high, stop_high),
-             ("vco_low_ua", vco, start_low, time[-1]),
-             ("rank_a_ua", rank, start_high, time[-1])]
-    for name, current, start, stop in spans:
-        if start is None or stop is None:
-            continue
+    for name, time, current, start, stop in spans:
         try:
             found[name] = 1e6 * mean(time, current, start, stop)
         except measure.MeasureError as error:
@@ -146,10 +227,10 @@ def figures(waves):
     return found
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+def post(run):
     try:
-        found = figures(measure.read_raw(run / "vco.raw"))
+        found = figures(measure.read_raw(run / "high.raw", "transient"),
+                        measure.read_raw(run / "low.raw", "transient"))
     except measure.MeasureError as error:
         print(f"vco: {error}", file=sys.stderr)
         return 1
@@ -157,6 +238,19 @@ def main():
         if name in found:
             print(f"{name} = {found[name]:.6g}")
     return 0
+
+
+def main():
+    rank = sys.argv[1] if len(sys.argv) > 1 else "clocked"
+    start = sys.argv[2] if len(sys.argv) > 2 else "three"
+    run = Path(os.environ["SIGNOFF_DIR"])
+    with ThreadPoolExecutor(max_workers=2) as threads:
+        passed = list(threads.map(lambda name: pool.simulate(run, name, deck(name, rank, start), PRIORITY),
+                                  ("high", "low")))
+    if not all(passed):
+        print("# vco: a simulation failed (high.log, low.log)")
+        return 1
+    return post(run)
 
 
 if __name__ == "__main__":

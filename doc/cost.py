@@ -1,8 +1,8 @@
 """Simulation cost of a sign-off run, from its run folders: the README's cost table.
 
-The command benches (duty, convert) print the CPU-seconds of their ngspice runs, from getrusage.
-The decks print ngspice's own analysis time, which this ngspice measures as elapsed time, so on a
-loaded machine it overstates the CPU time; the table names which is which.
+Every ngspice run goes through benches/pool.py, which ends its log with the CPU-seconds that the
+process used (wait4). The simulated time is read from the raw files, because the duty decks pause
+and resume their transient and stop before the end time that their tran line names.
 
 usage: python3 doc/cost.py build/signoff/seivco/spec
 """
@@ -17,61 +17,57 @@ from model import measure  # noqa: E402
 CIRCUITS = {
     "loop": "ota, intnet, comp, dacsw (AC)",
     "vco": "vco and clocked rank A",
-    "carrier": "adsm and vco",
-    "duty": "adsm and vco",
-    "startup": "seivco (adsm, vco, rank A)",
-    "convert": "seivco (adsm, vco, rank A)",
+    "carrier": "adsm and vco, ring held",
+    "duty": "adsm and vco, ring held",
+    "startup": "adsm, vco and rank A's D inputs",
+    "convert": "seivco (adsm, vco, clocked rank A)",
 }
+CPU = re.compile(r"^# cpu ([0-9.]+) s, wall ([0-9.]+) s$", re.M)
 
 
-def deck_cost(folder):
-    """CPU-seconds and simulated seconds of every transient in one run folder.
-
-    The simulated time is read from the raw files, because the duty decks pause and resume their
-    transient and stop before the end time that their tran line names.
-    """
-    cpu = 0.0
-    elapsed = 0.0
-    simulated = 0.0
+def job_cost(folder):
+    """CPU-seconds, ngspice runs and simulated seconds of one job (a corner or a sample)."""
+    cpu = []
     for log in sorted(folder.glob("*.log")):
-        text = log.read_text(errors="replace")
-        elapsed += sum(float(value) for value in re.findall(r"(?:Transient|AC) analysis time = ([0-9.eE+-]+)", text))
-        cpu += sum(float(value) for value in re.findall(r"^# ngspice cpu ([0-9.]+) s", text, re.M))
+        cpu += [float(value) for value, _ in CPU.findall(log.read_text(errors="replace"))]
+    simulated = 0.0
     for raw in sorted(folder.glob("*.raw")):
         waves = measure.read_raw(raw)
         if "time" in waves:
             simulated += waves["time"][-1] - waves["time"][0]
-    if cpu > 0:
-        return cpu, "CPU", simulated
-    return elapsed, "elapsed", simulated
+    return sum(cpu), len(cpu), simulated
 
 
 def main():
     spec = Path(sys.argv[1])
     if not spec.is_dir():
         sys.exit(f"{spec}: no such run folder")
-    print("| Bench | Circuit | Runs | Seconds a run | Measured as | Simulated ns a run | Seconds a simulated ns |")
-    print("|---|---|---|---|---|---|---|")
+    print("| Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job "
+          "| CPU-s a simulated ns |")
+    print("|---|---|---|---|---|---|---|---|")
+    total = 0.0
     for bench, circuit in CIRCUITS.items():
-        runs = [path for path in sorted((spec / bench).glob("*")) if path.is_dir()]
-        if not runs:
+        jobs = [path for path in sorted((spec / bench).glob("*")) if path.is_dir()]
+        if not jobs:
             sys.exit(f"{spec / bench}: no runs")
-        costs = [deck_cost(run) for run in runs]
-        seconds = [cost for cost, _, _ in costs]
-        kinds = {kind for _, kind, _ in costs}
-        simulated = [time for _, _, time in costs]
-        if len(kinds) != 1 or min(seconds) <= 0:
-            sys.exit(f"{bench}: a run without a time")
-        kind = kinds.pop()
+        costs = [job_cost(job) for job in jobs]
+        if min(runs for _, runs, _ in costs) == 0:
+            sys.exit(f"{bench}: a job without a timed ngspice run")
+        seconds = [cpu for cpu, _, _ in costs]
+        runs = sum(count for _, count, _ in costs)
+        total += sum(seconds)
         if bench == "loop":
-            print(f"| {bench} | {circuit} | {len(runs)} | {min(seconds):.1f} to {max(seconds):.1f} | {kind} | AC | |")
+            print(f"| {bench} | {circuit} | {len(jobs)} | {runs} | {min(seconds):.1f} to {max(seconds):.1f} "
+                  f"| {sum(seconds):.0f} | AC | |")
             continue
+        simulated = [time for _, _, time in costs]
         if min(simulated) <= 0:
-            sys.exit(f"{bench}: a run without a transient")
-        rates = [c / (1e9 * s) for c, _, s in costs]
-        print(f"| {bench} | {circuit} | {len(runs)} | {min(seconds):.0f} to {max(seconds):.0f} | {kind} "
-              f"| {1e9 * min(simulated):.0f} to {1e9 * max(simulated):.0f} "
+            sys.exit(f"{bench}: a job without a transient")
+        rates = [cpu / (1e9 * time) for cpu, _, time in costs]
+        print(f"| {bench} | {circuit} | {len(jobs)} | {runs} | {min(seconds):.0f} to {max(seconds):.0f} "
+              f"| {sum(seconds):.0f} | {1e9 * min(simulated):.0f} to {1e9 * max(simulated):.0f} "
               f"| {min(rates):.2f} to {max(rates):.2f} |")
+    print(f"\nspecification's rows: {total:.0f} CPU-s of ngspice")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading only, and fixed. A second reading of
 the plan added cases S1 to S5. A second round, D1 to D10, was held on the first transistor circuit
-by rerunning its benches, and its fixes were reviewed by reading, E1 to E5. The table keeps each
+by rerunning its benches, and its fixes were reviewed by reading, E1 to E5. A third round, F1 to F8,
+priced the sign-off against what is still to come by rerunning benches at tt. The table keeps each
 finding with its failing case, its severity, the fix, and the bench, run or test that covers it. "Not built yet" means the part that carries the fix
 does not exist, and the item stands in ``signoff/pending``. Figures are from the schematic, in the
 runs that ``doc/failures.rst`` names.
@@ -79,9 +80,9 @@ runs that ``doc/failures.rst`` names.
      - An unloaded ring runs 10 to 30 % fast.
      - medium
      - Rank A of the sampler, clocked, on the ring phases.
-     - The ``vco``, ``startup`` and ``convert`` benches carry the sampler (rank A), clocked. The
-       ``carrier`` and ``duty`` benches carry the VCO on ``vctl`` but not rank A, which loads only the
-       ring phases; with rank A they cost about three times as much CPU.
+     - The ``vco`` and ``convert`` benches carry the sampler (rank A), clocked. ``startup`` and the
+       agreement runs carry rank A's D inputs (F5). ``carrier`` and ``duty`` hold the ring by
+       ``ring_en`` low with the VCO on ``vctl`` as its load (F2).
    * - R11
      - The power row left out the logic.
      - medium
@@ -223,3 +224,53 @@ runs that ``doc/failures.rst`` names.
      - The tighter figure must still meet its row and move by at most 10 % of the limit (duty INL
        0.0015 % of period).
      - ``doc/accuracy.rst``.
+   * - F1
+     - The sign-off cost more than CI can hold once the specification is built.
+     - high
+     - Each bench carries what its figure depends on, with its own integration settings; every
+       ngspice run waits for a core in one pool (``benches/pool.py``), longest runs first.
+     - CI prints its wall time and the sign-off's CPU-seconds; the README's cost table (run L).
+   * - F2
+     - Carrier and duty carried a running ring that their figures do not depend on.
+     - medium
+     - The ring is held by ``ring_en`` low; the VCO stays on ``vctl`` as its load.
+     - ``doc/accuracy.rst``, held against running at tt and ff_cold.
+   * - F3
+     - One set of integration settings held every bench at the cost of the strictest.
+     - medium
+     - Carrier and startup at gear and reltol 1e-3; vco, duty and convert at reltol 1e-4. Duty at
+       1e-3 moved its INL by 0.0142 % of period; vco and convert carry the clocked rank A, where
+       the stops at 1e-3 are not explained (``nan_stops``).
+     - ``doc/accuracy.rst``, a line a bench.
+   * - F4
+     - The agreement runs were unpriced and, drawn with clocked rank A, could not fit.
+     - high
+     - The agreement runs carry rank A's D inputs (``make agreement``, outside CI until the model
+       exists).
+     - ``doc/accuracy.rst``: their cost and mean frequencies at tt at reltol 1e-4 and 1e-3. The
+       agreement row is not built yet (model).
+   * - F5
+     - The agreement could test a model other than the one that prints sfdr, sndr and count_err_pct.
+     - high
+     - One circuit state for the agreement runs and the model's block runs: rank A's D inputs
+       (``spice/rank_a_load.spice``).
+     - ``doc/accuracy.rst``: the vco figures with the D inputs against clocked rank A at every
+       corner. The model bench is not built yet.
+   * - F6
+     - The plan's budget did not add up.
+     - high
+     - Every line repriced from measured rates; CI within 45 minutes and 20,000 CPU-seconds for what
+       is built now.
+     - CI's printed wall time and CPU-seconds (run L).
+   * - F7
+     - A two-run trim search fails on the pinned-trim fault by a crash.
+     - medium
+     - A third run at the chosen code gives the figure.
+     - Not built yet (the trim search).
+   * - F8
+     - The raw reader took two more kinds of garbled file.
+     - medium
+     - ``read_raw`` refuses a repeated trace name, and with the analysis named, a file of another
+       analysis; each post names its analysis.
+     - ``tests/test_measure.py`` (a trace named twice, an AC file read as a transient) and
+       ``tests/test_posts.py`` (an AC file handed to the carrier, vco, startup and convert posts).

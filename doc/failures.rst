@@ -281,3 +281,31 @@ Floating trim plates
    attempt came from such a point. Fix: a minimum nMOS keeper on each unit, driven by the inverted
    trim bit, ties an unused unit's plate to ``vint``, so the unit holds no charge, adds no load and
    has a DC path. Every loop corner now converges by plain gmin stepping.
+
+VCO bench from a random start
+   From a seeded random start state (17 wavefronts) at ff_cold, the vco bench's forced-high window,
+   15 ns after ``ring_en`` rose at 10 ns, read f_high 82.32 MHz with its halves 1.45 % apart, against
+   83.19 MHz and 0.14 % from the bench's own three-wavefront start (hand runs of the bench with the
+   forced-high part lengthened to 63 ns). The drain of many wavefronts while ``ring_en`` was low
+   kicked the VCO bias lines, which were still recovering when the ring was released: over the first
+   2 ns after the release the random start ran 7 % slow, and its 10 ns means came within 0.5 % of
+   the final rate only about 40 ns later.
+   Fix: the ring is held for 40 ns and the clock starts two clocks before the release, and the
+   forced-high and forced-low parts are two runs of their own (the forced-low run switches the mode
+   5 ns before the release). From the random start at ff_cold the halves then read −0.024 % (high)
+   and 0.166 % (low), and f_high 83.253 MHz (``make vco-start CORNER=ff_cold``).
+
+Convert count and a slow carrier
+   A count of 14 clocks after 6 settling ones read the function figure at tt within 0.004 % of full
+   scale of a count of 40, but the post's window needs one whole carrier period between two
+   instants half a high stretch after a rising edge of ``vctl``, and at ss_hot (carrier 22.7 MHz,
+   8.8 clocks) 13 clocks leave no such pair for about half of the carrier's phases: the synthetic
+   slow-carrier test of ``tests/test_posts.py`` failed at three of its five phases. Fix: 20 counted
+   clocks, which hold two carrier periods of 44 ns with a clock to spare.
+
+Duty runs taken as failed
+   With every ngspice run moved into ``benches/pool.py``, the failure signs of the convert bench
+   were applied to the duty decks too, and "interrupted" marked all nine duty runs failed: the duty
+   decks pause their transient to count edges, and each pause prints "simulation interrupted". Fix:
+   the shared signs are those of a stopped run ("timestep too small", "simulation(s) aborted", an
+   error, a failed operating point) and the exit code.

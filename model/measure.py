@@ -13,8 +13,14 @@ class MeasureError(Exception):
 
 # raw files
 
-def read_raw(path):
-    """Return {name: array} from an ngspice raw file, binary or ascii, real or complex."""
+SCALES = {"transient": "time", "ac": "frequency"}
+
+
+def read_raw(path, analysis=None):
+    """Return {name: array} from an ngspice raw file, binary or ascii, real or complex.
+
+    With analysis ("transient" or "ac") a file of any other analysis is refused.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such raw file")
@@ -41,11 +47,18 @@ def read_raw(path):
                 offset = end + 1
                 if len(fields) < 3:
                     raise MeasureError(f"{path}: garbled variable line {fields}")
+                if fields[1].lower() in names:
+                    raise MeasureError(f"{path}: the variable list names {fields[1]} twice")
                 names.append(fields[1].lower())
             continue
         if key in ("binary", "values"):
             break
         header[key] = value.strip()
+
+    if analysis is not None:
+        plot = header.get("plotname", "")
+        if names[:1] != [SCALES[analysis]] or analysis not in plot.lower():
+            raise MeasureError(f"{path}: holds '{plot}' over {names[:1]}, not a {analysis} analysis")
 
     variables = len(names)
     points = _header_int(header, "no. points", path)

@@ -1,11 +1,11 @@
 import numpy as np
 
 
-def write_raw(path, names, columns, binary=True):
+def write_raw(path, names, columns, binary=True, plot="Transient Analysis"):
     points = len(columns[0])
     lines = [
         "Title: test record",
-        "Plotname: Transient Analysis",
+        f"Plotname: {plot}",
         "Flags: real",
         f"No. Variables: {len(names)}",
         f"No. Points: {points}",

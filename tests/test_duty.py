@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import duty
+from benches import duty, pool
 from model import measure
 from rawfiles import write_raw
 
@@ -144,7 +144,7 @@ def test_operating_point_found_by_source_stepping_is_a_start(tmp_path):
     log = tmp_path / "duty0.log"
     log.write_text("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
                    "Note: Starting source stepping\nNote: Source stepping completed\n")
-    assert not duty.failed(log)
+    assert not pool.failed(log.read_text())
 
 
 @pytest.mark.parametrize("text", ["Warning: source stepping failed\nNote: Transient op started\n",
@@ -152,4 +152,4 @@ def test_operating_point_found_by_source_stepping_is_a_start(tmp_path):
 def test_operating_point_fallback_fails(tmp_path, text):
     log = tmp_path / "duty0.log"
     log.write_text(text)
-    assert duty.failed(log)
+    assert pool.failed(log.read_text())

@@ -117,6 +117,21 @@ def test_raw_non_finite(tmp_path, binary, bad):
         measure.read_raw(path)
 
 
+def test_raw_trace_named_twice(tmp_path):
+    path = tmp_path / "twice.raw"
+    write_raw(path, ["time", "v(a)", "v(a)"], [np.arange(3.0), np.zeros(3), np.ones(3)])
+    with pytest.raises(MeasureError, match="names v\\(a\\) twice"):
+        measure.read_raw(path)
+
+
+def test_raw_of_another_analysis(tmp_path):
+    path = tmp_path / "loop.raw"
+    write_raw(path, ["frequency", "v(a)"], [np.logspace(3, 9, 5), np.ones(5)], plot="AC Analysis")
+    assert set(measure.read_raw(path, "ac")) == {"frequency", "v(a)"}
+    with pytest.raises(MeasureError, match="not a transient analysis"):
+        measure.read_raw(path, "transient")
+
+
 def test_missing_trace(tmp_path):
     path = tmp_path / "a.raw"
     write_raw(path, ["time", "v(a)"], [np.arange(3.0), np.arange(3.0)])

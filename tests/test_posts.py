@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from benches import convert, startup
+from benches import carrier, convert, startup, vco
 from model import measure
+from rawfiles import write_raw
 
 
 def test_carrier_settled_time():
@@ -29,7 +30,7 @@ def ring_waves(wavefronts, instants=200):
         position = 10 * place
         pattern = pattern[:position] + [1 - bit for bit in pattern[position:]]
     for k in range(31):
-        waves[f"v(xdut.ph{k})"] = np.full(instants, 1.2 * pattern[k])
+        waves[startup.PHASE.format(k)] = np.full(instants, 1.2 * pattern[k])
     return waves
 
 
@@ -114,11 +115,12 @@ def test_whole_period_code_does_not_depend_on_the_carrier_phase(phase, delay):
 
 @pytest.mark.parametrize("phase", [0.0, 0.2, 0.4, 0.6, 0.8])
 def test_whole_period_code_of_a_slow_carrier(phase):
-    # 2.7 carrier periods in the 24 counted clocks, the last high stretch cut by the run's end
+    # 2.3 carrier periods in the 20 counted clocks, the last high stretch cut by the run's end
     clock = 5e-9
-    clocks = convert.SETTLE_CLOCKS + 24 + 1
+    clocks = convert.SETTLE_CLOCKS + 20 + 1
+    # 5 ps steps: the window is one carrier period, over which a 10 ps crossing error is 0.006 codes
     waves, _ = modulated_ring(clock, clocks, carrier=8.8 * clock, duty=0.75, fast=24.0, slow=2.4,
-                              delay=0.2e-9, phase=phase)
+                              delay=0.2e-9, phase=phase, step=5e-12)
     code, window, _, _ = convert.whole_period_code(waves, 0.6)
     assert window == pytest.approx(8.8 * round(window / 8.8), abs=1e-3)
     assert code == pytest.approx(2.4 + 0.75 * 21.6, abs=0.005)
@@ -182,8 +184,43 @@ def test_force_release_needs_the_modulator_after_it():
     carrier = 26e-9
     running = np.where((time % carrier) < carrier / 2, 1.2, 0.0)
     waves = {"time": time, "v(tm_force)": force,
-             "v(xdut.vctl)": np.where(time < 261.5e-9, 1.2, running)}
+             startup.VCTL: np.where(time < 261.5e-9, 1.2, running)}
     assert startup.force_released(waves, 0.6) == pytest.approx(261.5e-9, abs=0.02e-9)
     # vctl stuck high after the release: the force never let go
-    waves["v(xdut.vctl)"] = np.full_like(time, 1.2)
+    waves[startup.VCTL] = np.full_like(time, 1.2)
     assert startup.force_released(waves, 0.6) is None
+
+
+def ac_file(path):
+    frequency = np.logspace(3, 9, 5)
+    write_raw(path, ["frequency", "v(vctl)", "v(vdd)"], [frequency, np.ones(5), np.ones(5)],
+              plot="AC Analysis")
+
+
+def test_carrier_post_refuses_an_ac_file(tmp_path, monkeypatch, capsys):
+    ac_file(tmp_path / "carrier.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert carrier.main() == 1
+    assert "not a transient analysis" in capsys.readouterr().err
+
+
+def test_vco_post_refuses_an_ac_file(tmp_path, capsys):
+    for name in ("high", "low"):
+        ac_file(tmp_path / f"{name}.raw")
+    assert vco.post(tmp_path) == 1
+    assert "not a transient analysis" in capsys.readouterr().err
+
+
+def test_startup_post_refuses_an_ac_file(tmp_path, monkeypatch, capsys):
+    ac_file(tmp_path / "startup.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main() == 1
+    assert "not a transient analysis" in capsys.readouterr().err
+
+
+def test_convert_post_refuses_an_ac_file(tmp_path, capsys):
+    runs = convert.segments(20)
+    for name, *_ in runs:
+        ac_file(tmp_path / f"{name}.raw")
+    assert convert.post(tmp_path, 20, runs) == 1
+    assert "not a transient analysis" in capsys.readouterr().err

@@ -108,15 +108,17 @@ def test_too_few_transitions_raise():
         vco.transition_rate(np.array([1e-9, 2e-9, 3e-9]), 0, 10e-9)
 
 
-def forced_run(stop=112e-9, release=10e-9, force_low=42e-9):
-    segments = [(0, 0.2e-9, 0.22e-9), (force_low, 2.0e-9, 2.4e-9)]
+def forced_run(name, stop=None, release=40e-9):
+    """The forced-high or forced-low run, released from ring_en after the hold."""
+    delays = (0.2e-9, 0.22e-9) if name == "high" else (2.0e-9, 2.4e-9)
+    stop = stop or (100e-9 if name == "high" else 140e-9)
     time = grid(stop)
-    edges = ring_edges(release + 0.1e-9, stop, segments)
-    return ring_waves(time, edges, release, force_low)
+    edges = ring_edges(release + 0.1e-9, stop, [(0, *delays)])
+    return ring_waves(time, edges, release, None if name == "high" else 35e-9)
 
 
 def test_forced_run_figures():
-    found = vco.figures(forced_run())
+    found = vco.figures(forced_run("high"), forced_run("low"))
     assert found["f_high_mhz"] == pytest.approx(1e-6 / (31 * 0.42e-9), rel=1e-4)
     assert found["f_low_mhz"] == pytest.approx(1e-6 / (31 * 4.4e-9), rel=1e-4)
     assert found["low_ratio_pct"] == pytest.approx(100 * 0.42 / 4.4, rel=1e-4)
@@ -126,35 +128,40 @@ def test_forced_run_figures():
     assert found["rank_a_ua"] == pytest.approx(190, rel=1e-3)
 
 
-def test_stopped_ring_prints_failing_figures():
-    waves = forced_run()
+def stopped(waves, after=0.0):
+    time = waves["time"]
     for stage in range(vco.STAGES):
-        waves[f"v(ph{stage})"] = np.full_like(waves["time"], VDD * (stage % 2))
-    found = vco.figures(waves)
+        trace = waves[f"v(ph{stage})"]
+        waves[f"v(ph{stage})"] = np.where(time < after, trace, np.interp(after, time, trace))
+    return waves
+
+
+def test_stopped_ring_prints_failing_figures():
+    found = vco.figures(stopped(forced_run("high")), stopped(forced_run("low")))
     assert found["f_high_mhz"] == vco.FAILED_HIGH_MHZ
     assert found["f_low_mhz"] == 0
     assert found["low_ratio_pct"] == 0
 
 
 def test_ring_stopped_when_forced_low():
-    waves = forced_run()
-    time = waves["time"]
-    for stage in range(vco.STAGES):
-        trace = waves[f"v(ph{stage})"]
-        waves[f"v(ph{stage})"] = np.where(time < 45e-9, trace, np.interp(45e-9, time, trace))
-    found = vco.figures(waves)
+    found = vco.figures(forced_run("high"), stopped(forced_run("low"), 45e-9))
     assert found["f_high_mhz"] < 90
     assert found["low_ratio_pct"] == 0
 
 
 def test_run_cut_short_prints_failing_figures():
-    waves = forced_run()
-    kept = waves["time"] <= 60e-9
-    found = vco.figures({name: trace[kept] for name, trace in waves.items()})
+    waves = forced_run("low")
+    kept = waves["time"] <= 62e-9
+    found = vco.figures(forced_run("high"), {name: trace[kept] for name, trace in waves.items()})
     assert found["f_high_mhz"] < 90
     assert found["f_low_mhz"] == 0
     assert found["low_ratio_pct"] == 0
-    assert "vco_low_ua" not in found
+
+
+def test_random_start_is_seeded():
+    assert vco.start_state("7") == vco.start_state("7")
+    assert vco.start_state("7") != vco.start_state("8")
+    assert vco.start_state("three") == vco.THREE_WAVEFRONTS
 
 
 def test_three_wavefronts_read_three_times_fast():
@@ -182,20 +189,19 @@ def test_wavefront_count(count):
     assert vco.wavefront_count(time, pattern_levels(count), VDD / 2, 0.5e-9) == count
 
 
-def test_missing_raw_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert vco.main() != 0
+def test_missing_raw_fails(tmp_path):
+    assert vco.post(tmp_path) != 0
 
 
-def test_garbled_raw_fails(tmp_path, monkeypatch):
+def test_garbled_raw_fails(tmp_path):
     header = (
         "Title: vco\nPlotname: Transient Analysis\nFlags: real\n"
         "No. Variables: 2\nNo. Points: 4\nVariables:\n"
         "\t0\ttime\ttime\n\t1\tv(ph0)\tvoltage\nBinary:\n"
     )
     body = np.array([[0, 0], [1e-9, 0.6], [0.5e-9, 1.2], [3e-9, 1.2]], dtype="<f8").tobytes()
-    (tmp_path / "vco.raw").write_bytes(header.encode() + body)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert vco.main() != 0
-    (tmp_path / "vco.raw").write_bytes(header.encode() + body[:40])
-    assert vco.main() != 0
+    for name in ("high", "low"):
+        (tmp_path / f"{name}.raw").write_bytes(header.encode() + body)
+    assert vco.post(tmp_path) != 0
+    (tmp_path / "high.raw").write_bytes(header.encode() + body[:40])
+    assert vco.post(tmp_path) != 0

@@ -1,0 +1,32 @@
+import importlib
+import os
+import re
+import sys
+from pathlib import Path
+
+from benches import pool
+
+FIGURE = re.compile(r"^\s*[a-z_][a-z0-9_]* = \S+\s*$")
+
+
+def main():
+    name, priority = sys.argv[1], int(sys.argv[2])
+    run = Path(os.environ["SIGNOFF_DIR"])
+    title, _, body = (pool.ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
+    ok = pool.simulate(run, name, f"{title}\n{pool.header()}{body.replace('$ROOT', str(pool.ROOT))}",
+                       priority)
+
+    # figures that the deck prints itself
+    for line in (run / f"{name}.log").read_text(errors="replace").splitlines():
+        if FIGURE.match(line):
+            print(line.strip())
+    if not ok:
+        print(f"# {name}: the simulation failed ({name}.log)")
+        return 1
+    if (pool.ROOT / "benches" / f"{name}.py").is_file():
+        return importlib.import_module(f"benches.{name}").main() or 0
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

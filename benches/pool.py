@@ -1,0 +1,95 @@
+import fcntl
+import os
+import subprocess
+import threading
+import time
+from pathlib import Path
+
+from benches import operating_point_failed
+
+ROOT = Path(__file__).resolve().parent.parent
+STANDARD_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                  / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+# One slot a core for every ngspice run of the machine, whatever bench, corner, sample or fault
+# copy starts it: the sign-off starts all its jobs at once and they queue here, longest run first.
+SLOTS = Path(os.environ.get("SEIVCO_SLOTS", f"/tmp/seivco-slots-{os.getuid()}"))
+CORES = int(os.environ.get("SEIVCO_CORES", len(os.sched_getaffinity(0))))
+POLL = 0.2
+LOWEST = 10 ** 8
+FAILURE_SIGNS = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
+
+
+def _alive(ticket):
+    return Path(f"/proc/{ticket.name.split('-')[3]}").exists()
+
+
+class Slot:
+    """A core held for one run. Tickets queue by priority (expected CPU-seconds), then by age."""
+
+    def __init__(self, priority):
+        self.priority = int(priority)
+        self.handle = None
+
+    def _first(self, ticket):
+        for waiting in sorted(SLOTS.glob("wait-*")):
+            if _alive(waiting):
+                return waiting == ticket
+            waiting.unlink(missing_ok=True)
+        return False
+
+    def _take(self):
+        for index in range(CORES):
+            handle = open(SLOTS / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            return handle
+        return None
+
+    def __enter__(self):
+        SLOTS.mkdir(parents=True, exist_ok=True)
+        ticket = SLOTS / (f"wait-{LOWEST - self.priority:09d}-{time.time_ns()}-{os.getpid()}-"
+                          f"{threading.get_ident()}")
+        ticket.touch()
+        try:
+            while self.handle is None:
+                if self._first(ticket):
+                    self.handle = self._take()
+                if self.handle is None:
+                    time.sleep(POLL)
+        finally:
+            ticket.unlink(missing_ok=True)
+        return self
+
+    def __exit__(self, *exception):
+        self.handle.close()
+
+
+def header():
+    """The sign-off's corner, sample and cells, then the kit's standard cells."""
+    return (f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f".include {STANDARD_CELLS}\n")
+
+
+def failed(text, code=0):
+    lower = text.lower()
+    return code != 0 or any(sign in lower for sign in FAILURE_SIGNS) or operating_point_failed(text)
+
+
+def simulate(run, name, text, priority):
+    """Write NAME.sp in the run folder, run it in a slot; True when ngspice ran it to its end."""
+    (run / f"{name}.sp").write_text(text)
+    log = run / f"{name}.log"
+    with Slot(priority), open(log, "w") as out:
+        started = time.monotonic()
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.write(f"\n# cpu {usage.ru_utime + usage.ru_stime:.1f} s, "
+                  f"wall {time.monotonic() - started:.1f} s\n")
+    return not failed(log.read_text(errors="replace"), process.returncode)

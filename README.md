@@ -113,37 +113,56 @@ stands in `signoff/pending`.
 make signoff      # netlist the leaf cells, then signoff run on every configuration in signoff/
 make test         # pytest, make signoff, then print signoff/pending
 make sim BENCH=carrier CORNER=tt    # one bench at one corner, without mismatch samples
-make convert-long CORNER=tt         # convert with 150 counted clocks an input
-make accuracy     # every bench at tt, at the shared settings and with reltol ten times tighter
+make agreement CORNER=tt SETTINGS=gear-1e-4   # the agreement runs, outside CI
+make vco-dload    # the vco bench with rank A's D inputs at every corner, outside CI
+make vco-start CORNER=ff_cold SEED=2026       # the vco bench from a seeded random start
+make accuracy     # every bench at tt at its own settings and with reltol ten times tighter
 make cost         # the cost table below, from the last sign-off run
 make plots        # the plots in doc/, from the last sign-off run
 ```
 
 `.ci/run` installs the Python packages, runs `make test` and prints its own wall time last.
 
+Every ngspice run, whatever bench, corner, sample or fault copy starts it, waits for one of the
+machine's cores in `benches/pool.py` (a slot file locked for the run; `SEIVCO_CORES` and
+`SEIVCO_SLOTS` override the count and the folder). The sign-off starts all its jobs at once, and
+the pool gives a freed core to the waiting run with the largest expected CPU time, so no more
+ngspice processes run than there are cores and the longest runs start first.
+
 ## Benches
 
-The vco, carrier, duty and convert benches take their integration settings from
-`benches/settings.spice` (gear, reltol 1e-4, steps of at most 0.1 ns); the start-up bench keeps
-reltol 1e-3, at which its figure is the same. Every bench that clocks rank A takes its clock from
-`benches/clock.spice`: a 50 Ω source into a 100 fF pad node and a kit buffer, as the chip is clocked.
-Each bench's main figure is checked once against reltol ten times tighter (`doc/accuracy.rst`).
+Each bench carries the circuit that its figure depends on. The vco and convert benches carry rank
+A clocked, because its flip-flops load the ring and the codes are theirs. The carrier and duty
+benches hold the ring by `ring_en` low, with the VCO on `vctl` as its load, since the DAC has its own
+driver path and the ring reaches the duty only through `pwm`'s load. The start-up bench and the
+agreement runs load each phase with rank A's D input (`spice/rank_a_load.spice`: the first stage of
+`sg13g2_dfrbpq_1`, a 0.42/0.13 µm gate pair). Each stand-in is checked against the running circuit
+in `doc/accuracy.rst`.
+
+Each bench takes the cheapest integration settings that pass the accuracy rule of
+`doc/accuracy.rst`: gear with reltol 1e-4 (`benches/settings.spice`) for loop, vco, duty and
+convert, gear with reltol 1e-3 for carrier and startup, steps of at most 0.1 ns everywhere. Every
+bench that clocks rank A takes its clock from `benches/clock.spice`: a 50 Ω source into a 100 fF
+pad node and a kit buffer, as the chip is clocked.
 
 | Bench | Circuit | Run | Figures |
 |---|---|---|---|
 | loop | ota, intnet, comp, dacsw | AC loop gain at `vint` by two injections, an inductor across C_int for the DC point | unity_mhz, pm_deg, dc_gain_db |
-| vco | vco, clocked rank A, the modulator's drivers | three wavefronts with `ring_en` low, released at 10 ns, forced high, then low at 53 ns; 124 ns | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
-| carrier | adsm, vco | u = 0 from a charged start, 180 ns, periods after 60 ns | fc_mhz |
-| duty | adsm, vco | nine inputs from −0.5 to +0.5, one run each in parallel from a solved operating point, each until 1 settling and 2 counted whole periods are seen | inl_pct, gain, offset_mv |
-| startup | seivco | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 360 ns | settle_us |
-| convert | seivco | five runs in parallel from a solved operating point: forced low and forced high (8 counted clocks), u = −0.5, 0, +0.5 (24 counted clocks), each after 8 settling clocks | code_error_pct_fs, power_mw, code_low, code_high |
+| vco | vco, clocked rank A, the modulator's drivers | two runs: three wavefronts held by `ring_en` low for 40 ns, the clock from 31.2 ns; forced high, 20 ns settling and 20 ns counted; forced low from 35 ns, 20 ns settling and 40 ns counted | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
+| carrier | adsm, vco held | u = 0 from a charged start, 180 ns, periods after 60 ns | fc_mhz |
+| duty | adsm, vco held | nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 1 settling and 2 counted whole periods are seen | inl_pct, gain, offset_mv |
+| startup | adsm, vco, rank A's D inputs | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 360 ns | settle_us |
+| convert | seivco | five runs from a solved operating point: forced low and forced high (4 settling and 4 counted clocks), u = −0.5, 0, +0.5 (6 settling and 20 counted clocks) | code_error_pct_fs, power_mw, code_low, code_high |
+| agreement (outside CI) | adsm, vco, rank A's D inputs | forced high and low, then u = −0.5, 0, +0.5 for 150 clocks each | mean VCO frequencies |
 
 The vco bench takes each frequency from the transition rate of all 31 phases: the interpolated
 mid-supply crossings of every phase, both directions, over a window of a multiple of four
-transition spacings. A window then needs no whole period of the slow ring.
+transition spacings. A window then needs no whole period of the slow ring. The 40 ns hold lets any
+start state drain to one wavefront and the bias lines recover before the release, so the two
+halves of each window agree within 0.3 % from a random start too (`make vco-start`).
 
 The duty and convert runs start from a solved operating point in which `.ic` holds the ring's
-phases (one wavefront), the integrator output (0.35 V, above the comparator's upper threshold, so
+phases (one wavefront, which is also the held ring's state), the integrator output (0.35 V, above the comparator's upper threshold, so
 its state is unique) and the OTA's summing node (at `vcm`, so the OTA starts balanced); the bias
 circuits then start settled and the first carrier edge comes within half a period.
 
@@ -157,8 +176,9 @@ steady; the clocks wholly inside it count with their codes, and the two clocks c
 the ring's transitions (all phases' interpolated crossings) between the window end and rank A's
 sample: the fraction of a transition at the window end is interpolated between the two transitions
 around it, and at the sample the transitions counted are those after which the ring's state is the
-one that rank A holds. The CI runs count 24 clocks an input and `make convert-long` the 150 of the
-model agreement row.
+one that rank A holds. The counts are the shortest whose figure stays within the accuracy rule of
+a count of 40 clocks, and 20 counted clocks hold one whole period of the slowest carrier (44 ns at
+ss_hot) whatever its phase (`doc/accuracy.rst`).
 
 ## Simulation cost
 
