@@ -66,7 +66,7 @@ xrank ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
 + v(ph16) v(ph17) v(ph18) v(ph19) v(ph20) v(ph21) v(ph22) v(ph23)
 + v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30)
 .control
-tran 0.1n 360n uic
+tran 0.1n 400n uic
 write startup.raw all
 rusage trantime
 .endc

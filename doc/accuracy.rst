@@ -1,133 +1,232 @@
 Numerical accuracy
 ==================
 
-The vco, carrier, duty and convert benches take their integration settings from
-``benches/settings.spice``: gear steps, reltol 1e-4, and a step limit of 0.1 ns from each deck's
-``tran 0.1n``. The start-up bench sets its own, gear and reltol 1e-3. Each bench's main figure
-was run once more at tt with reltol ten times tighter, everything else equal. The rule is
-that the tighter figure still meets its row and that the two differ by at most 10 % of the limit
-(for the duty INL, 0.0015 % of period). The shared figures are those of run H (``.ci/run`` on a
-clean clone of 684a855) but for startup's and convert's. The tighter runs are ``signoff sim`` at tt in a copy of
-the tree with reltol 1e-5, or, where ``signoff sim`` stopped them at the bench's time limit, ngspice on the deck
-that it wrote, with the bench's own post; ``make accuracy`` runs the same pairs. Seconds are
-CPU-seconds where the table says so (getrusage summed over a command bench's parallel runs, or
-``/usr/bin/time``), and otherwise ngspice's own analysis time, which this ngspice measures as
-elapsed time; the tighter runs shared the machine with other runs, so their times overstate the
-CPU they needed.
+Every bench's main figure is checked once at tt against a rerun with reltol ten times tighter,
+everything else equal. The rule is that the tighter figure still meets its row and that the two
+differ by at most 10 % of the limit (for the duty INL, 0.0015 % of period). The same rule holds a
+bench's stand-ins (a held ring, rank A's D inputs) against the running circuit, and its counts
+against longer counts. Each bench takes the cheapest settings that pass it. Runs whose figures are
+compared with each other share their settings: convert's forced and converting runs, and the
+agreement runs with the model's block runs.
+
+All runs below are ``signoff sim`` at the corner named, on the schematic of commit 2ff6e9a or of the
+tree named. Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
+run's own at the end of its log), summed over a bench's runs, or, where the table says elapsed,
+ngspice's own analysis time. The tighter runs are ``make accuracy``'s: a copy of the tree with
+reltol 1e-5 in ``benches/settings.spice`` and 1e-4 in the carrier and start-up decks.
+
+Settings
+--------
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 12 12 14 14 20
+   :widths: 10 14 18 12 12 14 20
 
    * - Bench
+     - Settings
      - Figure (limit)
-     - Shared, 1e-4
-     - Tighter, 1e-5
+     - Own
+     - Tighter
      - Difference (allowed)
-     - Seconds (1e-4, 1e-5)
-     - Tighter run
+     - Seconds (own, tighter)
    * - loop
+     - gear, 1e-4
      - unity_mhz (≥ 100 MHz)
      - 169.35
-     - 169.35
+     - 169.35 (1e-5)
      - 0.00 (10)
-     - 0.0 elapsed, 1.8 CPU
-     - ``signoff sim`` at tt in a copy of the tree of 3d05fc9; AC, so only the operating point's
-       tolerance changes
+     - AC, under 2 CPU; the bench is unchanged since the run at 3d05fc9 that read both
    * - vco
+     - gear, 1e-4
      - f_high_mhz (≤ 90 MHz)
-     - 78.329
-     - 78.403
-     - 0.074 (9)
-     - 1523 elapsed (482 CPU in a hand run), 927 CPU
-     - ``signoff sim`` at tt in a copy of the tree of 0ea1a45, whose vco bench is the present one;
-       low_ratio_pct 9.798 and 9.792 (0.5 allowed)
+     - 78.548
+     - 78.614 (1e-5)
+     - 0.066 (9)
+     - 425, 910; low_ratio_pct 9.769 and 9.760 (0.5 allowed)
    * - carrier
+     - gear, 1e-3
      - fc_mhz (32 to 45 MHz)
-     - 38.692
-     - 38.686
-     - 0.006 (3.2)
-     - 399 elapsed (174 CPU in a hand run), 249 CPU
-     - ``signoff sim`` at tt in a copy of the tree of 3d05fc9
+     - 38.836
+     - 38.748 (1e-4)
+     - 0.088 (4.5)
+     - 29, 37 elapsed; at ff_cold 61.419 against 61.011
    * - duty
+     - gear, 1e-4
      - inl_pct (≤ 0.015 %)
-     - 0.01177
-     - 0.01199
-     - 0.00022 (0.0015)
-     - 1006 CPU, 2834 CPU
-     - ``signoff sim`` at tt in a copy of the tree of 3d05fc9, with 3 settling and 4 counted
-       periods; the bench's 1 and 2 read from the same run (below)
+     - 0.011758
+     - 0.012435 (1e-5)
+     - 0.00068 (0.0015)
+     - 194, 370
    * - startup
+     - gear, 1e-3
      - settle_us (≤ 5 µs)
-     - 0.2616 (reltol 1e-3)
-     - 0.2616 (reltol 1e-4)
+     - 0.2616
+     - 0.2616 (1e-4)
      - 0.0000 (0.5)
-     - 1430 elapsed, 1769 elapsed
-     - run F at tt (reltol 1e-3, the bench unchanged since but for the settings line) and run H,
-       which ran it at reltol 1e-4 and read 0.2616 at every corner; the figure is the end of the
-       reset sequence, which both reach settled. A run at 1e-5 was stopped unfinished.
+     - 55, 96
    * - convert
+     - gear, 1e-4
      - code_error_pct_fs (≤ 2 % of full scale)
-     - 0.3896
-     - 0.3810
-     - 0.009 (0.2)
-     - 3301 CPU, 6414 CPU
-     - ``signoff sim`` at tt in a copy of the tree of 030eaa1 with reltol 1e-5, beside one of the
-       tree itself; both read with the present post (below)
+     - 0.3144
+     - CONVERT_TIGHT (1e-5)
+     - CONVERT_DIFF (0.2)
+     - 1834, CONVERT_TIGHT_CPU
 
-Duty. The nine inputs run from a solved operating point (``doc/failures.rst``), let 1 whole period
-settle and count 2. At reltol 1e-5 single settled periods agree to ±0.0003 % of period; at 1e-4
-they scatter by about ±0.003 %, but the INL carries little of it. INL at tt for other counts, each
-read from one longer run (the first periods of a longer run are the run of the shorter count, up to
-the pauses that end it: 3 settling and 4 counted periods gave 0.01129 % both as a run of its own
-and from the first periods of the run of 8):
+Cheaper settings that failed or are no candidate:
+
+- Duty at reltol 1e-3 read an INL of 0.026007 % at tt against 0.011758 % at 1e-4 (170 against
+  194 CPU-seconds), 0.0142 % apart, so the duty bench stays at 1e-4. The inputs' duty errors at
+  1e-3 differ from input to input (``doc/failures.rst``, Numerical error at reltol 1e-3).
+- The vco and convert benches carry the clocked rank A, where runs at reltol 1e-3 stopped on a NaN
+  whose cause is not found (``doc/failures.rst``, Time step collapse; ``signoff/pending``,
+  ``nan_stops``). A setting under which a run stops is no candidate, so both stay at 1e-4. For
+  reference, the design review read f_high 77.489 MHz at 1e-3 against 78.329 at 1e-4 on the former
+  vco bench, and a convert figure 0.14 % of full scale apart.
+- The carrier and start-up benches pass at 1e-3 and take it.
+
+Held ring against running ring
+------------------------------
+
+The carrier and duty benches hold the ring by ``ring_en`` low, with the VCO on ``vctl`` as its load.
+Both ways at reltol 1e-4; the running figures are the former benches (commit a0d9718) run beside
+them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Settling, counted periods
-     - reltol 1e-4
-     - reltol 1e-5
-   * - 1, 2 (the bench)
-     - 0.01177 %
-     - 0.01199 %
-   * - 1, 4
-     - 0.01164 %
-     - 0.01186 %
-   * - 1, 8
-     - 0.01132 %
-     -
-   * - 2, 4
-     - 0.01161 %
-     - 0.01207 %
-   * - 3, 4
-     - 0.01129 %
-     - 0.01183 %
+   * - Figure (allowed difference)
+     - Corner
+     - Held
+     - Running
+     - Difference
+     - Seconds (held, running)
+   * - fc_mhz (4.5)
+     - tt
+     - 38.748
+     - 38.692
+     - 0.056
+     - 37, 113 elapsed
+   * - fc_mhz (4.5)
+     - ff_cold
+     - 61.011
+     - 60.906
+     - 0.105
+     - 31, 94 elapsed
+   * - inl_pct (0.0015)
+     - tt
+     - 0.011758
+     - 0.01177
+     - 0.00001
+     - 194 CPU, about 700 (run J)
+   * - inl_pct (0.0015)
+     - ff_cold
+     - 0.006817
+     - 0.0063
+     - 0.0005
+     - 194 CPU, 650 to 900 (run J)
 
-The 1e-4 column is one hand run with 3 settling and 8 counted periods (2729 CPU-s), the 1e-5 column
-one with 3 settling and 4 counted periods (2834 CPU-s), both ``signoff sim`` at tt in copies of the
-tree of 3d05fc9 with only the counts and the settings changed. For the bench's count, doubling it
-moves the INL by 0.00013 % and the tighter settings by 0.00022 %; both are within 0.0015 %.
+The running duty figures are run J's (``.ci/run`` of 595a037, whose duty bench differs from the
+former one only in its reasons), and the tt one is the design review's reading, which agrees.
 
-Convert. Full scale comes from the transition rate of the forced runs and each input's code from
-whole carrier periods (``README.md``, Benches). The pair of runs above was read with the present
-post, which counts between instants half the median high stretch of ``vctl`` after a rising edge,
-with the fraction of a transition at each window end interpolated and the transitions around rank
-A's sampling instants counted on the side where rank A put them. Codes at u = −0.5, 0 and +0.5 of
-7.8288, 13.4034 and 18.9341 at reltol 1e-4 against 7.8382, 13.4157 and 18.9456 at 1e-5 over 13.9,
-20.7 and 20.5 clocks of whole carrier periods, with full scale 2.3860 to 24.3362 against 2.3859 to
-24.3539; the errors are 0.2036, 0.1931 and 0.3896 % of full scale against 0.1808, 0.2086 and
-0.3810 %. The
-two runs' CPU-seconds are the bench's own line (getrusage over its five parallel runs). Run J,
-the README's results, read the same 0.3896 % at tt.
+Rank A's D inputs against clocked rank A
+----------------------------------------
 
-The post before read the same runs as 0.2041 % (1e-4) and 0.4163 % (1e-5), 0.212 apart, which
-failed the rule: it counted whole transitions between two rising edges of ``vctl``, where the ring
-changes speed, and took the transitions near rank A's sampling instants from one sampling delay
-for all 31 flip-flops, so each window end could be a transition off, 0.05 to 0.07 codes, 0.22 to
-0.33 % of full scale over these windows (``doc/failures.rst``, Convert window ends counted whole).
+The start-up bench, and the agreement runs, load each phase with the first stage of the
+flip-flop (``spice/rank_a_load.spice``). The vco bench with that load (``make vco-dload``) against
+the clocked rank A, at reltol 1e-4:
 
-Earlier shared settings. Run F used reltol 1e-3, at which the duty INL moved by 0.0073 % and the
-convert figure by 0.345 % of full scale against reltol 1e-4, and the ring ran 1.2 % slow; trials of
-a 25 ps step limit and of ``trtol=1`` at reltol 1e-3 are in ``doc/failures.rst`` (Numerical error at
-reltol 1e-3).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_high_mhz, D inputs
+     - f_high_mhz, clocked
+     - f_low_mhz, D inputs
+     - f_low_mhz, clocked
+     - CPU-seconds, D inputs
+   * - tt
+     - 77.171
+     - 78.548
+     - 7.6246
+     - 7.6732
+     - 53
+   * - ss_cold
+     - 55.905
+     - VCO_SS_COLD_HIGH
+     - 7.6154
+     - VCO_SS_COLD_LOW
+     - 42
+   * - ss_hot
+     - 61.742
+     - VCO_SS_HOT_HIGH
+     - 8.0765
+     - VCO_SS_HOT_LOW
+     - 47
+   * - ff_cold
+     - 81.743
+     - VCO_FF_COLD_HIGH
+     - 6.9103
+     - VCO_FF_COLD_LOW
+     - 60
+
+The D inputs run the ring 1.8 % slower than the clocked rank A at tt, well inside the 9 MHz that
+the accuracy rule allows on f_high, and the two vco runs cost about an eighth as much (425 CPU-seconds clocked at tt). The clocked
+figures of ss_cold, ss_hot and ff_cold are run L's. The start-up figure is the end of the reset
+sequence, 0.2616 µs with the D inputs at every corner (52 to 64 CPU-seconds a corner) as with the
+clocked rank A before (828 to 1006 seconds a corner, run J).
+
+Counts and windows
+------------------
+
+Convert. The counts are read from one run at tt with 40 counted clocks after 8 settling ones (and
+8 after 8 for the forced runs), each shorter count taken from the first clocks of that run; the
+transient of a shorter run is the same up to its end. The bench's counts (4 settling and 4 counted
+clocks forced, 6 and 20 converting) read 0.3144 % of full scale against 0.3749 % for the longest,
+and the bench run with those counts read the same 0.3144 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forced runs, settling and counted clocks
+     - Converting runs
+     - Simulated ns
+     - code_error_pct_fs
+   * - 8, 8
+     - 8, 40
+     - 905
+     - 0.3749
+   * - 8, 8
+     - 8, 24 (the former bench)
+     - 665
+     - 0.3896
+   * - 4, 4
+     - 8, 40
+     - 825
+     - 0.2650
+   * - 4, 4
+     - 6, 20 (the bench)
+     - 495
+     - 0.3144
+   * - 4, 4
+     - 6, 14
+     - 405
+     - 0.3787
+   * - 4, 4
+     - 4, 12
+     - 345
+     - 0.4730
+
+The count of 14 also passes the rule at tt, but 13 spans between its clock edges leave no whole
+period of the ss_hot carrier (44 ns) for about half of its phases, and the post needs one
+(``doc/failures.rst``, Convert count and a slow carrier).
+
+VCO. From a seeded random start (17 wavefronts, ``make vco-start CORNER=ff_cold``) the halves of
+the windows read −0.024 % (high) and 0.166 % (low), and f_high 83.253 MHz, against
+VCO_FF_COLD_DRIFT and VCO_FF_COLD_HIGH from the bench's own start (run L). In 20 ns windows after
+the release, the forced-low rate from either start rises by about 0.4 % over the first 50 ns as
+the bias lines settle, which moves low_ratio_pct by 0.04 of the 0.5 that the rule allows.
+
+Agreement runs
+--------------
+
+AGREEMENT

@@ -151,7 +151,7 @@ pad node and a kit buffer, as the chip is clocked.
 | vco | vco, clocked rank A, the modulator's drivers | two runs: three wavefronts held by `ring_en` low for 40 ns, the clock from 31.2 ns; forced high, 20 ns settling and 20 ns counted; forced low from 35 ns, 20 ns settling and 40 ns counted | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
 | carrier | adsm, vco held | u = 0 from a charged start, 180 ns, periods after 60 ns | fc_mhz |
 | duty | adsm, vco held | nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 1 settling and 2 counted whole periods are seen | inl_pct, gain, offset_mv |
-| startup | adsm, vco, rank A's D inputs | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 360 ns | settle_us |
+| startup | adsm, vco, rank A's D inputs | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 400 ns, so that three rising carrier edges follow the release at ss_cold | settle_us |
 | convert | seivco | five runs from a solved operating point: forced low and forced high (4 settling and 4 counted clocks), u = −0.5, 0, +0.5 (6 settling and 20 counted clocks) | code_error_pct_fs, power_mw, code_low, code_high |
 | agreement (outside CI) | adsm, vco, rank A's D inputs | forced high and low, then u = −0.5, 0, +0.5 for 150 clocks each | mean VCO frequencies |
 
