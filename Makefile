@@ -76,7 +76,7 @@ plots:
 
 # cost table of the last sign-off run
 cost:
-	python3 doc/cost.py build/signoff/seivco/spec
+	python3 doc/cost.py build/signoff/seivco
 
 pending:
 	@echo "== signoff/pending"

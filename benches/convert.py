@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pool, vco
+from benches import pool, test_pins, vco
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,18 +70,7 @@ def deck(name, force, level, u, settle, clocks):
 Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
 Rin in_source vin 50
 
-* test-mode pins through kit buffers, as the logic drives them
-Vcontrol_supply control_supply 0 {{vddd}}
-Vforce force_source 0 {'{vddd}' if force else 0}
-Rforce force_source force_in 200
-xforce tm_force force_in control_supply 0 sg13g2_buf_1
-Vlevel level_source 0 {'{vddd}' if level else 0}
-Rlevel level_source level_in 200
-xlevel tm_level level_in control_supply 0 sg13g2_buf_1
-Venable enable_source 0 {{vddd}}
-Renable enable_source enable_in 200
-xenable ring_en enable_in control_supply 0 sg13g2_buf_1
-
+{test_pins(force, level)}
 xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
 + {SAMPLES}
 + pwm vdd vddd 0 seivco

@@ -1,5 +1,6 @@
 import fcntl
 import os
+import resource
 import subprocess
 import threading
 import time
@@ -75,21 +76,36 @@ def header():
             f".include {STANDARD_CELLS}\n")
 
 
+def stop_lines(text):
+    """Lines of a log that say the run did not finish or did not start settled."""
+    found = [line.strip() for line in text.splitlines() if any(sign in line.lower() for sign in FAILURE_SIGNS)]
+    if operating_point_failed(text):
+        found.append("the operating point was not found")
+    return found
+
+
 def failed(text, code=0):
-    lower = text.lower()
-    return code != 0 or any(sign in lower for sign in FAILURE_SIGNS) or operating_point_failed(text)
+    return code != 0 or bool(stop_lines(text))
 
 
-def simulate(run, name, text, priority):
-    """Write NAME.sp in the run folder, run it in a slot; True when ngspice ran it to its end."""
+def simulate(run, name, text, priority, cpu_limit=None):
+    """Write NAME.sp in the run folder, run it in a slot; True when ngspice ran it to its end.
+
+    With cpu_limit the run is stopped at that many CPU-seconds, a limit that a loaded machine
+    does not reach sooner.
+    """
     (run / f"{name}.sp").write_text(text)
     log = run / f"{name}.log"
     with Slot(priority), open(log, "w") as out:
         started = time.monotonic()
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=out,
                                    stderr=subprocess.STDOUT)
+        if cpu_limit:
+            resource.prlimit(process.pid, resource.RLIMIT_CPU, (cpu_limit, cpu_limit + 10))
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-        out.write(f"\n# cpu {usage.ru_utime + usage.ru_stime:.1f} s, "
-                  f"wall {time.monotonic() - started:.1f} s\n")
+        cpu = usage.ru_utime + usage.ru_stime
+        if cpu_limit and cpu >= cpu_limit:
+            out.write(f"\nfatal: stopped at its limit of {cpu_limit} CPU-s\n")
+        out.write(f"\n# cpu {cpu:.1f} s, wall {time.monotonic() - started:.1f} s\n")
     return not failed(log.read_text(errors="replace"), process.returncode)

@@ -23,6 +23,8 @@ SETTLE_LOW = 20e-9
 WINDOW_HIGH = 20e-9
 WINDOW_LOW = 40e-9
 LEAST_SPACINGS = 8
+# a half period of the fastest ring is over 5 ns
+KICK = 1e-9
 START = 0.5e-9
 INSTANTS = 6
 FAILED_HIGH_MHZ = 999.0
@@ -115,11 +117,32 @@ def phases(waves):
     return [measure.trace(waves, f"v(ph{k})") for k in range(STAGES)]
 
 
+def net_crossings(time, level, threshold):
+    """Mid-supply crossings of one phase, both directions, each kicked pair dropped.
+
+    A vctl edge that lands on a slow phase edge near mid-supply can kick it back across and forth
+    again within about 0.2 ns; crossings of one phase closer than KICK are one net transition,
+    which keeps its last crossing. Returns the crossings kept and the pairs dropped.
+    """
+    edges = np.sort(np.concatenate([measure.crossings(time, level, threshold, direction)
+                                    for direction in (+1, -1)]))
+    kept = []
+    for edge in edges:
+        if kept and edge - kept[-1] < KICK:
+            kept.pop()
+        else:
+            kept.append(edge)
+    return np.array(kept), (len(edges) - len(kept)) // 2
+
+
 def transitions(time, levels, threshold):
-    """Interpolated mid-supply crossings of every phase, both directions, in time order."""
-    edges = [measure.crossings(time, level, threshold, direction)
-             for level in levels for direction in (+1, -1)]
-    return np.sort(np.concatenate(edges))
+    """Net mid-supply crossings of every phase, both directions, in time order."""
+    return np.sort(np.concatenate([net_crossings(time, level, threshold)[0] for level in levels]))
+
+
+def kicked_edges(time, levels, threshold):
+    """Phase edges kicked back across mid-supply, each counted once by transitions."""
+    return sum(net_crossings(time, level, threshold)[1] for level in levels)
 
 
 def transition_rate(edges, start, stop):

@@ -10,7 +10,7 @@ compared with each other share their settings: convert's forced and converting r
 agreement runs with the model's block runs.
 
 All runs below are ``signoff sim`` at the corner named, on the schematic of commit 2ff6e9a or of the
-tree named. Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
+tree named, or run L (``.ci/run`` on a clean clone of e09c2b7, the README's results). Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
 run's own at the end of its log), summed over a bench's runs, or, where the table says elapsed,
 ngspice's own analysis time. The tighter runs are ``make accuracy``'s: a copy of the tree with
 reltol 1e-5 in ``benches/settings.spice`` and 1e-4 in the carrier and start-up decks.
@@ -68,9 +68,10 @@ Settings
      - gear, 1e-4
      - code_error_pct_fs (≤ 2 % of full scale)
      - 0.3144
-     - CONVERT_TIGHT (1e-5)
-     - CONVERT_DIFF (0.2)
-     - 1834, CONVERT_TIGHT_CPU
+     - 0.3481 (1e-5)
+     - 0.034 (0.2)
+     - 1834, 4037; codes 7.8220, 13.4036, 18.9418 against 7.8277, 13.4246, 18.9635, full scale
+       2.3865 to 24.3681 against 2.3865 to 24.3870
 
 Cheaper settings that failed or are no candidate:
 
@@ -152,21 +153,21 @@ the clocked rank A, at reltol 1e-4:
      - 53
    * - ss_cold
      - 55.905
-     - VCO_SS_COLD_HIGH
+     - 56.618
      - 7.6154
-     - VCO_SS_COLD_LOW
+     - 7.6919
      - 42
    * - ss_hot
      - 61.742
-     - VCO_SS_HOT_HIGH
+     - 62.625
      - 8.0765
-     - VCO_SS_HOT_LOW
+     - 8.1677
      - 47
    * - ff_cold
      - 81.743
-     - VCO_FF_COLD_HIGH
+     - 83.394
      - 6.9103
-     - VCO_FF_COLD_LOW
+     - 6.9157
      - 60
 
 The D inputs run the ring 1.8 % slower than the clocked rank A at tt, well inside the 9 MHz that
@@ -222,11 +223,57 @@ period of the ss_hot carrier (44 ns) for about half of its phases, and the post 
 
 VCO. From a seeded random start (17 wavefronts, ``make vco-start CORNER=ff_cold``) the halves of
 the windows read −0.024 % (high) and 0.166 % (low), and f_high 83.253 MHz, against
-VCO_FF_COLD_DRIFT and VCO_FF_COLD_HIGH from the bench's own start (run L). In 20 ns windows after
+−0.127 % and 0.053 % and 83.394 from the bench's own start (run L). In 20 ns windows after
 the release, the forced-low rate from either start rises by about 0.4 % over the first 50 ns as
 the bias lines settle, which moves low_ratio_pct by 0.04 of the 0.5 that the rule allows.
 
 Agreement runs
 --------------
 
-AGREEMENT
+The agreement runs (``make agreement``, outside CI until the model predicts them) carry adsm and
+vco with rank A's D inputs: forced high and forced low, then u = −0.5, 0 and +0.5, each 150
+counted clocks after 8 settling ones (795 ns a run). Each input's mean VCO frequency is the
+transition rate of all phases between two instants a whole number of carrier periods apart, and
+its place in the span is (f − f_low)/(f_high − f_low). At tt, hand runs of the bench as first written
+(the decks and post as committed, run two at a time outside the pool):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - gear, 1e-4
+     - gear, 1e-3
+     - Difference, % of full scale
+   * - f_high_mhz
+     - 77.1035
+     - 76.0365
+     - −1.536
+   * - f_low_mhz
+     - 7.6484
+     - 7.6483
+     - 0.000
+   * - u = −0.5: MHz, place in the span, carrier periods
+     - 24.8776, 0.248063, 20
+     - 24.6192, 0.248155, 20
+     - +0.009
+   * - u = 0
+     - 42.4892, 0.501630, 28
+     - 41.9749, 0.501938, 28
+     - +0.031
+   * - u = +0.5
+     - 60.0065, 0.753841, 21
+     - 59.1882, 0.753637, 21
+     - −0.020
+   * - CPU-seconds, five runs
+     - 1561
+     - 884
+     -
+
+The longest run took 461 CPU-seconds (forced high at 1e-4), far inside the 30 minutes that a run
+may take. That is 0.39 to 0.53 CPU-seconds a simulated ns at 1e-4 and 0.22 to 0.27 at 1e-3, so
+the four corners price at about 6,000 to 8,400 CPU-seconds at 1e-4 (a second pass on a machine
+at a load of 8 took 2093). At 1e-3 the places in the span move by up to 0.031 % of full scale,
+over the 0.03 % (10 % of the 0.3 % limit) that the rule allows agree_pct_fs, so the agreement
+runs and the model's block runs take 1e-4. A run at 1e-5 was not made. The places lie 0.27 to
+0.32 % of full scale above the duty at ``vctl`` (0.24540, 0.49846, 0.75115): the ring's phase error
+per carrier period, which the model must carry.

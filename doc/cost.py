@@ -4,7 +4,7 @@ Every ngspice run goes through benches/pool.py, which ends its log with the CPU-
 process used (wait4). The simulated time is read from the raw files, because the duty decks pause
 and resume their transient and stop before the end time that their tran line names.
 
-usage: python3 doc/cost.py build/signoff/seivco/spec
+usage: python3 doc/cost.py build/signoff/seivco
 """
 
 import re
@@ -38,36 +38,46 @@ def job_cost(folder):
     return sum(cpu), len(cpu), simulated
 
 
+def bench_row(bench, circuit, folder):
+    jobs = [path for path in sorted(folder.glob("*")) if path.is_dir()]
+    if not jobs:
+        sys.exit(f"{folder}: no runs")
+    costs = [job_cost(job) for job in jobs]
+    if min(runs for _, runs, _ in costs) == 0:
+        sys.exit(f"{folder}: a job without a timed ngspice run")
+    seconds = [cpu for cpu, _, _ in costs]
+    runs = sum(count for _, count, _ in costs)
+    if bench == "loop":
+        return sum(seconds), (f"| {bench} | {circuit} | {len(jobs)} | {runs} | {min(seconds):.1f} to "
+                              f"{max(seconds):.1f} | {sum(seconds):.0f} | AC | |")
+    simulated = [time for _, _, time in costs]
+    if min(simulated) <= 0:
+        sys.exit(f"{folder}: a job without a transient")
+    rates = [cpu / (1e9 * time) for cpu, _, time in costs]
+    return sum(seconds), (f"| {bench} | {circuit} | {len(jobs)} | {runs} | {min(seconds):.0f} to "
+                          f"{max(seconds):.0f} | {sum(seconds):.0f} | {1e9 * min(simulated):.0f} to "
+                          f"{1e9 * max(simulated):.0f} | {min(rates):.2f} to {max(rates):.2f} |")
+
+
 def main():
-    spec = Path(sys.argv[1])
-    if not spec.is_dir():
-        sys.exit(f"{spec}: no such run folder")
+    signoff = Path(sys.argv[1])
+    if not (signoff / "spec").is_dir():
+        sys.exit(f"{signoff}: no sign-off run folder")
     print("| Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job "
           "| CPU-s a simulated ns |")
     print("|---|---|---|---|---|---|---|---|")
-    total = 0.0
+    rows = 0.0
     for bench, circuit in CIRCUITS.items():
-        jobs = [path for path in sorted((spec / bench).glob("*")) if path.is_dir()]
-        if not jobs:
-            sys.exit(f"{spec / bench}: no runs")
-        costs = [job_cost(job) for job in jobs]
-        if min(runs for _, runs, _ in costs) == 0:
-            sys.exit(f"{bench}: a job without a timed ngspice run")
-        seconds = [cpu for cpu, _, _ in costs]
-        runs = sum(count for _, count, _ in costs)
-        total += sum(seconds)
-        if bench == "loop":
-            print(f"| {bench} | {circuit} | {len(jobs)} | {runs} | {min(seconds):.1f} to {max(seconds):.1f} "
-                  f"| {sum(seconds):.0f} | AC | |")
-            continue
-        simulated = [time for _, _, time in costs]
-        if min(simulated) <= 0:
-            sys.exit(f"{bench}: a job without a transient")
-        rates = [cpu / (1e9 * time) for cpu, _, time in costs]
-        print(f"| {bench} | {circuit} | {len(jobs)} | {runs} | {min(seconds):.0f} to {max(seconds):.0f} "
-              f"| {sum(seconds):.0f} | {1e9 * min(simulated):.0f} to {1e9 * max(simulated):.0f} "
-              f"| {min(rates):.2f} to {max(rates):.2f} |")
-    print(f"\nspecification's rows: {total:.0f} CPU-s of ngspice")
+        cpu, line = bench_row(bench, circuit, signoff / "spec" / bench)
+        rows += cpu
+        print(line)
+    faults = 0.0
+    for fault in sorted(path for path in (signoff / "faults").glob("*") if path.is_dir()):
+        for folder in sorted((fault / "run" / "spec").glob("*")):
+            cpu, line = bench_row(folder.name, f"fault {fault.name}", folder)
+            faults += cpu
+            print(line)
+    print(f"\nngspice CPU-seconds: {rows:.0f} for the specification's rows, {faults:.0f} for the faults")
 
 
 if __name__ == "__main__":

@@ -131,9 +131,9 @@ runs that ``doc/failures.rst`` names.
        duty and convert runs start from a solved operating point with the integrator balanced, the
        duty bench counts 2 periods after 1 settling one, the convert runs settle for 8 clocks and
        count 24 (8 in the forced runs); the carrier and duty benches carry no unused clock.
-     - ``.ci/run`` prints its wall time: 5115 s in run J, within the 90 minutes, but run K of the
-       same benches ran over them on a slower machine (``ci_time``); the README's cost table
-       (``doc/cost.py``) from run J.
+     - ``.ci/run`` prints its wall time: 1970 s in run L, after F1's fix (the convert runs now
+       settle for 6 clocks and count 20, 4 and 4 in the forced runs); the README's cost table
+       (``doc/cost.py``) from run L.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
        process at code 3, ±13 % over temperature).
@@ -150,7 +150,7 @@ runs that ``doc/failures.rst`` names.
      - The OTA's systematic offset (−3.66 mV) failed function_typical by 0.11 % of full scale.
      - medium
      - First-stage load sized to the output device's gate voltage: −0.05 mV in a follower at tt.
-     - ``convert`` at tt (function_typical): 0.39 % of full scale in run J; hand runs of the
+     - ``convert`` at tt (function_typical): 0.31 % of full scale in run L; hand runs of the
        follower at four corners.
    * - D5
      - Integrator noise 38.4 µV rms at tt against 21 µV of the resistors.
@@ -165,12 +165,10 @@ runs that ``doc/failures.rst`` names.
    * - D7
      - The integration settings move the ring frequency by ±1.2 %.
      - medium
-     - One set of settings (``benches/settings.spice``: gear, reltol 1e-4) in the vco, carrier, duty
-       and convert benches, reltol 1e-3 in startup; each bench's figure checked once against reltol
-       ten times tighter.
-     - ``doc/accuracy.rst``: loop, vco, carrier, duty and convert meet the rule against reltol
-       1e-5 (convert 0.3896 against 0.3810 % of full scale, hand runs at tt of 030eaa1 read with
-       the present post); startup, at its own reltol 1e-3, reads the same 0.2616 µs at 1e-4.
+     - Each bench's figure checked once against reltol ten times tighter; since F3, each bench at
+       the cheapest settings that pass.
+     - ``doc/accuracy.rst``: every bench meets the rule at tt (convert 0.3144 against 0.3481 % of
+       full scale at reltol 1e-5, carrier at 1e-3 38.836 against 38.748 MHz at 1e-4).
    * - D8
      - The duty INL sat near its numerical floor, averaged over two or three periods.
      - medium
@@ -178,17 +176,17 @@ runs that ``doc/failures.rst`` names.
        settings moves the INL by at most 0.0015 % of period.
      - ``duty`` bench (1 settling and 2 counted periods an input, reltol 1e-4). Doubling the count
        moves the INL at tt by 0.00013 %, reltol 1e-5 by 0.00022 % (``doc/accuracy.rst``). The count
-       is checked at tt only; at ss_hot the INL reads 0.0184 % in run J.
+       is checked at tt only; at ss_hot the INL reads 0.0179 % in run L.
    * - D9
      - Convert and startup printed no figure at ff_cold, and the ring_en fault's vco runs stopped.
      - medium
      - The clock reaches ``clk`` through a pad node and a kit buffer, and the test-mode pins and
        ``ring_en`` through kit buffers, as on chip; the convert runs start from a solved operating
        point.
-     - Run J: every bench prints its figures at every corner, convert at ff_cold 0.96 % of full
-       scale, at the shared reltol 1e-4, which was chosen for accuracy. The NaN stops seen at
+     - Run L: every bench prints its figures at every corner, convert at ff_cold 0.82 % of full
+       scale, at reltol 1e-4, which was chosen for accuracy. The NaN stops seen at
        reltol 1e-3 are not explained (``doc/failures.rst``) and stand in ``signoff/pending``
-       (``nan_stops``). The ring_en fault fails ``vco_high`` at every corner in run J.
+       (``nan_stops``). The ring_en fault fails ``vco_high`` at every corner in run L.
    * - D10
      - The raw reader accepted a time axis that runs backwards and non-finite values.
      - medium
@@ -201,7 +199,7 @@ runs that ``doc/failures.rst`` names.
      - high
      - CI within 90 minutes priced from measured rates; count_match on the model bench with the RTL
        counter; convert's forced segments exercise the transistor test path.
-     - The README's cost table and the CI wall time of run J (5115 s). The model bench is not built
+     - The README's cost table and the CI wall time of run L (1970 s). The model bench is not built
        yet.
    * - E2
      - The loop-delay budget could not be met by the budgeted OTA.

@@ -5,7 +5,7 @@ Each failure met while the first circuit was brought up, with its cause and the 
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
 benches then committed; E to J: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90,
-684a855, 20bb17d and 595a037, J being the README's results; hand: ``signoff sim`` of one bench at one corner on the
+684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7, the README's results; hand: ``signoff sim`` of one bench at one corner on the
 working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.
@@ -46,7 +46,13 @@ Run history
    Run K, ``.ci/run`` on a fresh clone of 2105af2 (the post's figures unchanged: every value as in
    run J), ran the specification's rows in 4354 s on a machine about 10 % slower (convert 3099 to
    4255 CPU-seconds a corner against 2802 to 3754); at 5000 s its ring_en fault runs were still
-   going, two at a time, so it ends over the 90 minutes. Open (``ci_time``).
+   going, two at a time, so it ends over the 90 minutes. Fix: run L's benches and pool.
+
+   Run L, ``.ci/run`` on a clean clone of e09c2b7 (CI=true, no HOME), took 1970 s of wall time and
+   14,900 CPU-seconds for the sign-off (the rows 1614 s and 11,768 CPU-seconds of ngspice, the
+   faults 351 s and 2208) and ended SIGNOFF OPEN; the README's results and cost table are its
+   figures. The benches then carried what their figures depend on (``doc/accuracy.rst``), and every
+   ngspice run waited for a core in ``benches/pool.py``, longest first.
 
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation

@@ -60,3 +60,14 @@ def test_slots_never_exceed_the_cores(tmp_path, monkeypatch):
     for thread in threads:
         thread.join()
     assert max(most) == 2
+
+
+def test_stops_in_a_log():
+    stopped = ('doAnalyses: TRAN:  Timestep too small; time = 1.43e-07, timestep = 1.25e-20: '
+               'trouble with node "vdd"\ntran simulation(s) aborted\n')
+    found = pool.stop_lines("Circuit: agreement run positive\n" + stopped)
+    assert len(found) == 2
+    assert "time = 1.43e-07" in found[0] and '"vdd"' in found[0]
+    assert pool.stop_lines("Note: Transient op started\n") == ["the operating point was not found"]
+    finished = "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 716\n"
+    assert pool.stop_lines(finished) == []

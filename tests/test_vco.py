@@ -205,3 +205,26 @@ def test_garbled_raw_fails(tmp_path):
     assert vco.post(tmp_path) != 0
     (tmp_path / "high.raw").write_bytes(header.encode() + body[:40])
     assert vco.post(tmp_path) != 0
+
+
+def test_a_kicked_edge_is_one_transition():
+    # a slow rise through mid-supply, kicked back below it by 30 mV and released 0.15 ns later
+    time = np.arange(0, 40e-9, 5e-12)
+    knots = [0, 10e-9, 10.25e-9, 10.3e-9, 10.45e-9, 10.6e-9, 20e-9, 20.3e-9, 30e-9, 30.3e-9]
+    values = [0, 0, 0.61, 0.58, 0.62, 1.2, 1.2, 0, 0, 1.2]
+    edges, kicked = vco.net_crossings(time, np.interp(time, knots, values), VDD / 2)
+    assert kicked == 1
+    assert len(edges) == 3
+    assert edges[0] == pytest.approx(10.3e-9 + 0.15e-9 / 2, abs=1e-12)
+    assert edges[1:] == pytest.approx([20.15e-9, 30.15e-9], abs=1e-12)
+
+
+def test_ring_at_its_fastest_loses_no_transition():
+    # 90 MHz: a phase crosses mid-supply every 5.6 ns
+    time = np.arange(0, 200e-9, 10e-12)
+    period = 1 / 90e6
+    levels = [VDD * (np.sin(2 * np.pi * (time / period - k / 31)) > 0) for k in range(31)]
+    ring = vco.transitions(time, levels, VDD / 2)
+    kicked = vco.kicked_edges(time, levels, VDD / 2)
+    assert kicked == 0
+    assert len(ring) == pytest.approx(2 * 31 * 200e-9 / period, abs=31)

@@ -26,55 +26,60 @@ same line between the codes of the VCO forced low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run J is `.ci/run` (so `signoff run signoff/seivco.toml`)
-on a clean clone of commit 595a037; it ended SIGNOFF OPEN.
+extracted yet and the model is not built. Run L is `.ci/run` (so `signoff run signoff/seivco.toml`)
+on a clean clone of commit e09c2b7, with CI=true and no HOME; it ended SIGNOFF OPEN. The commits
+after it change the documents, the agreement bench (outside CI) and the ring-transition helper,
+which now counts a phase's crossings closer than 1 ns as one net transition (a phase edge kicked
+back across mid-supply by a `vctl` edge). The present posts read run L's raw files to the same
+figures, but for the ring_en fault at ff_cold, where colliding wavefronts make such close
+crossings: 147.72 MHz against run L's 174.28, still a miss of vco_high.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | loop_unity | ≥ 100 MHz | 169.35 | 177.92 | 126.51 | 214.33 | met |
 | loop_pm | ≥ 55° | 64.83 | 70.66 | 67.12 | 61.23 | met |
-| vco_high | ≤ 90 MHz | 78.33 | 56.50 | 62.51 | 83.18 | met |
-| vco_low | ≥ 5 % of high, ss_cold | 9.80 | 13.62 | 13.09 | 8.32 | met |
-| carrier | 32 to 45 MHz | 38.69 | 27.77 | 22.70 | 60.91 | pending (trim search) |
-| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 36.98 to 42.98 | | | | met |
-| duty_inl | ≤ 0.015 % of period | 0.0118 | 0.0325 | 0.0184 | 0.0063 | pending |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0075 to 0.0155 | | | | pending |
+| vco_high | ≤ 90 MHz | 78.55 | 56.62 | 62.63 | 83.39 | met |
+| vco_low | ≥ 5 % of high, ss_cold | 9.77 | 13.59 | 13.04 | 8.29 | met |
+| carrier | 32 to 45 MHz | 38.84 | 27.79 | 22.70 | 61.42 | pending (trim search) |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.13 to 43.17 | | | | met |
+| duty_inl | ≤ 0.015 % of period | 0.0118 | 0.0314 | 0.0179 | 0.0068 | pending |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0080 to 0.0152 | | | | pending |
 | startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | met |
-| power | ≤ 3.5 mW at tt | 1.17 | | | | met |
-| function_typical | ≤ 2 % of full scale at tt | 0.39 | | | | met |
-| function | ≤ 2 % of full scale | 0.39 | 3.13 | 1.12 | 0.96 | pending |
+| power | ≤ 3.5 mW at tt | 1.18 | | | | met |
+| function_typical | ≤ 2 % of full scale at tt | 0.31 | | | | met |
+| function | ≤ 2 % of full scale | 0.31 | 3.15 | 1.15 | 0.82 | pending |
 | model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
 
 The misses at ss_cold (duty INL, duty gain 0.524 and offset 9.0 mV, and with them the function row)
 come from the DAC switch to `vrefh`, which is nearly off at 1.08 V and −20 °C. The duty INL at
-ss_hot (0.0184 %) misses too; the bench's count (1 settling and 2 counted periods) is checked at tt
+ss_hot (0.0179 %) misses too; the bench's count (1 settling and 2 counted periods) is checked at tt
 only, so whether it suffices at ss_hot is not yet shown. The carrier misses at the three outer
 corners come from the spread of the hysteresis and the loop delay, which the 3-bit trim can't
-reach. Two of the eight mismatch samples miss the duty INL: samples 6 and 7 read 0.0155 and
-0.0151 %. All of these stand in `signoff/pending`.
+reach. One of the eight mismatch samples misses the duty INL: sample 6 reads 0.0152 %. All of these
+stand in `signoff/pending`.
 
-Planted faults (run J):
+Planted faults (run L):
 
 | Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 38.75 | 43.22 | 42.01 | 34.92 | caught |
-| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 237.36 | 170.70 | 188.46 | 253.88 | caught |
-| `comp_tail_removed`: comparator tail opened | carrier | | | | | pending: `carrier` misses at three corners without the fault |
+| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.49 | 188.03 | 174.28 | caught |
+| `comp_tail_removed`: comparator tail opened | carrier | 0 | 0 | 0 | 0 | pending: `carrier` misses at three corners without the fault |
 
-Other figures at tt (run J): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.67 MHz, and the
-ring's supply current 155.8 µA forced high and 94.2 µA forced low, rank A 198 µA from `vddd` (vco
-bench), where the one-phase period of the bench's first form gives 78.336 MHz against the all-phase
-rate's 78.329 MHz; duty gain 0.506 per unit of u and input offset 0.79 mV; full scale 2.386 to
-24.336 codes a clock from the forced runs' transition rates (their counted codes 2.333 and 24.333
-over 9 clocks), and mean codes 7.829, 13.403 and 18.934 at u = −0.5, 0 and +0.5. The OTA's
-systematic input offset is −0.05 mV at tt (a follower loaded by `intnet` and `comp`, hand run).
+Other figures at tt (run L): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.673 MHz, the
+ring's supply current 156.0 µA forced high and 94.2 µA forced low, rank A 258 µA from `vddd` while
+the ring runs forced high (vco bench), where the one-phase period gives 78.536 MHz against the
+all-phase rate's 78.548 MHz; duty gain 0.506 per unit of u and input offset 0.79 mV; full scale
+2.387 to 24.368 codes a clock from the forced runs' transition rates, and mean codes 7.822, 13.404
+and 18.942 at u = −0.5, 0 and +0.5. The OTA's systematic input offset is −0.05 mV at tt (a follower
+loaded by `intnet` and `comp`, hand run).
 
 ![duty and INL at tt](doc/duty_tt.png)
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run J.
+The plots are drawn by `doc/plots.py` (`make plots`) from run L.
 
 ## Ports
 
@@ -184,40 +189,38 @@ ss_hot) whatever its phase (`doc/accuracy.rst`).
 
 The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
 iteration, so the cost of a run follows the transistors it carries and the time steps its edges
-force: rank A's 31 clocked flip-flops are most of the converter's devices, and the ring's edges
-set the steps of every bench that carries it. Reltol 1e-4 costs about 2.3 to 2.8 times reltol 1e-3
-(`doc/failures.rst`). The table is written by `doc/cost.py` (`make cost`) from run J. The command
-benches (duty, convert) give the CPU-seconds of their ngspice runs, summed over the runs they start
-in parallel; the decks give ngspice's own analysis time, which this ngspice measures as elapsed
-time. Run J ran at a load average near 24 on 8 cores for most of its length, so the deck figures
-overstate their CPU time: on a quieter machine the vco bench at tt took 482 CPU-seconds, the
-carrier bench 166 to 174 and the start-up bench 1117 at reltol 1e-4 (`/usr/bin/time`, hand runs).
+force. Rank A's 31 clocked flip-flops are most of the converter's devices: the vco bench costs 425
+CPU-seconds at tt with rank A clocked and 53 with its D inputs alone. The table is written by
+`doc/cost.py` (`make cost`) from run L, from the CPU-seconds that `benches/pool.py` records for
+every ngspice process.
 
-| Bench | Circuit | Runs | Seconds a run | Measured as | Simulated ns a run | Seconds a simulated ns |
-|---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 4 | 0.0 to 0.0 | elapsed | AC | |
-| vco | vco and clocked rank A | 4 | 1249 to 1567 | elapsed | 124 to 124 | 10.07 to 12.64 |
-| carrier | adsm and vco | 12 | 115 to 339 | elapsed | 180 to 180 | 0.64 to 1.89 |
-| duty | adsm and vco | 12 | 638 to 900 | CPU | 694 to 1814 | 0.49 to 0.92 |
-| startup | seivco (adsm, vco, rank A) | 4 | 828 to 1006 | elapsed | 360 to 360 | 2.30 to 2.79 |
-| convert | seivco (adsm, vco, rank A) | 4 | 2802 to 3754 | CPU | 671 to 671 | 4.18 to 5.59 |
+| Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
+|---|---|---|---|---|---|---|---|
+| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.5 to 0.7 | 2 | AC | |
+| vco | vco and clocked rank A | 4 | 8 | 350 to 431 | 1568 | 180 to 180 | 1.95 to 2.39 |
+| carrier | adsm and vco, ring held | 12 | 12 | 21 to 32 | 308 | 180 to 180 | 0.12 to 0.18 |
+| duty | adsm and vco, ring held | 12 | 108 | 211 to 312 | 2800 | 693 to 1797 | 0.16 to 0.32 |
+| startup | adsm, vco and rank A's D inputs | 4 | 4 | 65 to 89 | 297 | 400 to 400 | 0.16 to 0.22 |
+| convert | seivco (adsm, vco, clocked rank A) | 4 | 20 | 1482 to 1984 | 6792 | 501 to 501 | 2.96 to 3.96 |
+| loop | fault cc_halved | 4 | 4 | 0.5 to 0.6 | 2 | AC | |
+| carrier | fault comp_tail_removed | 4 | 4 | 16 to 23 | 75 | 180 to 180 | 0.09 to 0.13 |
+| vco | fault ring_en_stuck_high | 4 | 8 | 445 to 644 | 2131 | 180 to 180 | 2.47 to 3.58 |
+| agreement (outside CI) | adsm, vco and rank A's D inputs | 1 (tt) | 5 | 1561 | | 3975 | 0.39 |
 
-Run J took 5115 s of wall time (85 minutes, as `.ci/run` printed) and 30,835 CPU-seconds on 8
-cores: the specification's rows 3916 s of wall time, the planted faults 1190 s. The duty bench's
-twelve runs (four corners and eight mismatch samples, 9246 CPU-seconds) and the convert bench's
-four corners (12,958) are most of it. The sign-off runs the faults after the specification's rows;
-there the ring_en fault's four vco runs, two at a time on an otherwise idle machine, set the tail.
-For the first 21 minutes of run J, the fault runs of an earlier CI run still shared the machine.
-Run K, the same benches on a fresh clone of 2105af2 on a slower machine, took 4354 s for the rows
-alone and ran over the 90 minutes (`signoff/pending`, `ci_time`).
+Run L took 1970 s of wall time (33 minutes, as `.ci/run` printed). The sign-off took 1966 s and
+14,900 CPU-seconds (14,708 user and 192 system): the specification's rows 1614 s of wall time and
+11,768 CPU-seconds of ngspice, the planted faults 351 s and 2208. During its first 10 minutes up
+to three other ngspice runs (a reltol 1e-5 convert run and agreement runs) shared the machine. The agreement
+runs, outside CI, cost 1561 CPU-seconds at tt at reltol 1e-4 (hand runs, `doc/accuracy.rst`), so
+about 6,000 to 8,400 for the four corners once the model predicts them.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `design/` | leaf cells as xschem schematics: `ota`, `intnet`, `comp`, `dacsw`, `vco_stage`, `vco_bias` |
-| `spice/` | hand-written levels above the leaves: `integrator`, `adsm`, `vco`, `sampler`, `seivco` |
-| `benches/` | ngspice decks and their posts: `loop`, `vco`, `carrier`, `duty`, `startup`, `convert`; shared `settings.spice`, `clock.spice` and `fixture.spice` |
+| `spice/` | hand-written levels above the leaves: `integrator`, `adsm`, `vco`, `sampler`, `seivco`, and `rank_a_load`, rank A's D inputs |
+| `benches/` | ngspice decks and command benches with their posts: `loop`, `vco`, `carrier`, `duty`, `startup`, `convert`, `agreement`; the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice` |
 | `model/measure.py` | raw-file reader, edges and duty, INL, codes, SFDR and SNDR |
 | `signoff/` | the locked limits, the configuration `seivco.toml` and the pending list |
 | `tests/` | pytest tests of the measurement code and the posts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
