@@ -16,10 +16,11 @@ STAGES = 31
 HOLD = 40e-9
 CLOCK_START = 31.2e-9
 FORCE_LOW = 35e-9
-# After the release the bias lines settle with a time constant near 15 ns; these settling times
-# keep the two halves of each window within 0.3 %.
+# After the release the bias lines settle with a time constant near 15 ns, and the forced-low rate
+# creeps up by about 0.4 % over the first 50 ns; these settling times keep the two halves of each
+# window within 0.3 % from any start.
 SETTLE_HIGH = 20e-9
-SETTLE_LOW = 20e-9
+SETTLE_LOW = 50e-9
 WINDOW_HIGH = 20e-9
 WINDOW_LOW = 40e-9
 LEAST_SPACINGS = 8

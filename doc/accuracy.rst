@@ -10,7 +10,9 @@ compared with each other share their settings: convert's forced and converting r
 agreement runs with the model's block runs.
 
 All runs below are ``signoff sim`` at the corner named, on the schematic of commit 2ff6e9a or of the
-tree named, or run L (``.ci/run`` on a clean clone of e09c2b7, the README's results). Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
+tree named, run L (``.ci/run`` on a clean clone of e09c2b7, the README's results), or run M
+(``signoff sim`` of the present vco bench at the four corners, after its forced-low run was
+lengthened). Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
 run's own at the end of its log), summed over a bench's runs, or, where the table says elapsed,
 ngspice's own analysis time. The tighter runs are ``make accuracy``'s: a copy of the tree with
 reltol 1e-5 in ``benches/settings.spice`` and 1e-4 in the carrier and start-up decks.
@@ -42,7 +44,7 @@ Settings
      - 78.548
      - 78.614 (1e-5)
      - 0.066 (9)
-     - 425, 910; low_ratio_pct 9.769 and 9.760 (0.5 allowed)
+     - 456, 806 (run M); low_ratio_pct 9.793 and 9.785 (0.5 allowed), f_low 7.6923 and 7.6921
    * - carrier
      - gear, 1e-3
      - fc_mhz (32 to 45 MHz)
@@ -148,31 +150,33 @@ the clocked rank A, at reltol 1e-4:
    * - tt
      - 77.171
      - 78.548
-     - 7.6246
-     - 7.6732
-     - 53
+     - 7.6413
+     - 7.6923
+     - 58
    * - ss_cold
      - 55.905
      - 56.618
-     - 7.6154
-     - 7.6919
-     - 42
+     - 7.6287
+     - 7.7062
+     - 51
    * - ss_hot
      - 61.742
      - 62.625
-     - 8.0765
-     - 8.1677
-     - 47
+     - 8.0966
+     - 8.1834
+     - 52
    * - ff_cold
      - 81.743
      - 83.394
-     - 6.9103
-     - 6.9157
-     - 60
+     - 6.9240
+     - 6.9361
+     - 64
 
-The D inputs run the ring 1.8 % slower than the clocked rank A at tt, well inside the 9 MHz that
-the accuracy rule allows on f_high, and the two vco runs cost about an eighth as much (425 CPU-seconds clocked at tt). The clocked
-figures of ss_cold, ss_hot and ff_cold are run L's. The start-up figure is the end of the reset
+The D inputs run the ring 1.8 % slower than the clocked rank A at tt (2.0 % at ff_cold), well
+inside the 9 MHz that the accuracy rule allows on f_high, and f_low 0.2 to 1.1 % slower; the two
+vco runs cost about an eighth as much (456 CPU-seconds clocked at tt). Both columns are run M (the
+present vco bench at the four corners, with ``make vco-dload`` beside it); run L read the same
+f_high. The start-up figure is the end of the reset
 sequence, 0.2616 µs with the D inputs at every corner (52 to 64 CPU-seconds a corner) as with the
 clocked rank A before (828 to 1006 seconds a corner, run J).
 
@@ -221,11 +225,41 @@ The count of 14 also passes the rule at tt, but 13 spans between its clock edges
 period of the ss_hot carrier (44 ns) for about half of its phases, and the post needs one
 (``doc/failures.rst``, Convert count and a slow carrier).
 
-VCO. From a seeded random start (17 wavefronts, ``make vco-start CORNER=ff_cold``) the halves of
-the windows read −0.024 % (high) and 0.166 % (low), and f_high 83.253 MHz, against
-−0.127 % and 0.053 % and 83.394 from the bench's own start (run L). In 20 ns windows after
-the release, the forced-low rate from either start rises by about 0.4 % over the first 50 ns as
-the bias lines settle, which moves low_ratio_pct by 0.04 of the 0.5 that the rule allows.
+VCO. The forced-low rate creeps up by about 0.4 % over the first 50 ns after the release from any
+start, so the forced-low run settles 50 ns (``doc/failures.rst``, VCO bench from a random start).
+From a seeded random start (17 wavefronts, ``make vco-start``) the halves of the windows read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, start
+     - high_drift_pct
+     - low_drift_pct
+     - f_high_mhz
+     - f_low_mhz
+   * - tt, the bench's three wavefronts
+     - −0.010
+     - −0.023
+     - 78.548
+     - 7.6923
+   * - tt, random
+     - 0.050
+     - −0.019
+     - 78.350
+     - 7.6874
+   * - ff_cold, the bench's three wavefronts
+     - −0.127
+     - −0.002
+     - 83.394
+     - 6.9361
+   * - ff_cold, random
+     - −0.024
+     - 0.036
+     - 83.253
+     - 6.9352
+
+The random start moves f_high by 0.25 % at tt and 0.17 % at ff_cold, far inside the rule's 9 MHz.
+With 20 ns of forced-low settling the random start at tt had read low_drift_pct 0.411 %.
 
 Agreement runs
 --------------

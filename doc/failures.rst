@@ -5,7 +5,7 @@ Each failure met while the first circuit was brought up, with its cause and the 
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
 benches then committed; E to J: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90,
-684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7, the README's results; hand: ``signoff sim`` of one bench at one corner on the
+684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7, the README's results; M: ``signoff sim`` of the vco bench at the four corners once its forced-low run was lengthened; hand: ``signoff sim`` of one bench at one corner on the
 working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.
@@ -299,7 +299,12 @@ VCO bench from a random start
    Fix: the ring is held for 40 ns and the clock starts two clocks before the release, and the
    forced-high and forced-low parts are two runs of their own (the forced-low run switches the mode
    5 ns before the release). From the random start at ff_cold the halves then read −0.024 % (high)
-   and 0.166 % (low), and f_high 83.253 MHz (``make vco-start CORNER=ff_cold``).
+   and 0.166 % (low), and f_high 83.253 MHz (``make vco-start CORNER=ff_cold``), but at tt the
+   forced-low halves read 0.411 %: after the release the forced-low rate creeps up by about 0.4 %
+   over 50 ns from any start (7.576 to 7.659 MHz over 8-spacing windows from the random start, 7.636
+   to 7.678 from the bench's own). Fix: the forced-low run settles 50 ns after the release in place
+   of 20. From the random start the halves then read 0.050 % and −0.019 % at tt, −0.024 % and
+   0.036 % at ff_cold.
 
 Convert count and a slow carrier
    A count of 14 clocks after 6 settling ones read the function figure at tt within 0.004 % of full

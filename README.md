@@ -30,16 +30,20 @@ extracted yet and the model is not built. Run L is `.ci/run` (so `signoff run si
 on a clean clone of commit e09c2b7, with CI=true and no HOME; it ended SIGNOFF OPEN. The commits
 after it change the documents, the agreement bench (outside CI) and the ring-transition helper,
 which now counts a phase's crossings closer than 1 ns as one net transition (a phase edge kicked
-back across mid-supply by a `vctl` edge). The present posts read run L's raw files to the same
-figures, but for the ring_en fault at ff_cold, where colliding wavefronts make such close
-crossings: 147.72 MHz against run L's 174.28, still a miss of vco_high.
+back across mid-supply by a `vctl` edge), and the vco bench's forced-low run, which now settles
+50 ns after the release in place of 20 (`doc/failures.rst`, VCO bench from a random start). The
+present posts read run L's raw files to the same figures, but for the ring_en fault at ff_cold,
+where colliding wavefronts make such close crossings: 147.72 MHz against run L's 174.28, still a
+miss of vco_high. The vco_low row and f_low below are `signoff sim` of the present vco bench at the
+four corners (run M, 399 to 493 CPU-seconds a corner); its forced-high run is unchanged and reads
+the same f_high.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | loop_unity | ≥ 100 MHz | 169.35 | 177.92 | 126.51 | 214.33 | met |
 | loop_pm | ≥ 55° | 64.83 | 70.66 | 67.12 | 61.23 | met |
 | vco_high | ≤ 90 MHz | 78.55 | 56.62 | 62.63 | 83.39 | met |
-| vco_low | ≥ 5 % of high, ss_cold | 9.77 | 13.59 | 13.04 | 8.29 | met |
+| vco_low | ≥ 5 % of high, ss_cold | 9.79 | 13.61 | 13.07 | 8.32 | met (run M) |
 | carrier | 32 to 45 MHz | 38.84 | 27.79 | 22.70 | 61.42 | pending (trim search) |
 | carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.13 to 43.17 | | | | met |
 | duty_inl | ≤ 0.015 % of period | 0.0118 | 0.0314 | 0.0179 | 0.0068 | pending |
@@ -67,8 +71,8 @@ Planted faults (run L):
 | `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.49 | 188.03 | 174.28 | caught |
 | `comp_tail_removed`: comparator tail opened | carrier | 0 | 0 | 0 | 0 | pending: `carrier` misses at three corners without the fault |
 
-Other figures at tt (run L): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.673 MHz, the
-ring's supply current 156.0 µA forced high and 94.2 µA forced low, rank A 258 µA from `vddd` while
+Other figures at tt (run L): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.692 MHz (run M), the
+ring's supply current 156.0 µA forced high and 94.3 µA forced low, rank A 258 µA from `vddd` while
 the ring runs forced high (vco bench), where the one-phase period gives 78.536 MHz against the
 all-phase rate's 78.548 MHz; duty gain 0.506 per unit of u and input offset 0.79 mV; full scale
 2.387 to 24.368 codes a clock from the forced runs' transition rates, and mean codes 7.822, 13.404
@@ -153,7 +157,7 @@ pad node and a kit buffer, as the chip is clocked.
 | Bench | Circuit | Run | Figures |
 |---|---|---|---|
 | loop | ota, intnet, comp, dacsw | AC loop gain at `vint` by two injections, an inductor across C_int for the DC point | unity_mhz, pm_deg, dc_gain_db |
-| vco | vco, clocked rank A, the modulator's drivers | two runs: three wavefronts held by `ring_en` low for 40 ns, the clock from 31.2 ns; forced high, 20 ns settling and 20 ns counted; forced low from 35 ns, 20 ns settling and 40 ns counted | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
+| vco | vco, clocked rank A, the modulator's drivers | two runs: three wavefronts held by `ring_en` low for 40 ns, the clock from 31.2 ns; forced high, 20 ns settling and 20 ns counted; forced low from 35 ns, 50 ns settling and 40 ns counted | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
 | carrier | adsm, vco held | u = 0 from a charged start, 180 ns, periods after 60 ns | fc_mhz |
 | duty | adsm, vco held | nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 1 settling and 2 counted whole periods are seen | inl_pct, gain, offset_mv |
 | startup | adsm, vco, rank A's D inputs | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 400 ns, so that three rising carrier edges follow the release at ss_cold | settle_us |
@@ -207,7 +211,8 @@ every ngspice process.
 | vco | fault ring_en_stuck_high | 4 | 8 | 445 to 644 | 2131 | 180 to 180 | 2.47 to 3.58 |
 | agreement (outside CI) | adsm, vco and rank A's D inputs | 1 (tt) | 5 | 1561 | | 3975 | 0.39 |
 
-Run L took 1970 s of wall time (33 minutes, as `.ci/run` printed). The sign-off took 1966 s and
+The vco bench's jobs now cost 399 to 493 CPU-seconds (run M), about 60 more than in run L, for
+its longer forced-low run. Run L took 1970 s of wall time (33 minutes, as `.ci/run` printed). The sign-off took 1966 s and
 14,900 CPU-seconds (14,708 user and 192 system): the specification's rows 1614 s of wall time and
 11,768 CPU-seconds of ngspice, the planted faults 351 s and 2208. During its first 10 minutes up
 to three other ngspice runs (a reltol 1e-5 convert run and agreement runs) shared the machine. The agreement
