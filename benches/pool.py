@@ -21,8 +21,18 @@ LOWEST = 10 ** 8
 FAILURE_SIGNS = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
 
 
+def _started(pid):
+    """The process's start time in clock ticks since boot, or None once it has gone."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[19]
+    except (OSError, IndexError):
+        return None
+
+
 def _alive(ticket):
-    return Path(f"/proc/{ticket.name.split('-')[3]}").exists()
+    # a ticket left by a dead run must not hold the queue, even once its pid is reused
+    _, _, _, pid, started, _ = ticket.name.split("-")
+    return _started(pid) == started
 
 
 class Slot:
@@ -53,7 +63,7 @@ class Slot:
     def __enter__(self):
         SLOTS.mkdir(parents=True, exist_ok=True)
         ticket = SLOTS / (f"wait-{LOWEST - self.priority:09d}-{time.time_ns()}-{os.getpid()}-"
-                          f"{threading.get_ident()}")
+                          f"{_started(os.getpid())}-{threading.get_ident()}")
         ticket.touch()
         try:
             while self.handle is None:

@@ -1,3 +1,4 @@
+import os
 import threading
 import time
 
@@ -30,11 +31,14 @@ def test_longest_run_takes_the_freed_core_first(tmp_path, monkeypatch):
 def test_ticket_of_a_dead_run_is_dropped(tmp_path, monkeypatch):
     monkeypatch.setattr(pool, "SLOTS", tmp_path)
     monkeypatch.setattr(pool, "CORES", 1)
-    dead = tmp_path / f"wait-{0:09d}-1-{2 ** 22 + 1}-1"
+    dead = tmp_path / f"wait-{0:09d}-1-{2 ** 22 + 1}-1-1"
+    reused = tmp_path / f"wait-{0:09d}-2-{os.getpid()}-1-1"
     dead.touch()
+    reused.touch()
     with pool.Slot(1):
         pass
     assert not dead.exists()
+    assert not reused.exists()
 
 
 def test_slots_never_exceed_the_cores(tmp_path, monkeypatch):
