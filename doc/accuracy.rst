@@ -11,8 +11,8 @@ agreement runs with the model's block runs.
 
 All runs below are ``signoff sim`` at the corner named, on the schematic of commit 2ff6e9a or of the
 tree named, run L (``.ci/run`` on a clean clone of e09c2b7, the README's results), or run M
-(``signoff sim`` of the present vco bench at the four corners, after its forced-low run was
-lengthened). Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
+(``signoff sim`` of the vco bench of 65ed2ac, whose forced-low run settles 50 ns, at the four
+corners). Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
 run's own at the end of its log), summed over a bench's runs, or, where the table says elapsed,
 ngspice's own analysis time. The tighter runs are ``make accuracy``'s: a copy of the tree with
 reltol 1e-5 in ``benches/settings.spice`` and 1e-4 in the carrier and start-up decks.

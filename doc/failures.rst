@@ -5,7 +5,7 @@ Each failure met while the first circuit was brought up, with its cause and the 
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
 benches then committed; E to J: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90,
-684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7, the README's results; M: ``signoff sim`` of the vco bench at the four corners once its forced-low run was lengthened; hand: ``signoff sim`` of one bench at one corner on the
+684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7, the README's results; M: ``signoff sim`` of the vco bench of 65ed2ac at the four corners; hand: ``signoff sim`` of one bench at one corner on the
 working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.

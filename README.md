@@ -35,7 +35,7 @@ back across mid-supply by a `vctl` edge), and the vco bench's forced-low run, wh
 present posts read run L's raw files to the same figures, but for the ring_en fault at ff_cold,
 where colliding wavefronts make such close crossings: 147.72 MHz against run L's 174.28, still a
 miss of vco_high. The vco_low row and f_low below are `signoff sim` of the present vco bench at the
-four corners (run M, 399 to 493 CPU-seconds a corner); its forced-high run is unchanged and reads
+four corners (run M, on 65ed2ac, 399 to 493 CPU-seconds a corner); its forced-high run is unchanged and reads
 the same f_high.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
