@@ -118,18 +118,15 @@ them.
    * - inl_pct (0.0015)
      - tt
      - 0.011758
-     - 0.01177
-     - 0.00001
-     - 194 CPU, about 700 (run J)
+     - 0.011771
+     - 0.000013
+     - 194, 487 CPU
    * - inl_pct (0.0015)
      - ff_cold
      - 0.006817
-     - 0.0063
-     - 0.0005
-     - 194 CPU, 650 to 900 (run J)
-
-The running duty figures are run J's (``.ci/run`` of 595a037, whose duty bench differs from the
-former one only in its reasons), and the tt one is the design review's reading, which agrees.
+     - 0.006284
+     - 0.000533
+     - 194, 420 CPU
 
 Rank A's D inputs against clocked rank A
 ----------------------------------------
