@@ -131,9 +131,9 @@ runs that ``doc/failures.rst`` names.
        duty and convert runs start from a solved operating point with the integrator balanced, the
        duty bench counts 2 periods after 1 settling one, the convert runs settle for 8 clocks and
        count 24 (8 in the forced runs); the carrier and duty benches carry no unused clock.
-     - ``.ci/run`` prints its wall time: 1970 s in run L, after F1's fix (the convert runs now
+     - ``.ci/run`` prints its wall time: 1885 s in run N, after F1's fix (the convert runs now
        settle for 6 clocks and count 20, 4 and 4 in the forced runs); the README's cost table
-       (``doc/cost.py``) from run L.
+       (``doc/cost.py``) from run N.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
        process at code 3, ±13 % over temperature).
@@ -199,7 +199,7 @@ runs that ``doc/failures.rst`` names.
      - high
      - CI within 90 minutes priced from measured rates; count_match on the model bench with the RTL
        counter; convert's forced segments exercise the transistor test path.
-     - The README's cost table and the CI wall time of run L (1970 s). The model bench is not built
+     - The README's cost table and the CI wall time of run N (1885 s). The model bench is not built
        yet.
    * - E2
      - The loop-delay budget could not be met by the budgeted OTA.
@@ -227,7 +227,8 @@ runs that ``doc/failures.rst`` names.
      - high
      - Each bench carries what its figure depends on, with its own integration settings; every
        ngspice run waits for a core in one pool (``benches/pool.py``), longest runs first.
-     - CI prints its wall time and the sign-off's CPU-seconds; the README's cost table (run L).
+     - CI prints its wall time and the sign-off's CPU-seconds: 1885 s and 14,492 in run N; the
+       README's cost table (run N).
    * - F2
      - Carrier and duty carried a running ring that their figures do not depend on.
      - medium
@@ -259,7 +260,7 @@ runs that ``doc/failures.rst`` names.
      - high
      - Every line repriced from measured rates; CI within 45 minutes and 20,000 CPU-seconds for what
        is built now.
-     - CI's printed wall time and CPU-seconds (run L).
+     - CI's printed wall time and CPU-seconds (run N: 1885 s, 14,492 CPU-seconds).
    * - F7
      - A two-run trim search fails on the pinned-trim fault by a crash.
      - medium

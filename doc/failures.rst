@@ -5,7 +5,7 @@ Each failure met while the first circuit was brought up, with its cause and the 
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
 benches then committed; E to J: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90,
-684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7, the README's results; M: ``signoff sim`` of the vco bench of 65ed2ac at the four corners; hand: ``signoff sim`` of one bench at one corner on the
+684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7; M: ``signoff sim`` of the vco bench of 65ed2ac at the four corners; N: ``.ci/run`` on a clean clone of 3447c6b, the README's results; hand: ``signoff sim`` of one bench at one corner on the
 working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.
@@ -53,6 +53,11 @@ Run history
    faults 351 s and 2208) and ended SIGNOFF OPEN; the README's results and cost table are its
    figures. The benches then carried what their figures depend on (``doc/accuracy.rst``), and every
    ngspice run waited for a core in ``benches/pool.py``, longest first.
+
+   Run N, ``.ci/run`` on a clean clone of 3447c6b (CI=true, no HOME) on an otherwise idle machine,
+   took 1885 s of wall time and 14,492 CPU-seconds for the sign-off (the rows 1530 s and 11,263
+   CPU-seconds of ngspice, the faults 350 s and 2334) and ended SIGNOFF OPEN, with every figure as
+   in runs L and M but for the ring_en fault at ff_cold (147.72 MHz, still caught).
 
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation

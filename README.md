@@ -26,24 +26,20 @@ same line between the codes of the VCO forced low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run L is `.ci/run` (so `signoff run signoff/seivco.toml`)
-on a clean clone of commit e09c2b7, with CI=true and no HOME; it ended SIGNOFF OPEN. The commits
-after it change the documents, the agreement bench (outside CI) and the ring-transition helper,
-which now counts a phase's crossings closer than 1 ns as one net transition (a phase edge kicked
-back across mid-supply by a `vctl` edge), and the vco bench's forced-low run, which now settles
-50 ns after the release in place of 20 (`doc/failures.rst`, VCO bench from a random start). The
-present posts read run L's raw files to the same figures, but for the ring_en fault at ff_cold,
-where colliding wavefronts make such close crossings: 147.72 MHz against run L's 174.28, still a
-miss of vco_high. The vco_low row and f_low below are `signoff sim` of the present vco bench at the
-four corners (run M, on 65ed2ac, 399 to 493 CPU-seconds a corner); its forced-high run is unchanged and reads
-the same f_high.
+extracted yet and the model is not built. Run N is `.ci/run` (so `signoff run signoff/seivco.toml`)
+on a clean clone of commit 3447c6b, with CI=true and no HOME; it ended SIGNOFF OPEN. It read every
+figure as run L (the same on e09c2b7, before the vco bench's forced-low run was lengthened and the
+ring-transition helper learned to count a kicked phase edge once) and run M (the vco bench of
+65ed2ac at the four corners), but for the ring_en fault at ff_cold, 147.72 MHz against run L's
+174.28: two of the fault's wavefronts collide inside the window there, and the runt pulses they
+leave (17 pairs of crossings of one phase within 1 ns) now count as no transition.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | loop_unity | ≥ 100 MHz | 169.35 | 177.92 | 126.51 | 214.33 | met |
 | loop_pm | ≥ 55° | 64.83 | 70.66 | 67.12 | 61.23 | met |
 | vco_high | ≤ 90 MHz | 78.55 | 56.62 | 62.63 | 83.39 | met |
-| vco_low | ≥ 5 % of high, ss_cold | 9.79 | 13.61 | 13.07 | 8.32 | met (run M) |
+| vco_low | ≥ 5 % of high, ss_cold | 9.79 | 13.61 | 13.07 | 8.32 | met |
 | carrier | 32 to 45 MHz | 38.84 | 27.79 | 22.70 | 61.42 | pending (trim search) |
 | carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.13 to 43.17 | | | | met |
 | duty_inl | ≤ 0.015 % of period | 0.0118 | 0.0314 | 0.0179 | 0.0068 | pending |
@@ -63,15 +59,15 @@ corners come from the spread of the hysteresis and the loop delay, which the 3-b
 reach. One of the eight mismatch samples misses the duty INL: sample 6 reads 0.0152 %. All of these
 stand in `signoff/pending`.
 
-Planted faults (run L):
+Planted faults (run N):
 
 | Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 38.75 | 43.22 | 42.01 | 34.92 | caught |
-| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.49 | 188.03 | 174.28 | caught |
+| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.49 | 188.03 | 147.72 | caught |
 | `comp_tail_removed`: comparator tail opened | carrier | 0 | 0 | 0 | 0 | pending: `carrier` misses at three corners without the fault |
 
-Other figures at tt (run L): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.692 MHz (run M), the
+Other figures at tt (run N): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.692 MHz, the
 ring's supply current 156.0 µA forced high and 94.3 µA forced low, rank A 258 µA from `vddd` while
 the ring runs forced high (vco bench), where the one-phase period gives 78.536 MHz against the
 all-phase rate's 78.548 MHz; duty gain 0.506 per unit of u and input offset 0.79 mV; full scale
@@ -83,7 +79,8 @@ loaded by `intnet` and `comp`, hand run).
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run L.
+The plots are drawn by `doc/plots.py` (`make plots`) from run L, whose duty and carrier runs run N
+repeats to the same figures.
 
 ## Ports
 
@@ -195,7 +192,54 @@ The kit's PSP transistor model costs about 13 µs of CPU for each transistor at 
 iteration, so the cost of a run follows the transistors it carries and the time steps its edges
 force. Rank A's 31 clocked flip-flops are most of the converter's devices: the vco bench costs 425
 CPU-seconds at tt with rank A clocked and 53 with its D inputs alone. The table is written by
-`doc/cost.py` (`make cost`) from run L, from the CPU-seconds that `benches/pool.py` records for
+`doc/cost.py` (`make cost`) from run N, from the CPU-seconds that `benches/pool.py` records for
+every ngspice process.
+
+| Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
+|---|---|---|---|---|---|---|---|
+| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.5 to 0.5 | 2 | AC | |
+| vco | vco and clocked rank A | 4 | 8 | 385 to 480 | 1757 | 210 to 210 | 1.83 to 2.29 |
+| carrier | adsm and vco, ring held | 12 | 12 | 19 to 30 | 271 | 180 to 180 | 0.10 to 0.17 |
+| duty | adsm and vco, ring held | 12 | 108 | 195 to 282 | 2610 | 693 to 1797 | 0.16 to 0.28 |
+| startup | adsm, vco and rank A's D inputs | 4 | 4 | 59 to 82 | 279 | 400 to 400 | 0.15 to 0.20 |
+| convert | seivco (adsm, vco, clocked rank A) | 4 | 20 | 1429 to 1822 | 6344 | 501 to 501 | 2.85 to 3.64 |
+| loop | fault cc_halved | 4 | 4 | 0.5 to 0.7 | 2 | AC | |
+| carrier | fault comp_tail_removed | 4 | 4 | 15 to 19 | 65 | 180 to 180 | 0.08 to 0.11 |
+| vco | fault ring_en_stuck_high | 4 | 8 | 490 to 677 | 2267 | 210 to 210 | 2.34 to 3.23 |
+| agreement (outside CI) | adsm, vco, rank A's D inputs | forced high and low, then u = −0.5, 0, +0.5 for 150 clocks each | mean VCO frequencies |
+
+The vco bench takes each frequency from the transition rate of all 31 phases: the interpolated
+mid-supply crossings of every phase, both directions, over a window of a multiple of four
+transition spacings. A window then needs no whole period of the slow ring. The 40 ns hold lets any
+start state drain to one wavefront and the bias lines recover before the release, so the two
+halves of each window agree within 0.3 % from a random start too (`make vco-start`).
+
+The duty and convert runs start from a solved operating point in which `.ic` holds the ring's
+phases (one wavefront, which is also the held ring's state), the integrator output (0.35 V, above the comparator's upper threshold, so
+its state is unique) and the OTA's summing node (at `vcm`, so the OTA starts balanced); the bias
+circuits then start settled and the first carrier edge comes within half a period.
+
+In the convert bench, full scale is the frequency span between the VCO forced low and forced high,
+as the specification allows: `code_low` and `code_high` are 2·31·f·T, from the transition rate of
+all phases over the counted clocks, free of the one-transition quantisation of a short count (the
+post prints the counted mean codes beside them). The codes at u = −0.5, 0 and +0.5 are rank A's,
+averaged over the whole carrier periods inside the counted clocks. The window runs between two
+instants half the median high stretch of `vctl` after a rising edge, where the ring runs fast and
+steady; the clocks wholly inside it count with their codes, and the two clocks cut by its ends count
+the ring's transitions (all phases' interpolated crossings) between the window end and rank A's
+sample: the fraction of a transition at the window end is interpolated between the two transitions
+around it, and at the sample the transitions counted are those after which the ring's state is the
+one that rank A holds. The counts are the shortest whose figure stays within the accuracy rule of
+a count of 40 clocks, and 20 counted clocks hold one whole period of the slowest carrier (44 ns at
+ss_hot) whatever its phase (`doc/accuracy.rst`).
+
+## Simulation cost
+
+The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
+iteration, so the cost of a run follows the transistors it carries and the time steps its edges
+force. Rank A's 31 clocked flip-flops are most of the converter's devices: the vco bench costs 425
+CPU-seconds at tt with rank A clocked and 53 with its D inputs alone. The table is written by
+`doc/cost.py` (`make cost`) from run N, from the CPU-seconds that `benches/pool.py` records for
 every ngspice process.
 
 | Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
@@ -211,13 +255,13 @@ every ngspice process.
 | vco | fault ring_en_stuck_high | 4 | 8 | 445 to 644 | 2131 | 180 to 180 | 2.47 to 3.58 |
 | agreement (outside CI) | adsm, vco and rank A's D inputs | 1 (tt) | 5 | 1561 | | 3975 | 0.39 |
 
-The vco bench's jobs now cost 399 to 493 CPU-seconds (run M), about 60 more than in run L, for
-its longer forced-low run. Run L took 1970 s of wall time (33 minutes, as `.ci/run` printed). The sign-off took 1966 s and
-14,900 CPU-seconds (14,708 user and 192 system): the specification's rows 1614 s of wall time and
-11,768 CPU-seconds of ngspice, the planted faults 351 s and 2208. During its first 10 minutes up
-to three other ngspice runs (a reltol 1e-5 convert run and agreement runs) shared the machine. The agreement
-runs, outside CI, cost 1561 CPU-seconds at tt at reltol 1e-4 (hand runs, `doc/accuracy.rst`), so
-about 6,000 to 8,400 for the four corners once the model predicts them.
+Run N took 1885 s of wall time (31 minutes, as `.ci/run` printed) on an otherwise idle machine.
+The sign-off took 1881 s and 14,492 CPU-seconds (14,305 user and 186 system): the specification's
+rows 1530 s of wall time and 11,263 CPU-seconds of ngspice, the planted faults 350 s and 2334.
+Run L, before the vco bench's forced-low run was lengthened, took 1970 s and 14,900 CPU-seconds
+with other runs sharing the machine for its first 10 minutes. The agreement runs, outside CI, cost
+1561 CPU-seconds at tt at reltol 1e-4 (hand runs, `doc/accuracy.rst`), so about 6,000 to 8,400 for
+the four corners once the model predicts them.
 
 ## Files
 
