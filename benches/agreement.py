@@ -83,25 +83,6 @@ write {name}.raw {SAVED}
 """
 
 
-def carrier_instants(time, vctl, threshold, start, stop):
-    """Instants of one carrier phase between start and stop: half the median high stretch of vctl
-    after each rising edge, where the ring runs fast and steady."""
-    rising = measure.crossings(time, vctl, threshold, +1)
-    falling = measure.crossings(time, vctl, threshold, -1)
-    following = np.searchsorted(falling, rising, side="right")
-    whole = following < len(falling)
-    if not np.any(whole):
-        raise measure.MeasureError("no whole high stretch of vctl")
-    stretch = np.median(falling[following[whole]] - rising[whole])
-    instants = rising + stretch / 2
-    return instants[(instants >= start) & (instants <= stop)]
-
-
-def transitions_before(ring, instant):
-    """Transitions of the ring before an instant, interpolated between the two around it."""
-    return np.interp(instant, ring, np.arange(1, len(ring) + 1))
-
-
 def whole_period_frequency(ring, instants):
     """Mean ring frequency between the first and the last instant, whole carrier periods apart.
 
@@ -114,7 +95,7 @@ def whole_period_frequency(ring, instants):
     first, last = instants[0], instants[-1]
     if len(ring) < 2 or first < ring[0] or last > ring[-1]:
         raise measure.MeasureError("the ring makes no transition on one side of a window end")
-    counted = transitions_before(ring, last) - transitions_before(ring, first)
+    counted = vco.transitions_before(ring, last) - vco.transitions_before(ring, first)
     return counted / (2 * STAGES * (last - first)), periods
 
 
@@ -129,16 +110,14 @@ def measured(waves, name, start, stop):
     """Frequency of one run and the carrier periods it was counted over (none for a forced run)."""
     time = waves["time"]
     threshold = measure.trace(waves, "v(vdd)")[-1] / 2
-    levels = [measure.trace(waves, f"v(ph{k})") for k in range(STAGES)]
-    ring = vco.transitions(time, levels, threshold)
-    kicked = vco.kicked_edges(time, levels, threshold)
+    ring, kicked = vco.net_transitions(time, vco.phases(waves), threshold)
     if kicked:
         print(f"# {name}: {kicked} phase edges kicked back across mid-supply, each counted once")
     if name.startswith("forced"):
         frequency, first, second = vco.transition_rate(ring, start, stop)
         print(f"# {name}: {1e-6 * first:.4f} and {1e-6 * second:.4f} MHz in the window's halves")
         return frequency, None
-    instants = carrier_instants(time, measure.trace(waves, "v(vctl)"), threshold, start, stop)
+    instants = measure.carrier_instants(time, measure.trace(waves, "v(vctl)"), threshold, start, stop)
     frequency, periods = whole_period_frequency(ring, instants)
     if periods >= 2:
         parts = instants[: periods // 2 + 1], instants[periods // 2:]

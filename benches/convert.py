@@ -175,17 +175,9 @@ def whole_period_code(waves, threshold, settle=SETTLE_CLOCKS):
     if len(values) < 2:
         raise measure.MeasureError("fewer than two counted clocks")
     time = waves["time"]
-    vctl = measure.trace(waves, "v(xdut.vctl)")
-    rising = measure.crossings(time, vctl, threshold, +1)
-    falling = measure.crossings(time, vctl, threshold, -1)
-    next_falling = np.searchsorted(falling, rising, side="right")
-    whole_stretch = next_falling < len(falling)
-    if not np.any(whole_stretch):
-        raise measure.MeasureError("no whole high stretch of vctl")
-    stretches = falling[next_falling[whole_stretch]] - rising[whole_stretch]
     # the same carrier phase in every period: half the median high stretch after each rising edge
-    ends = rising + np.median(stretches) / 2
-    ends = ends[(ends >= clock_edges[1]) & (ends <= clock_edges[-1])]
+    ends = measure.carrier_instants(time, measure.trace(waves, "v(xdut.vctl)"), threshold,
+                                    clock_edges[1], clock_edges[-1])
     if len(ends) < 2:
         raise measure.MeasureError("fewer than two carrier periods in the counting window")
     first, last = ends[0], ends[-1]
@@ -200,10 +192,6 @@ def whole_period_code(waves, threshold, settle=SETTLE_CLOCKS):
     inner = np.flatnonzero(whole)
     start, end = inner[0], inner[-1] + 1
 
-    def before(instant):
-        """Transitions before a window end, interpolated between the two around it."""
-        return np.interp(instant, ring, np.arange(1, len(ring) + 1))
-
     def seen(n):
         """Transitions before rank A's sample n: those after which the ring's state is the one
         that rank A holds. A transition within a few ps of the sampling instant is then counted
@@ -215,8 +203,8 @@ def whole_period_code(waves, threshold, settle=SETTLE_CLOCKS):
         distance = np.sum(states != held[n], axis=1)
         return candidates[int(np.argmin(distance + 0.1 * np.abs(np.array(candidates) - guess)))]
 
-    total = ((seen(start) - before(first)) + int(np.sum(values[whole]))
-             + (before(last) - seen(end)))
+    total = ((seen(start) - vco.transitions_before(ring, first)) + int(np.sum(values[whole]))
+             + (vco.transitions_before(ring, last) - seen(end)))
     return total / ((last - first) / CLOCK_PERIOD), (last - first) / CLOCK_PERIOD, delay, mismatch
 
 

@@ -31,8 +31,8 @@ def _started(pid):
 
 def _alive(ticket):
     # a ticket left by a dead run must not hold the queue, even once its pid is reused
-    _, _, _, pid, started, _ = ticket.name.split("-")
-    return _started(pid) == started
+    fields = ticket.name.split("-")
+    return len(fields) == 6 and _started(fields[3]) == fields[4]
 
 
 class Slot:

@@ -136,14 +136,20 @@ def net_crossings(time, level, threshold):
     return np.array(kept), (len(edges) - len(kept)) // 2
 
 
+def net_transitions(time, levels, threshold):
+    """Net mid-supply crossings of every phase in time order, and the kicked pairs dropped."""
+    found = [net_crossings(time, level, threshold) for level in levels]
+    return np.sort(np.concatenate([edges for edges, _ in found])), sum(kicked for _, kicked in found)
+
+
 def transitions(time, levels, threshold):
     """Net mid-supply crossings of every phase, both directions, in time order."""
-    return np.sort(np.concatenate([net_crossings(time, level, threshold)[0] for level in levels]))
+    return net_transitions(time, levels, threshold)[0]
 
 
-def kicked_edges(time, levels, threshold):
-    """Phase edges kicked back across mid-supply, each counted once by transitions."""
-    return sum(net_crossings(time, level, threshold)[1] for level in levels)
+def transitions_before(ring, instant):
+    """Transitions of the ring before an instant, interpolated between the two around it."""
+    return np.interp(instant, ring, np.arange(1, len(ring) + 1))
 
 
 def transition_rate(edges, start, stop):

@@ -151,6 +151,19 @@ def crossings(time, signal, level, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def carrier_instants(time, vctl, threshold, start, stop):
+    """Instants of one carrier phase between start and stop: half the median high stretch of vctl
+    after each rising edge, where the ring runs fast and steady."""
+    rising = crossings(time, vctl, threshold, +1)
+    falling = crossings(time, vctl, threshold, -1)
+    following = np.searchsorted(falling, rising, side="right")
+    whole = following < len(falling)
+    if not np.any(whole):
+        raise MeasureError("no whole high stretch of vctl")
+    instants = rising + np.median(falling[following[whole]] - rising[whole]) / 2
+    return instants[(instants >= start) & (instants <= stop)]
+
+
 def duty_cycles(rising, falling):
     """Duty of each whole period, from rising edge to rising edge.
 

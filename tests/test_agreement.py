@@ -50,7 +50,7 @@ def test_frequency_over_whole_carrier_periods(duty, phase):
     carrier = 26.3e-9
     start, stop = 40e-9, 340e-9
     time, vctl, ring = modulated_ring(carrier, duty, stop + 5e-9, phase)
-    instants = agreement.carrier_instants(time, vctl, VDD / 2, start, stop)
+    instants = measure.carrier_instants(time, vctl, VDD / 2, start, stop)
     frequency, periods = agreement.whole_period_frequency(ring, instants)
 
     assert instants[0] >= start and instants[-1] <= stop
@@ -65,7 +65,7 @@ def test_frequency_over_whole_carrier_periods(duty, phase):
 
 def test_too_few_carrier_periods():
     time, vctl, ring = modulated_ring(26.3e-9, 0.5, 80e-9)
-    instants = agreement.carrier_instants(time, vctl, VDD / 2, 40e-9, 60e-9)
+    instants = measure.carrier_instants(time, vctl, VDD / 2, 40e-9, 60e-9)
     assert len(instants) == 1
     with pytest.raises(measure.MeasureError):
         agreement.whole_period_frequency(ring, instants)
@@ -74,12 +74,12 @@ def test_too_few_carrier_periods():
 def test_carrier_stuck_low():
     time = np.linspace(0, 340e-9, 1000)
     with pytest.raises(measure.MeasureError):
-        agreement.carrier_instants(time, np.zeros_like(time), VDD / 2, 40e-9, 340e-9)
+        measure.carrier_instants(time, np.zeros_like(time), VDD / 2, 40e-9, 340e-9)
 
 
 def test_ring_stopped_before_the_window_end():
     time, vctl, ring = modulated_ring(26.3e-9, 0.5, 345e-9)
-    instants = agreement.carrier_instants(time, vctl, VDD / 2, 40e-9, 340e-9)
+    instants = measure.carrier_instants(time, vctl, VDD / 2, 40e-9, 340e-9)
     with pytest.raises(measure.MeasureError):
         agreement.whole_period_frequency(ring[ring < 200e-9], instants)
 

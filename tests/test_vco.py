@@ -224,7 +224,6 @@ def test_ring_at_its_fastest_loses_no_transition():
     time = np.arange(0, 200e-9, 10e-12)
     period = 1 / 90e6
     levels = [VDD * (np.sin(2 * np.pi * (time / period - k / 31)) > 0) for k in range(31)]
-    ring = vco.transitions(time, levels, VDD / 2)
-    kicked = vco.kicked_edges(time, levels, VDD / 2)
+    ring, kicked = vco.net_transitions(time, levels, VDD / 2)
     assert kicked == 0
     assert len(ring) == pytest.approx(2 * 31 * 200e-9 / period, abs=31)
