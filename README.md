@@ -32,7 +32,9 @@ figure as run L (the same on e09c2b7, before the vco bench's forced-low run was 
 ring-transition helper learned to count a kicked phase edge once) and run M (the vco bench of
 65ed2ac at the four corners), but for the ring_en fault at ff_cold, 147.72 MHz against run L's
 174.28: two of the fault's wavefronts collide inside the window there, and the runt pulses they
-leave (17 pairs of crossings of one phase within 1 ns) now count as no transition.
+leave (17 pairs of crossings of one phase within 1 ns) now count as no transition. The commits after 3447c6b change the
+documents and let the convert and agreement posts share two helpers; the posts read run N's raw
+files to the same figures.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
