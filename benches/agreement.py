@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pool, test_pins, vco
+from benches import pool, test_pins, trim, vco
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,7 +44,7 @@ def integration_options(settings):
     return f".options method={match[1]} reltol={match[2]}"
 
 
-def deck(name, force, level, u, options, stop):
+def deck(name, force, level, u, options, stop, code):
     """One run from a solved operating point, the ring's phases (one wavefront), the integrator
     output and the OTA's summing node held by .ic while it is solved."""
     wavefront = " ".join(f"v(ph{k})={{vdd}}" if k % 2 else f"v(ph{k})=0" for k in range(STAGES))
@@ -56,14 +56,14 @@ def deck(name, force, level, u, options, stop):
 .include {ROOT}/spice/rank_a_load.spice
 .include {ROOT}/benches/fixture.spice
 {options}
-
+{trim.pins(code)}
 xreference ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
 Rin in_source vin 50
 
 {test_pins(force, level)}
-xadsm vin vcm vrefh vrefl ibias trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
+xadsm vin vcm vdump vrefh vrefl ibias trim3 trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
 xvco vctl vctlb ring_en ibias
 + {PHASES}
 + vdd 0 vco
@@ -72,7 +72,7 @@ xload
 + vddd 0 rank_a_load
 
 .ic {wavefront}
-.ic v(xadsm.vint)={VINT_START} v(xadsm.xintegrator.vsum)={VCM}
+.ic v(xadsm.vint)={VINT_START} v(xadsm.vsum)={VCM}
 .options noinit
 .save {SAVED}
 .control
@@ -126,9 +126,9 @@ def measured(waves, name, start, stop):
     return frequency, periods
 
 
-def simulate(folder, options, stop):
+def simulate(folder, options, stop, code):
     """Run the five decks through the pool. Returns the names of the failed runs."""
-    decks = [(name, deck(name, force, level, u, options, stop)) for name, force, level, u in RUNS]
+    decks = [(name, deck(name, force, level, u, options, stop, code)) for name, force, level, u in RUNS]
     with ThreadPoolExecutor(max_workers=len(decks)) as threads:
         passed = list(threads.map(
             lambda item: pool.simulate(folder, *item, PRIORITY, cpu_limit=LONGEST_RUN), decks))
@@ -190,7 +190,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     print(f"# {settings}: {options[1:]}")
-    failed = simulate(folder, options, (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD)
+    searched = trim.search(folder, PRIORITY)
+    searched.report()
+    if not searched.found:
+        return 1
+    failed = simulate(folder, options, (SETTLE_CLOCKS + clocks + 1) * CLOCK_PERIOD, searched.code)
     failed = list(failed) + post(folder, clocks, failed)
     if failed:
         print(f"# simulation failed: {' '.join(failed)}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pool, test_pins, vco
+from benches import pool, test_pins, trim, vco
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +41,7 @@ def segments(clocks):
     ]
 
 
-def deck(name, force, level, u, settle, clocks):
+def deck(name, force, level, u, settle, clocks, code):
     """One run from a computed operating point.
 
     The ring's phases, the integrator output and the OTA's summing node are held by .ic while the
@@ -66,17 +66,17 @@ def deck(name, force, level, u, settle, clocks):
 .param clock_start={FIRST_EDGE}
 .include {ROOT}/benches/clock.spice
 .include {ROOT}/benches/settings.spice
-
+{trim.pins(code)}
 Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
 Rin in_source vin 50
 
 {test_pins(force, level)}
-xdut vin vcm vrefh vrefl ibias clk trim2 trim1 trim0 tm_force tm_level ring_en
+xdut vin vcm vdump vrefh vrefl ibias clk trim3 trim2 trim1 trim0 tm_force tm_level ring_en
 + {SAMPLES}
 + pwm vdd vddd 0 seivco
 
 .ic {wavefront}
-.ic v(xdut.xadsm.vint)={VINT_START} v(xdut.xadsm.xintegrator.vsum)={VCM}
+.ic v(xdut.xadsm.vint)={VINT_START} v(xdut.xadsm.vsum)={VCM}
 .options noinit
 .save v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 .control
@@ -87,11 +87,11 @@ write {name}.raw v(clk) v(xdut.vctl) v(vdd) v(vddd) i(vvdd) i(vvddd) {saved}
 """
 
 
-def simulate(run, runs):
+def simulate(run, runs, code):
     """Names of the runs whose simulation failed."""
     with ThreadPoolExecutor(max_workers=len(runs)) as threads:
-        passed = list(threads.map(lambda segment: pool.simulate(run, segment[0], deck(*segment), PRIORITY),
-                                  runs))
+        passed = list(threads.map(
+            lambda segment: pool.simulate(run, segment[0], deck(*segment, code), PRIORITY), runs))
     return [segment[0] for segment, ok in zip(runs, passed) if not ok]
 
 
@@ -280,7 +280,14 @@ def main():
     clocks = int(sys.argv[1])
     runs = segments(clocks)
     run = Path(os.environ["SIGNOFF_DIR"])
-    failed = simulate(run, runs)
+    searched = trim.search(run, len(runs) * PRIORITY)
+    searched.report()
+    if searched.failed:
+        return 1
+    if not searched.found:
+        print("code_error_pct_fs = 100.0")
+        return 0
+    failed = simulate(run, runs, searched.code)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(runs)} runs of {clocks} clocks")
     if failed:

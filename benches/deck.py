@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from benches import pool
+from benches import pool, trim
 
 FIGURE = re.compile(r"^\s*[a-z_][a-z0-9_]* = \S+\s*$")
 
@@ -13,8 +13,23 @@ def main():
     name, priority = sys.argv[1], int(sys.argv[2])
     run = Path(os.environ["SIGNOFF_DIR"])
     title, _, body = (pool.ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
-    ok = pool.simulate(run, name, f"{title}\n{pool.header()}{body.replace('$ROOT', str(pool.ROOT))}",
-                       priority)
+    post = pool.ROOT / "benches" / f"{name}.py"
+    module = importlib.import_module(f"benches.{name}") if post.is_file() else None
+
+    # a deck with trim pins first searches the code, as the production test does
+    if "$TRIM" in body:
+        searched = trim.search(run, priority)
+        searched.report()
+        if searched.failed:
+            return 1
+        if not searched.found:
+            for line in module.FAILING:
+                print(line)
+            return 0
+        body = body.replace("$TRIM", trim.pins(searched.code))
+
+    body = body.replace("$ROOT", str(pool.ROOT)).replace("$NAME", name)
+    ok = pool.simulate(run, name, f"{title}\n{pool.header()}{body}", priority)
 
     # figures that the deck prints itself
     for line in (run / f"{name}.log").read_text(errors="replace").splitlines():
@@ -23,8 +38,8 @@ def main():
     if not ok:
         print(f"# {name}: the simulation failed ({name}.log)")
         return 1
-    if (pool.ROOT / "benches" / f"{name}.py").is_file():
-        return importlib.import_module(f"benches.{name}").main() or 0
+    if module is not None:
+        return module.main() or 0
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pool
+from benches import pool, trim
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,8 +15,8 @@ STAGES = 31
 VCM = 0.3
 FULL_SCALE = 0.25
 INPUTS = [-0.5 + 0.125 * k for k in range(9)]
-SETTLE_PERIODS = 1
-PERIODS = 2
+SETTLE_PERIODS = 3
+PERIODS = 4
 IRREGULAR = 0.1
 # integrator output held while the operating point is solved, above the comparator's upper
 # threshold at every corner, so that the comparator's state is unique
@@ -30,7 +30,7 @@ LONGEST = 20e-6
 PRIORITY = 50
 
 
-def deck(index, u, periods, settle, settings):
+def deck(index, u, periods, settle, settings, code):
     """One input from a solved operating point, run until settle + periods whole periods are seen.
 
     The ring's phases (one wavefront), the integrator output and the OTA's summing node are held by
@@ -47,7 +47,7 @@ def deck(index, u, periods, settle, settings):
 .include {ROOT}/spice/vco.spice
 .include {ROOT}/benches/fixture.spice
 .include {settings}
-
+{trim.pins(code)}
 xreference ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
@@ -56,13 +56,13 @@ Rforce tm_force 0 200
 Rlevel tm_level 0 200
 Ren ring_en 0 200
 
-xadsm vin vcm vrefh vrefl ibias trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
+xadsm vin vcm vdump vrefh vrefl ibias trim3 trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
 xvco vctl vctlb ring_en ibias
 + {phases}
 + vdd 0 vco
 
 .ic {single_wavefront}
-.ic v(xadsm.vint)={VINT_START} v(xadsm.xintegrator.vsum)={VCM}
+.ic v(xadsm.vint)={VINT_START} v(xadsm.vsum)={VCM}
 .options noinit
 
 .save v(vctl) v(vdd)
@@ -120,11 +120,12 @@ write duty{index}.raw v(vctl) v(vdd)
 """
 
 
-def simulate(run, periods=PERIODS, settle=SETTLE_PERIODS, settings=SETTINGS):
+def simulate(run, code, periods=PERIODS, settle=SETTLE_PERIODS, settings=SETTINGS):
     """Indices of the inputs whose simulation failed."""
     with ThreadPoolExecutor(max_workers=len(INPUTS)) as threads:
         passed = list(threads.map(
-            lambda item: pool.simulate(run, f"duty{item[0]}", deck(*item, periods, settle, settings), PRIORITY),
+            lambda item: pool.simulate(run, f"duty{item[0]}", deck(*item, periods, settle, settings, code),
+                                       PRIORITY),
             enumerate(INPUTS)))
     return [index for index, ok in enumerate(passed) if not ok]
 
@@ -174,15 +175,24 @@ def post(run, periods=PERIODS, settle=SETTLE_PERIODS):
 
 
 def main():
+    # the counted and settling periods may be given, for the accuracy runs
+    periods, settle = (int(value) for value in sys.argv[1:3]) if len(sys.argv) > 2 else (PERIODS, SETTLE_PERIODS)
     run = Path(os.environ["SIGNOFF_DIR"])
-    failures = simulate(run)
+    searched = trim.search(run, len(INPUTS) * PRIORITY)
+    searched.report()
+    if searched.failed:
+        sys.exit(1)
+    if not searched.found:
+        print(f"inl_pct = {figures([None])['inl_pct']}")
+        return
+    failures = simulate(run, searched.code, periods, settle)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(INPUTS)} inputs of "
-          f"{SETTLE_PERIODS} settling and {PERIODS} counted periods")
+          f"{settle} settling and {periods} counted periods")
     if failures:
         print(f"# simulation failed at u {' '.join(f'{INPUTS[index]:+.3f}' for index in failures)}")
         sys.exit(1)
-    post(run)
+    post(run, periods, settle)
 
 
 if __name__ == "__main__":

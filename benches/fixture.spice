@@ -10,6 +10,9 @@ Cvddd vddd 0 200p
 Vcm cm_source 0 0.3
 Rcm cm_source vcm 50
 Ccm vcm 0 10p
+Vdump dump_source 0 0.3
+Rdump dump_source vdump 50
+Cdump vdump 0 10p
 Vrefh refh_source 0 0.55
 Rrefh refh_source vrefh 50
 Crefh vrefh 0 10p
@@ -20,8 +23,3 @@ Crefl vrefl 0 10p
 * bias current into the ibias pin
 Ibias vdd ibias 10u
 Rbias vdd ibias 10meg
-
-* trim code 3
-Rtrim2 trim2 0 200
-Rtrim1 vdd trim1 200
-Rtrim0 vdd trim0 200

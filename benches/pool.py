@@ -105,6 +105,7 @@ def simulate(run, name, text, priority, cpu_limit=None):
     does not reach sooner.
     """
     (run / f"{name}.sp").write_text(text)
+    (run / f"{name}.raw").unlink(missing_ok=True)
     log = run / f"{name}.log"
     with Slot(priority), open(log, "w") as out:
         started = time.monotonic()

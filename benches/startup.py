@@ -10,6 +10,7 @@ STAGES = 31
 TOLERANCE = 0.02
 FINAL_PERIODS = 3
 UNSETTLED_US = 99.0
+FAILING = (f"settle_us = {UNSETTLED_US}",)
 # probes: adsm, vco and the rank A load sit at the deck's top level
 PHASE = "v(ph{})"
 VCTL = "v(vctl)"

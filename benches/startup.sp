@@ -18,6 +18,9 @@ Cvddd vddd 0 200p
 Vcm cm_source 0 pwl(0 0 50n 0.3)
 Rcm cm_source vcm 50
 Ccm vcm 0 10p
+Vdump dump_source 0 pwl(0 0 50n 0.3)
+Rdump dump_source vdump 50
+Cdump vdump 0 10p
 Vrefh refh_source 0 pwl(0 0 50n 0.55)
 Rrefh refh_source vrefh 50
 Crefh vrefh 0 10p
@@ -44,15 +47,11 @@ Vlevel level_source 0 pwl(0 0 50n {vddd})
 Rlevel level_source level_in 200
 xlevel tm_level level_in vddd 0 sg13g2_buf_1
 
-* trim code 3
-Rtrim2 trim2 0 200
-Rtrim1 vdd trim1 200
-Rtrim0 vdd trim0 200
-
+$TRIM
 * the one reference diode that every mirror copies
 xreference ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
-xadsm vin vcm vrefh vrefl ibias trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
+xadsm vin vcm vdump vrefh vrefl ibias trim3 trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
 xvco vctl vctlb ring_en ibias
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30
 + vdd 0 vco
@@ -67,7 +66,7 @@ xrank ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16
 + v(ph24) v(ph25) v(ph26) v(ph27) v(ph28) v(ph29) v(ph30)
 .control
 tran 0.1n 400n uic
-write startup.raw all
+write $NAME.raw all
 rusage trantime
 .endc
 .end

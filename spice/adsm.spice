@@ -1,8 +1,8 @@
-.subckt adsm vin vcm vrefh vrefl ibias trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd vss
-xintegrator vin vdac vcm vint trim2 trim1 trim0 ibias vdd vss integrator
+.subckt adsm vin vcm vdump vrefh vrefl ibias trim3 trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd vss
+xintegrator vin vrefh vrefl dach dacl vcm vsum vint trim3 trim2 trim1 trim0 ibias vdd vss integrator
 xcomp vcm vint decision decisionb ibias vdd vss comp
 xdriver decision decisionb tm_force tm_level vctl vctlb d db pwm vdd vss adsm_driver
-xdacsw d db vrefh vrefl vdac vdd vss dacsw
+xdacsw d db dach dacl vsum vdump vdd vss dacsw
 .ends adsm
 
 .subckt adsm_driver decision decisionb tm_force tm_level vctl vctlb d db pwm vdd vss
@@ -19,20 +19,22 @@ xtest_invert_b test_low_inverted test_low_select vdd vss sg13g2_inv_2
 xtest_drive_b vctlb test_low_inverted vdd vss sg13g2_inv_8
 
 * dummy path
-* Keep these cells identical to the test path: the duty error is the skew between the two paths.
+* db copies the test path's cells. d is taken from decision too, through one more inverting stage,
+* so that both steering edges carry the mux's unequal rise and fall as vctl does; a nor2_2 as that
+* stage, with its slow rise, and the loads below set the steering instant to vctl's edge within a
+* few ps at every corner. d from decisionb would cancel the mux's part and leave vctl's whole
+* rise and fall difference, 18 to 57 ps over the corners, as a skew.
 xtie low vdd vss sg13g2_tielo
 xtie_b low_b vdd vss sg13g2_tielo
 xdummy_mux dummy_high_select decision low low vdd vss sg13g2_mux2_1
 xdummy_invert dummy_high_inverted dummy_high_select vdd vss sg13g2_inv_2
 xdummy_drive db dummy_high_inverted vdd vss sg13g2_inv_8
-xdummy_mux_b dummy_low_select decisionb low_b low_b vdd vss sg13g2_mux2_1
-xdummy_invert_b dummy_low_inverted dummy_low_select vdd vss sg13g2_inv_2
+xdummy_mux_b dummy_low_select decision low_b low_b vdd vss sg13g2_mux2_1
+xdummy_split_b dummy_low_split dummy_low_select low_b vdd vss sg13g2_nor2_2
+xdummy_invert_b dummy_low_inverted dummy_low_split vdd vss sg13g2_inv_2
 xdummy_drive_b d dummy_low_inverted vdd vss sg13g2_inv_8
 
-* dummy loads
-* Each of vctl and vctlb carries about 200 fF of vco gates and wire; these make up db to the same.
-* d is lighter on purpose: decisionb trails decision by the comparator's outb inverter, and the
-* lighter d brings the two dac edges back to the same delay behind vctl.
-xload_d d vss cap_cmim w=7.5u l=7.5u m=1
-xload_db db vss cap_cmim w=9.6u l=9.6u m=1
+* steering loads, set by the carrier bench's skew
+xload_d d vss cap_cmim w=13u l=13u m=1
+xload_db db vss cap_cmim w=4.5u l=4.5u m=1
 .ends adsm_driver

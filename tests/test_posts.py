@@ -199,8 +199,7 @@ def ac_file(path):
 
 def test_carrier_post_refuses_an_ac_file(tmp_path, monkeypatch, capsys):
     ac_file(tmp_path / "carrier.raw")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert carrier.main() == 1
+    assert carrier.post(tmp_path) == 1
     assert "not a transient analysis" in capsys.readouterr().err
 
 
