@@ -23,25 +23,25 @@ C {lab_pin.sym} 600 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 640 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 640 0 0 1 {name=l8 lab=vss}
 T {follower sink b: 3 ibias units, 30 uA} 660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M5 l=0.15u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M5 l=0.15u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l9 lab=sa}
 C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 1060 30 0 1 {name=l11 lab=fa}
 C {lab_pin.sym} 1060 0 0 1 {name=l12 lab=vdd}
-T {input a: fixed 30 ua; narrow, body at vdd, for a vsg that keeps it saturated at 1.32 v} 1080 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M6 l=0.15u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input a: fixed 30 ua; body at vdd, for a vsg that keeps it saturated at 1.32 v} 1080 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M6 l=0.15u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 1 {name=l13 lab=sb}
 C {lab_pin.sym} 1440 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1480 30 0 1 {name=l15 lab=fb}
 C {lab_pin.sym} 1480 0 0 1 {name=l16 lab=vdd}
 T {input b: as m5} 1500 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=Mfa l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=Mfa l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1860 0 0 0 {name=l18 lab=fa}
 C {lab_pin.sym} 1900 30 0 1 {name=l19 lab=sa}
 C {lab_pin.sym} 1900 0 0 1 {name=l20 lab=vdd}
 T {follower feedback a: holds sa at inp plus a fixed vgs, small and at a high vgs, so that m5 stays saturated at 1.32 v} 1920 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=Mfb l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=Mfb l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 2280 0 0 0 {name=l22 lab=fb}
 C {lab_pin.sym} 2320 30 0 1 {name=l23 lab=sb}
@@ -51,13 +51,13 @@ C {sg13g2_pr/rppd.sym} 200 260 0 0 {name=R1 w=1u l=3u model=rppd body=vss spicep
 C {lab_pin.sym} 200 230 0 1 {name=l25 lab=sa}
 C {lab_pin.sym} 200 290 0 1 {name=l26 lab=sb}
 T {degeneration: carries exactly (inp - inn)/r, v_h = i r} 240 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=Mca l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 260 0 0 {name=Mca l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 230 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 600 260 0 0 {name=l28 lab=fa}
 C {lab_pin.sym} 640 290 0 1 {name=l29 lab=la}
 C {lab_pin.sym} 640 260 0 1 {name=l30 lab=vdd}
 T {copy of mfa into the latch, 1:1} 660 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=Mcb l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=Mcb l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 260 0 0 {name=l32 lab=fb}
 C {lab_pin.sym} 1060 290 0 1 {name=l33 lab=lb}

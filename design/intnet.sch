@@ -63,38 +63,38 @@ C {lab_pin.sym} 1950 -30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1950 30 0 1 {name=l28 lab=vss}
 T {dummy, ends tied} 1890 45 0 0 0.2 0.2 {}
 T {r_in, r_dach and r_dacl each 6.5 kohm: at most 7 kohm keeps their noise in budget} -60 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C1 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C1 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 1 {name=l29 lab=vsum}
 C {lab_pin.sym} 0 280 0 1 {name=l30 lab=vint}
-T {unit 0.06 c_nom, 0.36 pF} -60 295 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 150 250 0 0 {name=C2 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+T {unit 0.06 c_nom, 0.40 pf: code 6 at 38 mhz at tt} -60 295 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 250 0 0 {name=C2 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 220 0 1 {name=l31 lab=vsum}
 C {lab_pin.sym} 150 280 0 1 {name=l32 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C3 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C3 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 220 0 1 {name=l33 lab=vsum}
 C {lab_pin.sym} 300 280 0 1 {name=l34 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 450 250 0 0 {name=C4 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 250 0 0 {name=C4 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 220 0 1 {name=l35 lab=vsum}
 C {lab_pin.sym} 450 280 0 1 {name=l36 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=C5 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 250 0 0 {name=C5 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 1 {name=l37 lab=vsum}
 C {lab_pin.sym} 600 280 0 1 {name=l38 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 750 250 0 0 {name=C6 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 250 0 0 {name=C6 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 220 0 1 {name=l39 lab=vsum}
 C {lab_pin.sym} 750 280 0 1 {name=l40 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C7 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C7 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 1 {name=l41 lab=vsum}
 C {lab_pin.sym} 900 280 0 1 {name=l42 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 1050 250 0 0 {name=C8 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 250 0 0 {name=C8 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 220 0 1 {name=l43 lab=vsum}
 C {lab_pin.sym} 1050 280 0 1 {name=l44 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C9 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 250 0 0 {name=C9 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 1 {name=l45 lab=vsum}
 C {lab_pin.sym} 1200 280 0 1 {name=l46 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 1350 250 0 0 {name=C10 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 250 0 0 {name=C10 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 220 0 1 {name=l47 lab=vsum}
 C {lab_pin.sym} 1350 280 0 1 {name=l48 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=C11 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 250 0 0 {name=C11 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 220 0 1 {name=l49 lab=vsum}
 C {lab_pin.sym} 1500 280 0 1 {name=l50 lab=vint}
 T {c0: eleven units, 0.66 c_nom} -60 320 0 0 0.2 0.2 {}
@@ -103,8 +103,8 @@ C {lab_pin.sym} -20 500 0 0 {name=l51 lab=trim0}
 C {lab_pin.sym} 20 470 0 1 {name=l52 lab=vsum}
 C {lab_pin.sym} 20 530 0 1 {name=l53 lab=plate0}
 C {lab_pin.sym} 20 500 0 1 {name=l54 lab=vss}
-T {18 um, about 114 ohm at ss_cold: 47 ps with its 1 unit} -60 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C12 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+T {18 um, about 114 ohm at ss_cold: 53 ps with its 1 unit} -60 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C12 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 1 {name=l55 lab=plate0}
 C {lab_pin.sym} 0 730 0 1 {name=l56 lab=vint}
 C {sg13g2_pr/cap_cpara.sym} 80 700 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
@@ -116,11 +116,11 @@ C {lab_pin.sym} 680 500 0 0 {name=l59 lab=trim1}
 C {lab_pin.sym} 720 470 0 1 {name=l60 lab=vsum}
 C {lab_pin.sym} 720 530 0 1 {name=l61 lab=plate1}
 C {lab_pin.sym} 720 500 0 1 {name=l62 lab=vss}
-T {36 um, about 57 ohm at ss_cold: 47 ps with its 2 units} 640 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C13 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+T {36 um, about 57 ohm at ss_cold: 53 ps with its 2 units} 640 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C13 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 670 0 1 {name=l63 lab=plate1}
 C {lab_pin.sym} 700 730 0 1 {name=l64 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 780 700 0 0 {name=C14 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 700 0 0 {name=C14 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 670 0 1 {name=l65 lab=plate1}
 C {lab_pin.sym} 780 730 0 1 {name=l66 lab=vint}
 C {sg13g2_pr/cap_cpara.sym} 860 700 0 0 {name=CP2 model=cparasitic C=6f spiceprefix=X}
@@ -131,17 +131,17 @@ C {lab_pin.sym} 1380 500 0 0 {name=l69 lab=trim2}
 C {lab_pin.sym} 1420 470 0 1 {name=l70 lab=vsum}
 C {lab_pin.sym} 1420 530 0 1 {name=l71 lab=plate2}
 C {lab_pin.sym} 1420 500 0 1 {name=l72 lab=vss}
-T {72 um, about 28 ohm at ss_cold: 47 ps with its 4 units} 1340 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C15 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+T {72 um, about 28 ohm at ss_cold: 53 ps with its 4 units} 1340 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=C15 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 670 0 1 {name=l73 lab=plate2}
 C {lab_pin.sym} 1400 730 0 1 {name=l74 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 1480 700 0 0 {name=C16 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1480 700 0 0 {name=C16 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 670 0 1 {name=l75 lab=plate2}
 C {lab_pin.sym} 1480 730 0 1 {name=l76 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 1560 700 0 0 {name=C17 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 700 0 0 {name=C17 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 670 0 1 {name=l77 lab=plate2}
 C {lab_pin.sym} 1560 730 0 1 {name=l78 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 1640 700 0 0 {name=C18 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1640 700 0 0 {name=C18 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1640 670 0 1 {name=l79 lab=plate2}
 C {lab_pin.sym} 1640 730 0 1 {name=l80 lab=vint}
 C {sg13g2_pr/cap_cpara.sym} 1720 700 0 0 {name=CP3 model=cparasitic C=12f spiceprefix=X}
@@ -152,29 +152,29 @@ C {lab_pin.sym} 2080 500 0 0 {name=l83 lab=trim3}
 C {lab_pin.sym} 2120 470 0 1 {name=l84 lab=vsum}
 C {lab_pin.sym} 2120 530 0 1 {name=l85 lab=plate3}
 C {lab_pin.sym} 2120 500 0 1 {name=l86 lab=vss}
-T {144 um, about 14 ohm at ss_cold: 47 ps with its 8 units} 2040 545 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=C19 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+T {144 um, about 14 ohm at ss_cold: 53 ps with its 8 units} 2040 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=C19 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 670 0 1 {name=l87 lab=plate3}
 C {lab_pin.sym} 2100 730 0 1 {name=l88 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 2180 700 0 0 {name=C20 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2180 700 0 0 {name=C20 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2180 670 0 1 {name=l89 lab=plate3}
 C {lab_pin.sym} 2180 730 0 1 {name=l90 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 2260 700 0 0 {name=C21 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2260 700 0 0 {name=C21 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2260 670 0 1 {name=l91 lab=plate3}
 C {lab_pin.sym} 2260 730 0 1 {name=l92 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 2340 700 0 0 {name=C22 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2340 700 0 0 {name=C22 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2340 670 0 1 {name=l93 lab=plate3}
 C {lab_pin.sym} 2340 730 0 1 {name=l94 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 2420 700 0 0 {name=C23 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2420 700 0 0 {name=C23 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 1 {name=l95 lab=plate3}
 C {lab_pin.sym} 2420 730 0 1 {name=l96 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 2500 700 0 0 {name=C24 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 700 0 0 {name=C24 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2500 670 0 1 {name=l97 lab=plate3}
 C {lab_pin.sym} 2500 730 0 1 {name=l98 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 2580 700 0 0 {name=C25 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2580 700 0 0 {name=C25 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2580 670 0 1 {name=l99 lab=plate3}
 C {lab_pin.sym} 2580 730 0 1 {name=l100 lab=vint}
-C {sg13g2_pr/cap_cmim.sym} 2660 700 0 0 {name=C26 model=cap_cmim w=15.44e-6 l=15.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2660 700 0 0 {name=C26 model=cap_cmim w=16.34e-6 l=16.34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2660 670 0 1 {name=l101 lab=plate3}
 C {lab_pin.sym} 2660 730 0 1 {name=l102 lab=vint}
 C {sg13g2_pr/cap_cpara.sym} 2740 700 0 0 {name=CP4 model=cparasitic C=24f spiceprefix=X}

@@ -325,3 +325,58 @@ Duty runs taken as failed
    decks pause their transient to count edges, and each pause prints "simulation interrupted". Fix:
    the shared signs are those of a stopped run ("timestep too small", "simulation(s) aborted", an
    error, a failed operating point) and the exit code.
+
+Steering skew from the mux's unequal edges
+   With the steering DAC, ``db`` came from ``decision`` and ``d`` from ``decisionb`` through copies of
+   the test path's cells. The two steering edges then average out the mux's own rise and fall
+   difference (its output rises about 30 ps sooner than it falls at tt), while ``vctl`` keeps it
+   whole: the steering instant (``d`` crossing ``db``) sat 74.5 ps later behind the rising ``vctl``
+   than behind the falling one at tt, 105 ps at ss_cold and 10 ps at ff_cold, and the duty INL read
+   0.031 % at tt (hand runs of the carrier and duty benches with the first steering cells). Fix:
+   ``d`` is also taken from ``decision``, through one more inverting stage; a ``nor2_2`` as that
+   stage, whose rise is slow, and loads of 13 µm and 4.5 µm on ``d`` and ``db`` bring the skew to
+   1.7 to 3.8 ps at the four corners (run O).
+
+Duty bow with the steering edges matched
+   With the steering instant within 3 ps of ``vctl``, the duty still bowed by 0.029 % between u = 0
+   and the mean of u = ±0.5 at tt. Hand runs with 0 V meters in series with the vsum-side switches
+   found the charge steered into ``vsum`` 20 to 28 ps later, over the period, on the rising edge
+   than on the falling one; an ideal OTA in place of the real one (a hand run) and ideal resistors
+   for R_in did not remove the bow, and the bow followed the loads on ``d`` and ``db`` as the metered
+   skew did (+0.030 %, +0.014 % and −0.011 % with 10/6, 12/5 and 14/4 µm). Fix: the loads were set
+   by the bow at the four corners (13 and 4.5 µm: +0.0007 %, −0.0012 %, −0.0099 % and −0.0157 % at
+   tt, ss_cold, ss_hot and ff_cold in hand runs of three inputs). The skew row still measures the
+   crossing of ``d`` and ``db``; the charge's own steering instant is not reachable from the
+   bench, because the switches' currents into ``vsum`` are inside ``dacsw``.
+
+Carrier bench started from uic with the new OTA
+   The redesigned OTA biases its output pMOS through about 76 kΩ behind a 0.94 pF coupling capacitor,
+   a 71 ns time constant. Started with ``uic``, that node was still settling in the carrier bench's
+   window: the carrier read 38.54 MHz at code 12 at tt against 37.58 MHz from a solved operating
+   point, and the duty bench's u = 0 period (from an operating point) disagreed with it by 2.5 %.
+   Fix: the carrier bench solves an operating point with the integrator output and the held ring's
+   phases set by ``.ic``, as the duty bench does.
+
+First OTA with a wide input pair
+   A 1200/0.7 µm input pair met the noise budget at tt (22.3 µV) but its 3 pF at ``vsum`` cut the
+   feedback factor to about 0.57 at the smallest trim code: loop unity 98.9 MHz at ss_hot and phase
+   margin 44.9° at ff_cold at code 15, both under the specification's limits (hand runs of the loop
+   bench with a stand-in network). Fix: the pair at 0.5 µm length, a push-pull output stage with the
+   pMOS driven through a coupling capacitor, Rz 700 Ω and Cc 3.7 pF: 105.1 MHz and 57.1° at the
+   worst corners. Raising the output stage's current by half bought 125 MHz at ss_hot only at
+   53.7° at ss_cold (hand runs), so it was not taken.
+
+Comparator hysteresis at 1.32 V
+   The comparator's inputs are held by flipped followers, whose input device has |V_DS| =
+   0.3 V + V_SG(input) + V_SG(feedback) − vdd: 0.11 to 0.14 V at ff_cold, at the edge of triode. Its
+   hysteresis read 58.4 mV at ff_cold against 31.1 mV for the same process at −20 °C and 1.2 V, and
+   the carrier fell to 30.6 MHz there (hand runs). Fix: the input devices narrower with their bodies
+   at vdd, and the feedback devices longer, both for more V_SG: 37.1 mV for the ff process at 25 °C
+   and 1.2 V and 41.9 mV at ff_cold, 40.6 and 36.9 mV for ss. A front end of followers referenced
+   to ground held the hysteresis within 2 % for ss and tt, but took 2.2 to 2.8 ns, and was not taken.
+
+Duty count at the slow corners
+   With 1 settling and 2 counted periods an input, the duty at u = +0.375 at ss_cold lay 0.017 %
+   above the line through the others, and the INL read 0.0169 %; 3 settling and 4 counted periods
+   read 0.0061 %, and 3 and 8 read 0.0057 % (hand runs). Fix: 3 settling and 4 counted periods,
+   which cost about 310 CPU-seconds a job against 190.
