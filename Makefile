@@ -50,7 +50,7 @@ signoff: netlist
 # every bench at tt with its own settings and with reltol ten times tighter, the latter in a
 # copy of the tree; doc/accuracy.rst records both
 ACCURACY := $(abspath build/accuracy)
-ACCURACY_BENCHES := loop vco carrier duty startup convert
+ACCURACY_BENCHES := loop noise hysteresis dacsw vco carrier duty startup convert
 accuracy: netlist
 	rm -rf $(ACCURACY) && mkdir -p $(ACCURACY)
 	rsync -a --exclude build --exclude .git ./ $(ACCURACY)/tree/
@@ -59,6 +59,10 @@ accuracy: netlist
 	for deck in carrier startup; do \
 	  sed -i 's/reltol=1e-3/reltol=1e-4/' $(ACCURACY)/tree/benches/$$deck.sp && \
 	  grep -q 'reltol=1e-4' $(ACCURACY)/tree/benches/$$deck.sp || exit 1; \
+	done
+	for deck in hysteresis dacsw; do \
+	  sed -i 's/reltol=1e-4/reltol=1e-5/' $(ACCURACY)/tree/benches/$$deck.sp && \
+	  grep -q 'reltol=1e-5' $(ACCURACY)/tree/benches/$$deck.sp || exit 1; \
 	done
 	$(MAKE) -C $(ACCURACY)/tree netlist
 	for bench in $(ACCURACY_BENCHES); do \

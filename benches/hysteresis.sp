@@ -30,9 +30,11 @@ Cvctlb vctlb 0 200f
 Cd d 0 200f
 Cdb db 0 200f
 
+.save v(vint) v(decision) v(decisionb)
 .control
 set num_threads=1
 tran 20p 500n
+write $NAME.raw v(vint) v(decision) v(decisionb)
 meas tran supply avg v(vdd_comp) from=10n to=20n
 let half = 0.5*supply
 meas tran t_upper when v(decision)=$&half fall=1 from=20n to=230n

@@ -21,7 +21,12 @@ CIRCUITS = {
     "duty": "adsm and vco, ring held",
     "startup": "adsm, vco and rank A's D inputs",
     "convert": "seivco (adsm, vco, clocked rank A)",
+    "hysteresis": "comp and the modulator's drivers",
+    "noise": "ota, intnet, dacsw (noise)",
+    "dacsw": "intnet, dacsw (operating point)",
 }
+# benches without a transient, and the analysis named in their row
+NOT_TRANSIENT = {"loop": "AC", "noise": "noise", "dacsw": "operating point"}
 CPU = re.compile(r"^# cpu ([0-9.]+) s, wall ([0-9.]+) s$", re.M)
 
 
@@ -47,9 +52,9 @@ def bench_row(bench, circuit, folder):
         sys.exit(f"{folder}: a job without a timed ngspice run")
     seconds = [cpu for cpu, _, _ in costs]
     runs = sum(count for _, count, _ in costs)
-    if bench == "loop":
+    if bench in NOT_TRANSIENT:
         return sum(seconds), (f"| {bench} | {circuit} | {len(jobs)} | {runs} | {min(seconds):.1f} to "
-                              f"{max(seconds):.1f} | {sum(seconds):.0f} | AC | |")
+                              f"{max(seconds):.1f} | {sum(seconds):.0f} | {NOT_TRANSIENT[bench]} | |")
     simulated = [time for _, _, time in costs]
     if min(simulated) <= 0:
         sys.exit(f"{folder}: a job without a transient")

@@ -370,10 +370,13 @@ Comparator hysteresis at 1.32 V
    The comparator's inputs are held by flipped followers, whose input device has |V_DS| =
    0.3 V + V_SG(input) + V_SG(feedback) − vdd: 0.11 to 0.14 V at ff_cold, at the edge of triode. Its
    hysteresis read 58.4 mV at ff_cold against 31.1 mV for the same process at −20 °C and 1.2 V, and
-   the carrier fell to 30.6 MHz there (hand runs). Fix: the input devices narrower with their bodies
-   at vdd, and the feedback devices longer, both for more V_SG: 37.1 mV for the ff process at 25 °C
-   and 1.2 V and 41.9 mV at ff_cold, 40.6 and 36.9 mV for ss. A front end of followers referenced
-   to ground held the hysteresis within 2 % for ss and tt, but took 2.2 to 2.8 ns, and was not taken.
+   the carrier fell to 30.6 MHz there (hand runs). A front end of followers referenced to ground
+   held the hysteresis within 2 % for ss and tt, but took 2.2 to 2.8 ns, and was not taken. Fix: the
+   input devices' bodies at vdd and the feedback devices at 1.5/0.25 µm, both for more V_SG. The
+   hysteresis then reads 34.2 mV for the ff process at 25 °C and 1.2 V and 38.6 mV at ff_cold, and
+   39.3 mV for ss against 30.2 and 34.3 mV at ss_cold and ss_hot (hand runs of the hysteresis
+   bench). With 4 µm inputs it held better at ss_cold (36.9 mV) but rose to 52.2 mV at ss_hot, where
+   the carrier then read 29.0 MHz (run O).
 
 Duty count at the slow corners
    With 1 settling and 2 counted periods an input, the duty at u = +0.375 at ss_cold lay 0.017 %

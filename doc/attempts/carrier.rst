@@ -53,3 +53,13 @@ the trim does not scale and which grows from the trim condition to the corner.
        only when the cross pair's gm exceeds the diodes', which holds the tail current near the
        input pair's, so V_h falls at the fold of the latch and not at I·R; a delay of 0.8 ns with a
        flat V_h needs another form of comparator.
+   * - 5
+     - Attempt 2's comparator with its inputs back at 8 µm (bodies still at vdd) and its feedback
+       devices at 1.5/0.25 µm; the C_int unit 12 % larger (C_nom 6.7 pF), so that tt lands at code 6
+       and every process keeps a code to spare.
+     - 38.15 / 43.76 / 36.22 / 37.59 (codes 6, 1, 1, 14)
+     - ``signoff sim`` of carrier at the four corners (hand runs), then run P. The hysteresis now
+       falls from 39.3 mV for the ss process at 25 °C and 1.2 V to 34.3 mV at ss_hot (52.2 mV in
+       attempt 2), which offsets most of the loop delay's growth there; it reads 30.2 mV at ss_cold,
+       where the carrier rises. The row is met; the loop delay itself stays over its budget
+       (``loop_delay`` in ``signoff/pending``).

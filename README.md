@@ -9,19 +9,23 @@ of each clock as the output code. Full scale is ±0.25 V around a 0.3 V common m
 1.5 MHz.
 
 ```
-          R_in     C_int (C0 + 3-bit trim)
- vin ────/\/\──┬──────┤├──────┐
-               │ vsum  ┌────┐ │ vint  ┌──────┐ pwm  ┌─────────┐ vctl  ┌──────────┐ ph[30:0] ┌────────┐ a[30:0]
- vdac ───/\/\──┴───────┤-   │ ├──────►│-     ├─────►│ test mux├──────►│ ring VCO ├─────────►│ rank A ├────────► logic
-   ▲      R_dac  vcm ─►│+OTA├─┘ vcm ─►│+comp │  │   │ drivers │ vctlb │ 31 stages│          │ 31 DFF │
- ┌─┴────┐              └────┘         └──────┘  │   └─────────┘       └──────────┘          └───▲────┘
- │dacsw │◄── vrefh 0.55 V, vrefl 0.05 V ◄── dummy mux and drivers ◄─┘   ▲ ring_en            clk 200 MHz
- └──────┘                                                               │ ibias
+            R_in           C_int (C0 + 4-bit trim)
+ vin ──────/\/\──┬────────────┤├────────────┐
+                 │ vsum      ┌─────┐        │ vint  ┌──────┐ pwm  ┌──────────┐ vctl  ┌──────────┐ ph[30:0] ┌────────┐ a[30:0]
+        ┌────────┤           │-    │        ├──────►│-     ├─────►│ test mux ├──────►│ ring VCO ├─────────►│ rank A ├────────► logic
+        │ dacsw  ├──► vdump  │ OTA ├────────┘ vcm ─►│+ comp│  │   │ drivers  │ vctlb │ 31 stages│          │ 31 DFF │
+        │ steers │    vcm ──►│+    │                └──────┘  │   └──────────┘       └────▲─────┘          └───▲────┘
+        └─▲───▲──┘           └─────┘                          └─► dummy mux and drivers   │ ring_en, ibias     clk 200 MHz
+   R_dacH │   │ R_dacL                                            to d and db of dacsw
+ vrefh ─/\/\  /\/\─ vrefl
 ```
 
-A high `pwm` puts `vrefl` on `vdac` and selects the VCO's high frequency. Charge balance holds the
-PWM high for (1 + u)/2 of each period, where u = (vin − 0.3 V)/0.25 V, and the mean code follows the
-same line between the codes of the VCO forced low and forced high.
+Both DAC resistors carry their current all the time. A high `pwm` steers R_dacL's current (from
+`vrefl`) into `vsum` and R_dacH's into `vdump`, and selects the VCO's high frequency; a low `pwm`
+does the reverse. Both ends of every steering switch sit near 0.3 V, so the switches keep 0.78 V of
+gate drive at 1.08 V. Charge balance holds the PWM high for (1 + u)/2 of each period, where u =
+(vin − 0.3 V)/0.25 V, and the mean code follows the same line between the codes of the VCO forced
+low and forced high.
 
 ## Results
 
@@ -90,10 +94,11 @@ repeats to the same figures.
 |---|---|---|
 | `vin` | in | input, 0.3 V ± 0.25 V full scale |
 | `vcm` | in | 0.3 V common mode |
+| `vdump` | in | 0.3 V, takes the DAC current steered away from `vsum` (a pin of its own, so that it does not ripple `vcm`) |
 | `vrefh`, `vrefl` | in | DAC references, 0.55 V and 0.05 V |
 | `ibias` | in | 10 µA into the pin, taken by an nMOS diode |
 | `clk` | in | 200 MHz sampling clock, on `vddd` |
-| `trim2`..`trim0` | in | C_int trim, code 3 nominal |
+| `trim3`..`trim0` | in | C_int trim: C0 = 0.66 C_nom and units of 0.06, 0.12, 0.24 and 0.48 C_nom (C_nom 6.7 pF), code 6 nominal |
 | `tm_force`, `tm_level` | in | test mode: force the VCO to the level of `tm_level` |
 | `ring_en` | in | low holds ring stage 0 low; released once after reset |
 | `a0`..`a30` | out | rank A's samples of the ring phases, on `vddd` |
@@ -147,6 +152,15 @@ agreement runs load each phase with rank A's D input (`spice/rank_a_load.spice`:
 `sg13g2_dfrbpq_1`, a 0.42/0.13 µm gate pair). Each stand-in is checked against the running circuit
 in `doc/accuracy.rst`.
 
+Every bench whose figure depends on the carrier (carrier, duty, startup, convert and the agreement
+runs) first searches the trim code as the production test does (`benches/trim.py`). Two carrier
+runs at codes 2 and 12, at 25 °C and 1.2 V with the corner's process and mismatch sample, give the
+code nearest 38 MHz by the trim law (the period is linear in the code), and a third run at that
+code gives `fc_trim_mhz`. Periods that differ by less than 12 % between the two codes (half the 24
+to 29 % that the trim gives) mean a trim that does not act, and the bench prints a failing figure.
+Search and measurement runs have their own names and raw files, and every raw file is removed
+before its run. The loop bench needs no search: it runs at code 0 and code 15 and prints the worse.
+
 Each bench takes the cheapest integration settings that pass the accuracy rule of
 `doc/accuracy.rst`: gear with reltol 1e-4 (`benches/settings.spice`) for loop, vco, duty and
 convert, gear with reltol 1e-3 for carrier and startup, steps of at most 0.1 ns everywhere. Every
@@ -155,13 +169,23 @@ pad node and a kit buffer, as the chip is clocked.
 
 | Bench | Circuit | Run | Figures |
 |---|---|---|---|
-| loop | ota, intnet, comp, dacsw | AC loop gain at `vint` by two injections, an inductor across C_int for the DC point | unity_mhz, pm_deg, dc_gain_db |
+| loop | ota, intnet, comp, dacsw | AC loop gain at `vint` by two injections at trim codes 0 and 15, an inductor across C_int for the DC point | unity_mhz, pm_deg, dc_gain_db, offset_mv |
+| noise | ota, intnet, dacsw | `.noise` of the integrator at code 6, referred to `vin` over 1 kHz to 1.5 MHz; the same network around an ideal amplifier gives the resistors' share | noise_uv, resistor_share, ota_to_resistors |
+| hysteresis | comp, the modulator's drivers | a 0.5 mV/ns triangle at `inn` for the static thresholds, then ramps of 6.5 mV/ns each way | vh_mv, delay_ns, threshold_mv, power_mw |
+| dacsw | intnet, dacsw | operating point in both steering states | ron_pct, r_dac_kohm |
 | vco | vco, clocked rank A, the modulator's drivers | two runs: three wavefronts held by `ring_en` low for 40 ns, the clock from 31.2 ns; forced high, 20 ns settling and 20 ns counted; forced low from 35 ns, 50 ns settling and 40 ns counted | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
-| carrier | adsm, vco held | u = 0 from a charged start, 180 ns, periods after 60 ns | fc_mhz |
-| duty | adsm, vco held | nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 1 settling and 2 counted whole periods are seen | inl_pct, gain, offset_mv |
-| startup | adsm, vco, rank A's D inputs | supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 400 ns, so that three rising carrier edges follow the release at ss_cold | settle_us |
-| convert | seivco | five runs from a solved operating point: forced low and forced high (4 settling and 4 counted clocks), u = −0.5, 0, +0.5 (6 settling and 20 counted clocks) | code_error_pct_fs, power_mw, code_low, code_high |
-| agreement (outside CI) | adsm, vco, rank A's D inputs | forced high and low, then u = −0.5, 0, +0.5 for 150 clocks each | mean VCO frequencies |
+| carrier | adsm, vco held | the trim search, then u = 0 at the corner from a solved operating point, 180 ns, periods after 40 ns | code, fc_trim_mhz, fc_mhz, skew_ps |
+| duty | adsm, vco held | the trim search, then nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 3 settling and 4 counted whole periods are seen | inl_pct, gain, offset_mv |
+| startup | adsm, vco, rank A's D inputs | the trim search, then supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 400 ns | settle_us |
+| convert | seivco | the trim search, then five runs from a solved operating point: forced low and forced high (4 settling and 4 counted clocks), u = −0.5, 0, +0.5 (6 settling and 20 counted clocks) | code_error_pct_fs, power_mw, code_low, code_high |
+| agreement (outside CI) | adsm, vco, rank A's D inputs | the trim search, then forced high and low, then u = −0.5, 0, +0.5 for 150 clocks each | mean VCO frequencies |
+
+`skew_ps` is the delay of the DAC's steering instant (`d` crossing `db`) behind `vctl`'s rising
+edge less that behind its falling edge. A delay that repeats every carrier period bows the duty by
+about 0.146·δ·fc over the nine inputs, so a row of the project's own holds it within 6 ps. The
+charge that the switches steer into `vsum` turns 20 to 28 ps later on the rising edge than the
+crossing says (hand runs with meters inside `dacsw`), so the steering loads were set by the duty
+bow itself (`doc/failures.rst`).
 
 The vco bench takes each frequency from the transition rate of all 31 phases: the interpolated
 mid-supply crossings of every phase, both directions, over a window of a multiple of four
@@ -169,10 +193,11 @@ transition spacings. A window then needs no whole period of the slow ring. The 4
 start state drain to one wavefront and the bias lines recover before the release, so the two
 halves of each window agree within 0.3 % from a random start too (`make vco-start`).
 
-The duty and convert runs start from a solved operating point in which `.ic` holds the ring's
-phases (one wavefront, which is also the held ring's state), the integrator output (0.35 V, above the comparator's upper threshold, so
-its state is unique) and the OTA's summing node (at `vcm`, so the OTA starts balanced); the bias
-circuits then start settled and the first carrier edge comes within half a period.
+The carrier, duty and convert runs start from a solved operating point in which `.ic` holds the
+ring's phases (one wavefront, which is also the held ring's state), the integrator output (0.35 V,
+above the comparator's upper threshold, so its state is unique) and the OTA's summing node (at
+`vcm`, so the OTA starts balanced); the bias circuits then start settled and the first carrier edge
+comes within half a period.
 
 In the convert bench, full scale is the frequency span between the VCO forced low and forced high,
 as the specification allows: `code_low` and `code_high` are 2·31·f·T, from the transition rate of
@@ -185,85 +210,12 @@ the ring's transitions (all phases' interpolated crossings) between the window e
 sample: the fraction of a transition at the window end is interpolated between the two transitions
 around it, and at the sample the transitions counted are those after which the ring's state is the
 one that rank A holds. The counts are the shortest whose figure stays within the accuracy rule of
-a count of 40 clocks, and 20 counted clocks hold one whole period of the slowest carrier (44 ns at
-ss_hot) whatever its phase (`doc/accuracy.rst`).
+a count of 40 clocks, and 20 counted clocks hold one whole period of a 22.7 MHz carrier (44 ns)
+whatever its phase (`doc/accuracy.rst`).
 
 ## Simulation cost
 
-The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
-iteration, so the cost of a run follows the transistors it carries and the time steps its edges
-force. Rank A's 31 clocked flip-flops are most of the converter's devices: the vco bench costs 425
-CPU-seconds at tt with rank A clocked and 53 with its D inputs alone. The table is written by
-`doc/cost.py` (`make cost`) from run N, from the CPU-seconds that `benches/pool.py` records for
-every ngspice process.
-
-| Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
-|---|---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.5 to 0.5 | 2 | AC | |
-| vco | vco and clocked rank A | 4 | 8 | 385 to 480 | 1757 | 210 to 210 | 1.83 to 2.29 |
-| carrier | adsm and vco, ring held | 12 | 12 | 19 to 30 | 271 | 180 to 180 | 0.10 to 0.17 |
-| duty | adsm and vco, ring held | 12 | 108 | 195 to 282 | 2610 | 693 to 1797 | 0.16 to 0.28 |
-| startup | adsm, vco and rank A's D inputs | 4 | 4 | 59 to 82 | 279 | 400 to 400 | 0.15 to 0.20 |
-| convert | seivco (adsm, vco, clocked rank A) | 4 | 20 | 1429 to 1822 | 6344 | 501 to 501 | 2.85 to 3.64 |
-| loop | fault cc_halved | 4 | 4 | 0.5 to 0.7 | 2 | AC | |
-| carrier | fault comp_tail_removed | 4 | 4 | 15 to 19 | 65 | 180 to 180 | 0.08 to 0.11 |
-| vco | fault ring_en_stuck_high | 4 | 8 | 490 to 677 | 2267 | 210 to 210 | 2.34 to 3.23 |
-| agreement (outside CI) | adsm, vco, rank A's D inputs | forced high and low, then u = −0.5, 0, +0.5 for 150 clocks each | mean VCO frequencies |
-
-The vco bench takes each frequency from the transition rate of all 31 phases: the interpolated
-mid-supply crossings of every phase, both directions, over a window of a multiple of four
-transition spacings. A window then needs no whole period of the slow ring. The 40 ns hold lets any
-start state drain to one wavefront and the bias lines recover before the release, so the two
-halves of each window agree within 0.3 % from a random start too (`make vco-start`).
-
-The duty and convert runs start from a solved operating point in which `.ic` holds the ring's
-phases (one wavefront, which is also the held ring's state), the integrator output (0.35 V, above the comparator's upper threshold, so
-its state is unique) and the OTA's summing node (at `vcm`, so the OTA starts balanced); the bias
-circuits then start settled and the first carrier edge comes within half a period.
-
-In the convert bench, full scale is the frequency span between the VCO forced low and forced high,
-as the specification allows: `code_low` and `code_high` are 2·31·f·T, from the transition rate of
-all phases over the counted clocks, free of the one-transition quantisation of a short count (the
-post prints the counted mean codes beside them). The codes at u = −0.5, 0 and +0.5 are rank A's,
-averaged over the whole carrier periods inside the counted clocks. The window runs between two
-instants half the median high stretch of `vctl` after a rising edge, where the ring runs fast and
-steady; the clocks wholly inside it count with their codes, and the two clocks cut by its ends count
-the ring's transitions (all phases' interpolated crossings) between the window end and rank A's
-sample: the fraction of a transition at the window end is interpolated between the two transitions
-around it, and at the sample the transitions counted are those after which the ring's state is the
-one that rank A holds. The counts are the shortest whose figure stays within the accuracy rule of
-a count of 40 clocks, and 20 counted clocks hold one whole period of the slowest carrier (44 ns at
-ss_hot) whatever its phase (`doc/accuracy.rst`).
-
-## Simulation cost
-
-The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
-iteration, so the cost of a run follows the transistors it carries and the time steps its edges
-force. Rank A's 31 clocked flip-flops are most of the converter's devices: the vco bench costs 425
-CPU-seconds at tt with rank A clocked and 53 with its D inputs alone. The table is written by
-`doc/cost.py` (`make cost`) from run N, from the CPU-seconds that `benches/pool.py` records for
-every ngspice process.
-
-| Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
-|---|---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.5 to 0.7 | 2 | AC | |
-| vco | vco and clocked rank A | 4 | 8 | 350 to 431 | 1568 | 180 to 180 | 1.95 to 2.39 |
-| carrier | adsm and vco, ring held | 12 | 12 | 21 to 32 | 308 | 180 to 180 | 0.12 to 0.18 |
-| duty | adsm and vco, ring held | 12 | 108 | 211 to 312 | 2800 | 693 to 1797 | 0.16 to 0.32 |
-| startup | adsm, vco and rank A's D inputs | 4 | 4 | 65 to 89 | 297 | 400 to 400 | 0.16 to 0.22 |
-| convert | seivco (adsm, vco, clocked rank A) | 4 | 20 | 1482 to 1984 | 6792 | 501 to 501 | 2.96 to 3.96 |
-| loop | fault cc_halved | 4 | 4 | 0.5 to 0.6 | 2 | AC | |
-| carrier | fault comp_tail_removed | 4 | 4 | 16 to 23 | 75 | 180 to 180 | 0.09 to 0.13 |
-| vco | fault ring_en_stuck_high | 4 | 8 | 445 to 644 | 2131 | 180 to 180 | 2.47 to 3.58 |
-| agreement (outside CI) | adsm, vco and rank A's D inputs | 1 (tt) | 5 | 1561 | | 3975 | 0.39 |
-
-Run N took 1885 s of wall time (31 minutes, as `.ci/run` printed) on an otherwise idle machine.
-The sign-off took 1881 s and 14,492 CPU-seconds (14,305 user and 186 system): the specification's
-rows 1530 s of wall time and 11,263 CPU-seconds of ngspice, the planted faults 350 s and 2334.
-Run L, before the vco bench's forced-low run was lengthened, took 1970 s and 14,900 CPU-seconds
-with other runs sharing the machine for its first 10 minutes. The agreement runs, outside CI, cost
-1561 CPU-seconds at tt at reltol 1e-4 (hand runs, `doc/accuracy.rst`), so about 6,000 to 8,400 for
-the four corners once the model predicts them.
+COST-SECTION
 
 ## Files
 
