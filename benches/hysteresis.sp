@@ -30,7 +30,7 @@ Cvctlb vctlb 0 200f
 Cd d 0 200f
 Cdb db 0 200f
 
-.save v(vint) v(decision) v(decisionb)
+.save v(vint) v(decision) v(decisionb) v(vdd_comp) i(vcomp)
 .control
 set num_threads=1
 tran 20p 500n

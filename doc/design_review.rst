@@ -23,27 +23,35 @@ runs that ``doc/failures.rst`` names.
        skew between the DAC and the PWM gives 0.013 % INL at 45 MHz, and 50 ps on each VCO edge gives
        HD2 near −54 dBc.
      - high
-     - Two driver paths of identical kit cells from the comparator, one to the VCO and a dummy to the
-       DAC switch, each with the same load. Duty is taken at ``vctl``.
-     - ``duty`` bench (``inl_pct``) at every corner. The unbalanced-path fault and the model's bow
-       term are not built yet.
+     - Two driver paths of kit cells from the comparator, one to the VCO and a dummy to the DAC
+       switch. The dummy's ``d`` is taken from ``decision`` through one more inverting stage, so
+       that both steering edges carry the mux's unequal rise and fall as ``vctl`` does, and its
+       loads were set by the duty bow (``doc/failures.rst``). Duty is taken at ``vctl``.
+     - ``duty`` bench at every corner: 0.0046, 0.0034, 0.0106 and 0.0122 % at tt, ss_cold, ss_hot
+       and ff_cold, and 0.0036 to 0.0124 % over the eight samples (run P). The skew row of the
+       carrier bench: 2.0 to 4.1 ps. The unbalanced-path fault and the model's bow term are not
+       built yet.
    * - R2
      - The trim could not reach its span, and the carrier overran 32 to 45 MHz.
      - high
-     - C0 = 0.76 C_nom with three binary units of 0.08 C_nom, code 3 nominal.
-     - ``intnet`` carries the trim. The trim search and the pinned-trim fault are not built yet;
-       ``carrier`` runs at code 3.
+     - A 4-bit trim (E3), searched at 25 °C and 1.2 V by every bench that depends on the carrier.
+     - ``carrier`` at every corner after the search (``benches/trim.py``): 38.15, 43.76, 36.22 and
+       37.59 MHz at codes 6, 1, 1 and 14, and 37.58 to 38.38 MHz over the eight samples (run P).
+       The pinned-trim fault is not built yet.
    * - R3
      - The SNDR budget did not add up, and two parts were out of reach.
      - high
-     - VCO starving current mirrored from ``ibias`` (``vco_bias``), R ≤ 9.5 kΩ, C about 4.8 pF.
+     - VCO starving current mirrored from ``ibias`` (``vco_bias``); since E4, R = 6.44 kΩ and
+       C_nom = 6.7 pF.
      - ``vco`` bench (f_high at every corner). The model bench is not built yet.
    * - R4
      - A constant-current OTA loses about 30 % of its unity frequency at ss_hot.
      - medium
-     - Unity ≥ 155 MHz at tt on the schematic.
-     - ``loop`` bench at every corner, and the fault ``cc_halved`` (Miller capacitor halved), which must
-       fail ``loop_pm``.
+     - Since E2, loop unity ≥ 160 MHz at ss_hot on the schematic.
+     - ``loop`` bench at every corner, at trim codes 0 and 15: unity 110.5 MHz at ss_hot, PM 55.5°
+       at ss_cold (run P), so the 160 MHz budget is missed (``loop_delay`` in ``signoff/pending``).
+       The fault ``cc_halved`` (Miller capacitor halved) fails ``loop_pm`` at every corner (39.1 to
+       50.1°).
    * - R5
      - A 31-stage ring can run with three wavefronts after power-up.
      - high
@@ -57,14 +65,16 @@ runs that ``doc/failures.rst`` names.
        post.
      - high
      - Distinct names and raw files, sentinels, and a failing figure when too few periods are seen.
-     - ``carrier``, ``duty``, ``startup`` and ``convert`` print a failing figure on too few periods.
-       Fault ``comp_tail_removed`` must fail ``carrier`` by a figure. The ibias-open fault waits for
-       the trim search.
+     - ``carrier``, ``duty``, ``startup`` and ``convert`` print a failing figure on too few periods,
+       and on a trim search whose two periods differ by less than 12 %. Fault
+       ``comp_tail_removed`` fails ``carrier`` at every corner by such a figure (run P). The
+       ibias-open fault is not built yet.
    * - R7
      - The switch to 0.55 V is nearly off at ss_cold.
      - high
-     - Transmission gates sized for at most 2 % of R_dac at ss_cold.
-     - ``duty`` bench at ss_cold.
+     - Current steering at the 0.3 V side (D6).
+     - ``dacsw`` bench: 1.63 % of R at ss_cold (row ``dac_switch``, run P); ``duty`` at ss_cold
+       0.0034 %.
    * - R8
      - The count-match row bypassed the test-mode path.
      - medium
@@ -91,8 +101,8 @@ runs that ``doc/failures.rst`` names.
    * - S1
      - A part trimmed at test loses its code at the next reset, and runs at 31 or 47 MHz.
      - high
-     - The trim register resets to code 3, and the host stores each part's code and reloads it after
-       every reset.
+     - The trim register resets to the nominal code (code 6 since E3), and the host stores each
+       part's code and reloads it after every reset.
      - Not built yet (logic).
    * - S2
      - At fc = 40.3 MHz the fifth carrier harmonic aliases to 1.5 MHz, about −61 dBc, at a carrier
@@ -113,10 +123,12 @@ runs that ``doc/failures.rst`` names.
      - Hysteresis at constant bias rises 15 to 20 % from 25 to 85 °C, so a part trimmed at 36 MHz
        falls below 32 MHz hot.
      - high
-     - Temperature compensation of the hysteresis in ``comp``.
-     - Still open: the cross-coupled load gives 19.9, 23.1 and 27.0 mV at −20, 25 and 85 °C (tt
-       process), −14 % and +17 %. Listed as ``comp_hysteresis_drift``; ``carrier`` at every corner
-       shows the spread.
+     - Hysteresis set by I·R: flipped followers hold each input's source, so the degeneration
+       resistor carries the input difference exactly.
+     - Row ``comp_hysteresis`` (30 to 40 mV): 37.5, 30.2, 34.3 and 38.6 mV at tt, ss_cold, ss_hot
+       and ff_cold (run P). The hysteresis falls from each process's trim condition to its hot
+       corner, which offsets part of the loop delay's growth; ``carrier`` holds 32 to 45 MHz at
+       every corner.
    * - S5
      - Loading a new trim code in carrier-count mode opens no new counting window.
      - medium
@@ -131,21 +143,22 @@ runs that ``doc/failures.rst`` names.
        duty and convert runs start from a solved operating point with the integrator balanced, the
        duty bench counts 2 periods after 1 settling one, the convert runs settle for 8 clocks and
        count 24 (8 in the forced runs); the carrier and duty benches carry no unused clock.
-     - ``.ci/run`` prints its wall time: 1885 s in run N, after F1's fix (the convert runs now
-       settle for 6 clocks and count 20, 4 and 4 in the forced runs); the README's cost table
-       (``doc/cost.py``) from run N.
+     - ``.ci/run`` prints its wall time; the duty bench now counts 4 periods after 3 settling ones
+       (D8). The README's cost table (``doc/cost.py``) from the final run.
    * - D2
      - The carrier can't be trimmed into 32 to 45 MHz at ss_hot and ff_cold (27.9 to 49.7 MHz over
        process at code 3, ±13 % over temperature).
      - high
-     - Hysteresis set by I·R, 4·τ within 22 % of the period, a 4-bit trim.
-     - Not built yet (the modulator's redesign); ``carrier`` at every corner shows the miss, listed
-       in ``signoff/pending``.
+     - Hysteresis set by I·R, a 4-bit trim, the trim search in every bench that depends on the
+       carrier.
+     - ``carrier`` at every corner: 38.15, 43.76, 36.22 and 37.59 MHz (run P); three earlier
+       attempts in ``doc/attempts/carrier.rst``.
    * - D3
      - Loop delay about 2 ns against 0.7 ns.
      - high
      - Delay budgeted by part, measured by a hysteresis bench.
-     - Not built yet (the modulator's redesign).
+     - The ``hysteresis`` bench prints the comparator's delay: 1.32 to 1.86 ns against 0.8 ns (row
+       ``comp_delay``, pending), and ``loop_delay`` stands in ``signoff/pending``.
    * - D4
      - The OTA's systematic offset (−3.66 mV) failed function_typical by 0.11 % of full scale.
      - medium
@@ -155,13 +168,16 @@ runs that ``doc/failures.rst`` names.
    * - D5
      - Integrator noise 38.4 µV rms at tt against 21 µV of the resistors.
      - medium
-     - Lower-flicker OTA, R ≤ 7 kΩ, a noise bench.
-     - Not built yet (the modulator's redesign and the model).
+     - A wider and shorter input pair, longer and degenerated mirrors, R = 6.44 kΩ, a noise bench.
+     - ``noise`` bench at every corner: 21.97, 20.82, 25.65 and 19.05 µV at tt, ss_cold, ss_hot and
+       ff_cold (row ``integrator_noise``, run P). The model's SNDR is not built yet.
    * - D6
      - The DAC switch to 0.55 V is 931 Ω at ss_cold.
      - high
      - Current steering at the 0.3 V side.
-     - Not built yet (the modulator's redesign); ``duty`` at ss_cold shows the miss.
+     - ``dacsw``: R_dacH and R_dacL each switched between ``vsum`` and ``vdump`` by nMOS switches,
+       1.63 % of R at ss_cold; ``duty`` at ss_cold 0.0034 % and ``function`` 0.50 % of full scale
+       there (run P).
    * - D7
      - The integration settings move the ring frequency by ±1.2 %.
      - medium
@@ -174,9 +190,9 @@ runs that ``doc/failures.rst`` names.
      - medium
      - A fixed count of whole carrier periods an input, enough that doubling it or tightening the
        settings moves the INL by at most 0.0015 % of period.
-     - ``duty`` bench (1 settling and 2 counted periods an input, reltol 1e-4). Doubling the count
-       moves the INL at tt by 0.00013 %, reltol 1e-5 by 0.00022 % (``doc/accuracy.rst``). The count
-       is checked at tt only; at ss_hot the INL reads 0.0179 % in run L.
+     - ``duty`` bench (3 settling and 4 counted periods an input, reltol 1e-4). With 1 and 2 an
+       outlier input read 0.0169 % at ss_cold; 3 and 8 read within 0.0004 % of 3 and 4 at tt and
+       ss_cold (hand runs, ``doc/failures.rst``); the tighter settings in ``doc/accuracy.rst``.
    * - D9
      - Convert and startup printed no figure at ff_cold, and the ring_en fault's vco runs stopped.
      - medium
@@ -205,17 +221,21 @@ runs that ``doc/failures.rst`` names.
      - The loop-delay budget could not be met by the budgeted OTA.
      - medium
      - τ budgeted by part at ss_hot; loop unity ≥ 160 MHz there.
-     - Not built yet (the modulator's redesign); ``loop`` prints 126.5 MHz at ss_hot.
+     - ``hysteresis`` (1.32 to 1.86 ns) and ``loop`` (110.5 MHz at ss_hot) miss their parts of the
+       budget (``loop_delay``, ``comp_delay``, pending); ``carrier`` holds 32 to 45 MHz at every
+       corner (run P).
    * - E3
      - The 4-bit trim had no code to spare at the ff end.
      - medium
      - C0 = 0.66 C_nom, units of 0.06, nominal code 6.
-     - Not built yet (the modulator's redesign).
+     - ``intnet``: C0 of 11 units, trim units of 1, 2, 4 and 8, the unit 0.40 pF. Searched codes 6,
+       1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold, and 5 or 6 over the eight samples (run P).
    * - E4
      - The resistors alone took the whole noise budget.
      - medium
      - R ≤ 7 kΩ with C_nom about 6 pF; OTA noise ≤ 0.4 of the resistors' power.
-     - Not built yet (the modulator's redesign and its noise bench).
+     - ``noise`` bench: 25.65 µV at ss_hot against 26; the OTA's power is 0.39 to 0.47 of the
+       resistors' against 0.4 (``ota_noise`` in ``signoff/pending``).
    * - E5
      - The accuracy rule had no bound near a limit.
      - medium
@@ -265,7 +285,9 @@ runs that ``doc/failures.rst`` names.
      - A two-run trim search fails on the pinned-trim fault by a crash.
      - medium
      - A third run at the chosen code gives the figure.
-     - Not built yet (the trim search).
+     - ``benches/trim.py``: the third run at the chosen code gives ``fc_trim_mhz``; two periods
+       closer than 12 % give code −1 and a failing figure (``tests/test_trim.py``). The
+       pinned-trim fault is not built yet.
    * - F8
      - The raw reader took two more kinds of garbled file.
      - medium

@@ -59,6 +59,15 @@ Run history
    CPU-seconds of ngspice, the faults 350 s and 2334) and ended SIGNOFF OPEN, with every figure as
    in runs L and M but for the ring_en fault at ff_cold (147.72 MHz, still caught).
 
+   Run O, ``make signoff`` on the working tree of 78a97db (the redesigned modulator), took 1779 s
+   of wall time and 13,290 CPU-seconds and ended SIGNOFF FAIL on one row not yet pending: the duty
+   INL of mismatch sample 3 read 0.0214 %. The carrier read 29.03 MHz at ss_hot, and the
+   comparator's hysteresis 52.2 mV there (``Comparator hysteresis at 1.32 V``, below).
+
+   Run P, ``make signoff`` on the working tree of 6a550b6 (the comparator's feedback devices at
+   0.25 µm, C_nom 6.7 pF), took 2075 s of wall time and 16,001 CPU-seconds and ended SIGNOFF OPEN,
+   with every specification row built so far met on the schematic and the three faults caught.
+
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
    oscillator and has no stable DC point. Fix: the carrier and duty benches start with ``uic``,

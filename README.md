@@ -30,63 +30,67 @@ low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run N is `.ci/run` (so `signoff run signoff/seivco.toml`)
-on a clean clone of commit 3447c6b, with CI=true and no HOME; it ended SIGNOFF OPEN. It read every
-figure as run L (the same on e09c2b7, before the vco bench's forced-low run was lengthened and the
-ring-transition helper learned to count a kicked phase edge once) and run M (the vco bench of
-65ed2ac at the four corners), but for the ring_en fault at ff_cold, 147.72 MHz against run L's
-174.28: two of the fault's wavefronts collide inside the window there, and the runt pulses they
-leave (17 pairs of crossings of one phase within 1 ns) now count as no transition. The commits after 3447c6b change the
-documents and let the convert and agreement posts share two helpers; the posts read run N's raw
-files to the same figures.
+extracted yet and the model is not built. RUN-SENTENCE
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| loop_unity | ≥ 100 MHz | 169.35 | 177.92 | 126.51 | 214.33 | met |
-| loop_pm | ≥ 55° | 64.83 | 70.66 | 67.12 | 61.23 | met |
-| vco_high | ≤ 90 MHz | 78.55 | 56.62 | 62.63 | 83.39 | met |
-| vco_low | ≥ 5 % of high, ss_cold | 9.79 | 13.61 | 13.07 | 8.32 | met |
-| carrier | 32 to 45 MHz | 38.84 | 27.79 | 22.70 | 61.42 | pending (trim search) |
-| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.13 to 43.17 | | | | met |
-| duty_inl | ≤ 0.015 % of period | 0.0118 | 0.0314 | 0.0179 | 0.0068 | pending |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0080 to 0.0152 | | | | pending |
+| loop_unity | ≥ 100 MHz | 153.35 | 204.85 | 110.52 | 191.98 | met |
+| loop_pm | ≥ 55° | 66.20 | 55.48 | 74.29 | 59.28 | met |
+| vco_high | ≤ 90 MHz | 78.55 | 56.62 | 62.62 | 83.40 | met |
+| vco_low | ≥ 5 % of high, ss_cold | | 13.61 | | | met |
+| carrier | 32 to 45 MHz | 38.15 | 43.76 | 36.22 | 37.59 | met |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.58 to 38.38 | | | | met |
+| duty_inl | ≤ 0.015 % of period | 0.0046 | 0.0034 | 0.0106 | 0.0122 | met |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0036 to 0.0124 | | | | met |
 | startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | met |
-| power | ≤ 3.5 mW at tt | 1.18 | | | | met |
-| function_typical | ≤ 2 % of full scale at tt | 0.31 | | | | met |
-| function | ≤ 2 % of full scale | 0.31 | 3.15 | 1.15 | 0.82 | pending |
+| power | ≤ 3.5 mW at tt | 1.50 | | | | met |
+| function_typical | ≤ 2 % of full scale at tt | 0.21 | | | | met |
+| function | ≤ 2 % of full scale | 0.21 | 0.50 | 0.34 | 0.82 | met |
 | model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
 
-The misses at ss_cold (duty INL, duty gain 0.524 and offset 9.0 mV, and with them the function row)
-come from the DAC switch to `vrefh`, which is nearly off at 1.08 V and −20 °C. The duty INL at
-ss_hot (0.0179 %) misses too; the bench's count (1 settling and 2 counted periods) is checked at tt
-only, so whether it suffices at ss_hot is not yet shown. The carrier misses at the three outer
-corners come from the spread of the hysteresis and the loop delay, which the 3-bit trim can't
-reach. One of the eight mismatch samples misses the duty INL: sample 6 reads 0.0152 %. All of these
-stand in `signoff/pending`.
+Rows of the project's own, from the budgets that the specification's rows rest on:
 
-Planted faults (run N):
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
+|---|---|---|---|---|---|---|
+| skew: DAC steering behind `vctl`, rising less falling | ≤ 6 ps | 4.10 | 3.82 | 4.14 | 2.01 | met |
+| dac_switch: steering switch on-resistance | ≤ 2 % of R | 0.94 | 1.63 | 1.55 | 0.71 | met |
+| comp_hysteresis | 30 to 40 mV | 37.50 | 30.24 | 34.31 | 38.62 | met |
+| comp_delay | ≤ 0.8 ns | 1.51 | 1.56 | 1.86 | 1.32 | pending |
+| integrator_noise: referred to `vin`, 1 kHz to 1.5 MHz | ≤ 26 µV | 21.97 | 20.82 | 25.65 | 19.05 | met |
+
+Each bench that depends on the carrier searched the trim code first, at 25 °C and 1.2 V with the
+corner's process: codes 6, 1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold (38.15, 38.33, 38.33 and
+38.33 MHz there), and 5 or 6 over the eight mismatch samples. About half of the carrier period is
+loop delay, which the trim does not scale: the comparator takes 1.3 to 1.9 ns against the 0.8 ns of
+its budget and the OTA's loop unity is 110.5 MHz at ss_hot against 160, so the carrier moves from
+38.3 MHz at the trim condition to 43.8 MHz at ss_cold and 36.2 MHz at ss_hot. The comparator's
+hysteresis falls from the trim condition to the hot corner, which holds ss_hot inside the range. The
+loop phase margin at ss_cold, trim code 15, is 0.48° above its limit. The OTA's noise power is 0.47
+of the resistors' at ss_hot against the budget's 0.4 (resistors alone 21.12 µV).
+
+Planted faults (run P):
 
 | Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 38.75 | 43.22 | 42.01 | 34.92 | caught |
-| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.49 | 188.03 | 147.72 | caught |
-| `comp_tail_removed`: comparator tail opened | carrier | 0 | 0 | 0 | 0 | pending: `carrier` misses at three corners without the fault |
+| `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 44.63 | 42.32 | 50.08 | 39.07 | caught |
+| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.49 | 188.02 | 151.22 | caught |
+| `comp_tail_removed`: the latch's tail opened | carrier | 0 | 0 | 0 | 0 | caught |
 
-Other figures at tt (run N): OTA current 466 µA and DC loop gain 51.4 dB; f_low 7.692 MHz, the
-ring's supply current 156.0 µA forced high and 94.3 µA forced low, rank A 258 µA from `vddd` while
-the ring runs forced high (vco bench), where the one-phase period gives 78.536 MHz against the
-all-phase rate's 78.548 MHz; duty gain 0.506 per unit of u and input offset 0.79 mV; full scale
-2.387 to 24.368 codes a clock from the forced runs' transition rates, and mean codes 7.822, 13.404
-and 18.942 at u = −0.5, 0 and +0.5. The OTA's systematic input offset is −0.05 mV at tt (a follower
-loaded by `intnet` and `comp`, hand run).
+With the latch's tail opened the comparator has no hysteresis; the carrier runs near 75 MHz at
+codes 2 and 12 alike (76.76 and 71.54 MHz at tt), the search finds no trim that acts, and the bench
+prints a failing 0 MHz.
+
+Other figures at tt (run P): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
+0.32 mV; duty gain 0.504 per unit of u and input offset −0.97 mV; comparator power 0.155 mW and
+threshold −0.17 mV; R_dac 6.44 kΩ; full scale 2.394 to 24.421 codes a clock from the forced runs'
+transition rates, and mean codes 7.927, 13.453 and 18.957 at u = −0.5, 0 and +0.5.
 
 ![duty and INL at tt](doc/duty_tt.png)
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run L, whose duty and carrier runs run N
-repeats to the same figures.
+The plots are drawn by `doc/plots.py` (`make plots`) from run P.
 
 ## Ports
 
@@ -114,6 +118,16 @@ Leaf schematics use the kit's sg13_lv_nmos and sg13_lv_pmos, rppd and cap_cmim, 
 loads as the kit's `cparasitic`. The MOS subcircuits compute their junction areas and perimeters from
 `w` and `ng` when none are given, so every device carries its junctions. The 10 µA reference diode of
 `ibias` is one device in `spice/seivco.spice` (and in each bench that has no `seivco`).
+
+## Blocks
+
+| Cell | Circuit | Power at tt |
+|---|---|---|
+| `ota` | pMOS input pair 1200/0.5 µm on a 360 µA tail, nMOS mirror 84/1.4 µm with about 290 Ω of rppd degeneration; push-pull output (the pMOS source driven from the first stage through 0.94 pF, biased through 76 kΩ of rppd); Rz 700 Ω, Cc 3.7 pF | 0.84 mW |
+| `intnet` | R_in, R_dacH and R_dacL of four 1.62 kΩ rppd units each, interleaved with a dummy at each end; C_int of 26 cap_cmim units of 0.40 pF (C0 = 11 units, trim groups of 1, 2, 4 and 8), each group switched at `vsum` by 18 µm of nMOS a unit, an unused group's plate held at `vint` | |
+| `comp` | pMOS inputs whose sources are held by flipped followers, so that the rppd between them carries the input difference; the followers' currents copied into `la` and `lb`, which are loaded by nMOS sinks biased from their common mode (sensed through rhigh) and by a cross-coupled pair on its own 30 µA tail, so that the latch flips when the difference reaches that tail current (V_h = I·R); two equal output chains to `out` and `outb` | 0.155 mW |
+| `dacsw` | four nMOS switches of 18/0.13 µm: `d` puts R_dacH on `vsum` and R_dacL on `vdump`, `db` the reverse | |
+| `adsm_driver` (in `spice/adsm.spice`) | the test mux, an inverter and an 8× inverter to each of `vctl` and `vctlb`; the dummy path of the same cells to `db`, and to `d` with a `nor2_2` as one more inverting stage, with 13 and 4.5 µm of cap_cmim on `d` and `db` | |
 
 ## Set-up and use
 
@@ -223,7 +237,7 @@ COST-SECTION
 |---|---|
 | `design/` | leaf cells as xschem schematics: `ota`, `intnet`, `comp`, `dacsw`, `vco_stage`, `vco_bias` |
 | `spice/` | hand-written levels above the leaves: `integrator`, `adsm`, `vco`, `sampler`, `seivco`, and `rank_a_load`, rank A's D inputs |
-| `benches/` | ngspice decks and command benches with their posts: `loop`, `vco`, `carrier`, `duty`, `startup`, `convert`, `agreement`; the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice` |
+| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `agreement`; the trim search `trim.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice` |
 | `model/measure.py` | raw-file reader, edges and duty, INL, codes, SFDR and SNDR |
 | `signoff/` | the locked limits, the configuration `seivco.toml` and the pending list |
 | `tests/` | pytest tests of the measurement code and the posts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
