@@ -56,6 +56,8 @@ accuracy: netlist
 	rsync -a --exclude build --exclude .git ./ $(ACCURACY)/tree/
 	sed -i 's/reltol=1e-4/reltol=1e-5/' $(ACCURACY)/tree/benches/settings.spice
 	grep -q 'reltol=1e-5' $(ACCURACY)/tree/benches/settings.spice
+	sed -i 's/reltol=1e-5/reltol=1e-6/' $(ACCURACY)/tree/benches/duty_settings.spice
+	grep -q 'reltol=1e-6' $(ACCURACY)/tree/benches/duty_settings.spice
 	for deck in carrier startup; do \
 	  sed -i 's/reltol=1e-3/reltol=1e-4/' $(ACCURACY)/tree/benches/$$deck.sp && \
 	  grep -q 'reltol=1e-4' $(ACCURACY)/tree/benches/$$deck.sp || exit 1; \

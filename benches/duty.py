@@ -10,7 +10,7 @@ from benches import pool, trim
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-SETTINGS = ROOT / "benches/settings.spice"
+SETTINGS = ROOT / "benches/duty_settings.spice"
 STAGES = 31
 VCM = 0.3
 FULL_SCALE = 0.25

@@ -1,2 +1,2 @@
-* integration settings of vco, duty and convert
+* integration settings of loop, noise, vco and convert
 .options method=gear reltol=1e-4

@@ -9,13 +9,15 @@ against longer counts. Each bench takes the cheapest settings that pass it. Runs
 compared with each other share their settings: convert's forced and converting runs, and the
 agreement runs with the model's block runs.
 
-All runs below are ``signoff sim`` at the corner named, on the schematic of commit 2ff6e9a or of the
-tree named, run L (``.ci/run`` on a clean clone of e09c2b7, the README's results), or run M
-(``signoff sim`` of the vco bench of 65ed2ac, whose forced-low run settles 50 ns, at the four
-corners). Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py`` writes each
-run's own at the end of its log), summed over a bench's runs, or, where the table says elapsed,
-ngspice's own analysis time. The tighter runs are ``make accuracy``'s: a copy of the tree with
-reltol 1e-5 in ``benches/settings.spice`` and 1e-4 in the carrier and start-up decks.
+The settings table was run on the redesigned modulator (commit 6100778): ``make accuracy`` at tt,
+the benches at their own settings in the tree and at reltol ten times tighter in a copy of it
+(reltol 1e-5 in ``benches/settings.spice``, ``benches/hysteresis.sp`` and ``benches/dacsw.sp``, 1e-4 in
+the carrier and start-up decks), and for the duty bench at its own 1e-5 against 1e-6 in a second
+copy. The sections after it were run on the first circuit (commit 2ff6e9a or the tree named, run L,
+or run M, ``signoff sim`` of the vco bench of 65ed2ac at the four corners) and were not rerun on the
+redesigned modulator. Seconds are the CPU-seconds of the ngspice processes (``benches/pool.py``
+writes each run's own at the end of its log), summed over a bench's runs (the trim search's
+included), or, where the table says elapsed, ngspice's own analysis time.
 
 Settings
 --------
@@ -34,52 +36,79 @@ Settings
    * - loop
      - gear, 1e-4
      - unity_mhz (≥ 100 MHz)
-     - 169.35
-     - 169.35 (1e-5)
+     - 153.35
+     - 153.35 (1e-5)
      - 0.00 (10)
-     - AC, under 2 CPU; the bench is unchanged since the run at 3d05fc9 that read both
+     - AC, 1, 1; pm_deg 66.197 both
+   * - noise
+     - gear, 1e-4
+     - noise_uv (≤ 26 µV)
+     - 21.969
+     - 21.969 (1e-5)
+     - 0.000 (2.6)
+     - .noise, under 1 CPU
+   * - hysteresis
+     - gear, 1e-4
+     - vh_mv (30 to 40 mV)
+     - 37.499
+     - 37.499 (1e-5)
+     - 0.000 (1)
+     - 31, 31; delay_ns 1.5109 and 1.5110
+   * - dacsw
+     - gear, 1e-4
+     - ron_pct (≤ 2 %)
+     - 0.94044
+     - 0.94044 (1e-5)
+     - 0.000 (0.2)
+     - operating point, under 1 CPU
    * - vco
      - gear, 1e-4
      - f_high_mhz (≤ 90 MHz)
-     - 78.548
-     - 78.614 (1e-5)
-     - 0.066 (9)
-     - 456, 806 (run M); low_ratio_pct 9.793 and 9.785 (0.5 allowed), f_low 7.6923 and 7.6921
+     - 78.547
+     - 78.612 (1e-5)
+     - 0.065 (9)
+     - 362, 731; low_ratio_pct 9.793 and 9.785 (0.5 allowed)
    * - carrier
      - gear, 1e-3
      - fc_mhz (32 to 45 MHz)
-     - 38.836
-     - 38.748 (1e-4)
-     - 0.088 (4.5)
-     - 29, 37 elapsed; at ff_cold 61.419 against 61.011
+     - 38.151
+     - 38.150 (1e-4)
+     - 0.001 (4.5)
+     - 82, 127; skew_ps 4.101 and 3.614 (0.6 allowed)
    * - duty
-     - gear, 1e-4
+     - gear, 1e-5
      - inl_pct (≤ 0.015 %)
-     - 0.011758
-     - 0.012435 (1e-5)
-     - 0.00068 (0.0015)
-     - 194, 370
+     - 0.006632
+     - 0.006440 (1e-6)
+     - 0.00019 (0.0015)
+     - 678, 909; at 1e-4 0.004576 (434 CPU), 0.0021 from 1e-5
    * - startup
      - gear, 1e-3
      - settle_us (≤ 5 µs)
      - 0.2616
      - 0.2616 (1e-4)
      - 0.0000 (0.5)
-     - 55, 96
+     - 123, 208
    * - convert
      - gear, 1e-4
      - code_error_pct_fs (≤ 2 % of full scale)
-     - 0.3144
-     - 0.3481 (1e-5)
-     - 0.034 (0.2)
-     - 1834, 4037; codes 7.8220, 13.4036, 18.9418 against 7.8277, 13.4246, 18.9635, full scale
-       2.3865 to 24.3681 against 2.3865 to 24.3870
+     - 0.2080
+     - 0.3142 (1e-5)
+     - 0.106 (0.2)
+     - 1455, 2940; full scale 2.3939 to 24.421 against 2.3939 to 24.441
 
 Cheaper settings that failed or are no candidate:
 
-- Duty at reltol 1e-3 read an INL of 0.026007 % at tt against 0.011758 % at 1e-4 (170 against
-  194 CPU-seconds), 0.0142 % apart, so the duty bench stays at 1e-4. The inputs' duty errors at
-  1e-3 differ from input to input (``doc/failures.rst``, Numerical error at reltol 1e-3).
+- Duty at reltol 1e-4 read an INL of 0.004576 % at tt on the redesigned modulator against
+  0.006632 % at 1e-5, 0.0021 % apart against the 0.0015 % allowed: at 1e-4 the duty at u = 0 sat
+  0.0034 % higher against the ends than at 1e-5, so the bench takes 1e-5
+  (``benches/duty_settings.spice``). On the first circuit 1e-4 had passed (0.011758 against
+  0.012435 %), and 1e-3 had read 0.026007 %, 0.0142 % apart, with errors that differed from input
+  to input (``doc/failures.rst``, Numerical error at reltol 1e-3).
+- The duty count: 3 settling and 4 counted periods an input. With 1 and 2 an outlier input read
+  0.0169 % at ss_cold against 0.0061 % with 3 and 4, and 3 and 8 read within 0.0004 % of 3 and 4
+  at tt and ss_cold (hand runs at reltol 1e-4, ``doc/failures.rst``, Duty count at the slow
+  corners).
 - The vco and convert benches carry the clocked rank A, where runs at reltol 1e-3 stopped on a NaN
   whose cause is not found (``doc/failures.rst``, Time step collapse; ``signoff/pending``,
   ``nan_stops``). A setting under which a run stops is no candidate, so both stay at 1e-4. For

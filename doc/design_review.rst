@@ -183,14 +183,16 @@ runs that ``doc/failures.rst`` names.
      - medium
      - Each bench's figure checked once against reltol ten times tighter; since F3, each bench at
        the cheapest settings that pass.
-     - ``doc/accuracy.rst``: every bench meets the rule at tt (convert 0.3144 against 0.3481 % of
-       full scale at reltol 1e-5, carrier at 1e-3 38.836 against 38.748 MHz at 1e-4).
+     - ``doc/accuracy.rst``: every bench meets the rule at tt on the redesigned modulator, the duty
+       bench at reltol 1e-5 since at 1e-4 its INL moved by 0.0021 % of period (convert 0.2080
+       against 0.3142 % of full scale at 1e-5, carrier at 1e-3 38.151 against 38.150 MHz at
+       1e-4).
    * - D8
      - The duty INL sat near its numerical floor, averaged over two or three periods.
      - medium
      - A fixed count of whole carrier periods an input, enough that doubling it or tightening the
        settings moves the INL by at most 0.0015 % of period.
-     - ``duty`` bench (3 settling and 4 counted periods an input, reltol 1e-4). With 1 and 2 an
+     - ``duty`` bench (3 settling and 4 counted periods an input, reltol 1e-5). With 1 and 2 an
        outlier input read 0.0169 % at ss_cold; 3 and 8 read within 0.0004 % of 3 and 4 at tt and
        ss_cold (hand runs, ``doc/failures.rst``); the tighter settings in ``doc/accuracy.rst``.
    * - D9
@@ -257,9 +259,9 @@ runs that ``doc/failures.rst`` names.
    * - F3
      - One set of integration settings held every bench at the cost of the strictest.
      - medium
-     - Carrier and startup at gear and reltol 1e-3; vco, duty and convert at reltol 1e-4. Duty at
-       1e-3 moved its INL by 0.0142 % of period; vco and convert carry the clocked rank A, where
-       the stops at 1e-3 are not explained (``nan_stops``).
+     - Carrier and startup at gear and reltol 1e-3; loop, noise, vco and convert at 1e-4; duty at
+       1e-5 (at 1e-4 its INL moved by 0.0021 % on the redesigned modulator). vco and convert carry
+       the clocked rank A, where the stops at 1e-3 are not explained (``nan_stops``).
      - ``doc/accuracy.rst``, a line a bench.
    * - F4
      - The agreement runs were unpriced and, drawn with clocked rank A, could not fit.

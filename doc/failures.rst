@@ -390,5 +390,7 @@ Comparator hysteresis at 1.32 V
 Duty count at the slow corners
    With 1 settling and 2 counted periods an input, the duty at u = +0.375 at ss_cold lay 0.017 %
    above the line through the others, and the INL read 0.0169 %; 3 settling and 4 counted periods
-   read 0.0061 %, and 3 and 8 read 0.0057 % (hand runs). Fix: 3 settling and 4 counted periods,
-   which cost about 310 CPU-seconds a job against 190.
+   read 0.0061 %, and 3 and 8 read 0.0057 % (hand runs at reltol 1e-4). Fix: 3 settling and 4
+   counted periods, which cost about 310 CPU-seconds a job against 190. At tt that count then read
+   0.004576 % at reltol 1e-4 against 0.006632 % at 1e-5, over the accuracy rule's 0.0015 %, and the
+   duty bench moved to 1e-5 (``doc/accuracy.rst``), about 680 CPU-seconds a job.

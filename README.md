@@ -176,8 +176,9 @@ Search and measurement runs have their own names and raw files, and every raw fi
 before its run. The loop bench needs no search: it runs at code 0 and code 15 and prints the worse.
 
 Each bench takes the cheapest integration settings that pass the accuracy rule of
-`doc/accuracy.rst`: gear with reltol 1e-4 (`benches/settings.spice`) for loop, vco, duty and
-convert, gear with reltol 1e-3 for carrier and startup, steps of at most 0.1 ns everywhere. Every
+`doc/accuracy.rst`: gear with reltol 1e-4 (`benches/settings.spice`) for loop, noise, vco and
+convert, 1e-4 for hysteresis and dacsw in their decks, 1e-5 for duty (`benches/duty_settings.spice`),
+1e-3 for carrier and startup, steps of at most 0.1 ns everywhere. Every
 bench that clocks rank A takes its clock from `benches/clock.spice`: a 50 Ω source into a 100 fF
 pad node and a kit buffer, as the chip is clocked.
 
