@@ -48,6 +48,8 @@ def bench_row(bench, circuit, folder):
     if not jobs:
         sys.exit(f"{folder}: no runs")
     costs = [job_cost(job) for job in jobs]
+    if max(runs for _, runs, _ in costs) == 0:
+        return 0.0, f"| {bench} | {circuit} | {len(jobs)} | 0 | no timed ngspice run: the bench gave no value | | | |"
     if min(runs for _, runs, _ in costs) == 0:
         sys.exit(f"{folder}: a job without a timed ngspice run")
     seconds = [cpu for cpu, _, _ in costs]

@@ -27,16 +27,16 @@ runs that ``doc/failures.rst`` names.
        switch. The dummy's ``d`` is taken from ``decision`` through one more inverting stage, so
        that both steering edges carry the mux's unequal rise and fall as ``vctl`` does, and its
        loads were set by the duty bow (``doc/failures.rst``). Duty is taken at ``vctl``.
-     - ``duty`` bench at every corner: 0.0046, 0.0034, 0.0106 and 0.0122 % at tt, ss_cold, ss_hot
-       and ff_cold, and 0.0036 to 0.0124 % over the eight samples (run P). The skew row of the
-       carrier bench: 2.0 to 4.1 ps. The unbalanced-path fault and the model's bow term are not
-       built yet.
+     - ``duty`` bench at every corner: 0.0066, 0.0075, 0.0122 and 0.0107 % at tt, ss_cold, ss_hot
+       and ff_cold, and 0.0030 to 0.0175 % over the eight samples, sample 3 over the limit
+       (``signoff/pending``; run Q). The skew row of the carrier bench: 2.0 to 4.1 ps (run Q). The
+       unbalanced-path fault and the model's bow term are not built yet.
    * - R2
      - The trim could not reach its span, and the carrier overran 32 to 45 MHz.
      - high
      - A 4-bit trim (E3), searched at 25 °C and 1.2 V by every bench that depends on the carrier.
      - ``carrier`` at every corner after the search (``benches/trim.py``): 38.15, 43.76, 36.22 and
-       37.59 MHz at codes 6, 1, 1 and 14, and 37.58 to 38.38 MHz over the eight samples (run P).
+       37.59 MHz at codes 6, 1, 1 and 14, and 37.58 to 38.38 MHz over the eight samples (run Q).
        The pinned-trim fault is not built yet.
    * - R3
      - The SNDR budget did not add up, and two parts were out of reach.
@@ -49,7 +49,7 @@ runs that ``doc/failures.rst`` names.
      - medium
      - Since E2, loop unity ≥ 160 MHz at ss_hot on the schematic.
      - ``loop`` bench at every corner, at trim codes 0 and 15: unity 110.5 MHz at ss_hot, PM 55.5°
-       at ss_cold (run P), so the 160 MHz budget is missed (``loop_delay`` in ``signoff/pending``).
+       at ss_cold (run Q), so the 160 MHz budget is missed (``loop_delay`` in ``signoff/pending``).
        The fault ``cc_halved`` (Miller capacitor halved) fails ``loop_pm`` at every corner (39.1 to
        50.1°).
    * - R5
@@ -67,14 +67,14 @@ runs that ``doc/failures.rst`` names.
      - Distinct names and raw files, sentinels, and a failing figure when too few periods are seen.
      - ``carrier``, ``duty``, ``startup`` and ``convert`` print a failing figure on too few periods,
        and on a trim search whose two periods differ by less than 12 %. Fault
-       ``comp_tail_removed`` fails ``carrier`` at every corner by such a figure (run P). The
+       ``comp_tail_removed`` fails ``carrier`` at every corner by such a figure (run Q). The
        ibias-open fault is not built yet.
    * - R7
      - The switch to 0.55 V is nearly off at ss_cold.
      - high
      - Current steering at the 0.3 V side (D6).
      - ``dacsw`` bench: 1.63 % of R at ss_cold (row ``dac_switch``, run P); ``duty`` at ss_cold
-       0.0034 %.
+       0.0075 %.
    * - R8
      - The count-match row bypassed the test-mode path.
      - medium
@@ -126,7 +126,7 @@ runs that ``doc/failures.rst`` names.
      - Hysteresis set by I·R: flipped followers hold each input's source, so the degeneration
        resistor carries the input difference exactly.
      - Row ``comp_hysteresis`` (30 to 40 mV): 37.5, 30.2, 34.3 and 38.6 mV at tt, ss_cold, ss_hot
-       and ff_cold (run P). The hysteresis falls from each process's trim condition to its hot
+       and ff_cold (run Q). The hysteresis falls from each process's trim condition to its hot
        corner, which offsets part of the loop delay's growth; ``carrier`` holds 32 to 45 MHz at
        every corner.
    * - S5
@@ -151,7 +151,7 @@ runs that ``doc/failures.rst`` names.
      - high
      - Hysteresis set by I·R, a 4-bit trim, the trim search in every bench that depends on the
        carrier.
-     - ``carrier`` at every corner: 38.15, 43.76, 36.22 and 37.59 MHz (run P); three earlier
+     - ``carrier`` at every corner: 38.15, 43.76, 36.22 and 37.59 MHz (run Q); three earlier
        attempts in ``doc/attempts/carrier.rst``.
    * - D3
      - Loop delay about 2 ns against 0.7 ns.
@@ -176,8 +176,8 @@ runs that ``doc/failures.rst`` names.
      - high
      - Current steering at the 0.3 V side.
      - ``dacsw``: R_dacH and R_dacL each switched between ``vsum`` and ``vdump`` by nMOS switches,
-       1.63 % of R at ss_cold; ``duty`` at ss_cold 0.0034 % and ``function`` 0.50 % of full scale
-       there (run P).
+       1.63 % of R at ss_cold; ``duty`` at ss_cold 0.0075 % and ``function`` 0.50 % of full scale
+       there (run Q).
    * - D7
      - The integration settings move the ring frequency by ±1.2 %.
      - medium
@@ -225,13 +225,13 @@ runs that ``doc/failures.rst`` names.
      - τ budgeted by part at ss_hot; loop unity ≥ 160 MHz there.
      - ``hysteresis`` (1.32 to 1.86 ns) and ``loop`` (110.5 MHz at ss_hot) miss their parts of the
        budget (``loop_delay``, ``comp_delay``, pending); ``carrier`` holds 32 to 45 MHz at every
-       corner (run P).
+       corner (run Q).
    * - E3
      - The 4-bit trim had no code to spare at the ff end.
      - medium
      - C0 = 0.66 C_nom, units of 0.06, nominal code 6.
      - ``intnet``: C0 of 11 units, trim units of 1, 2, 4 and 8, the unit 0.40 pF. Searched codes 6,
-       1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold, and 5 or 6 over the eight samples (run P).
+       1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold, and 5 or 6 over the eight samples (run Q).
    * - E4
      - The resistors alone took the whole noise budget.
      - medium

@@ -1,11 +1,11 @@
 Design failures
 ===============
 
-Each failure met while the first circuit was brought up, with its cause and the fix, or the reason
+Each failure met while the first circuit was brought up and the modulator redesigned, with its cause and the fix, or the reason
 it is still open. Every figure here is from the schematic. Carrier, duty, convert and start-up
 figures are from the runs named here (A: ``signoff run`` at ca14b94; B, C, D: ``signoff sim`` of the
 benches then committed; E to J: ``.ci/run`` on clean clones of 9089d55, f122f1e, 5b7ae90,
-684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7; M: ``signoff sim`` of the vco bench of 65ed2ac at the four corners; N: ``.ci/run`` on a clean clone of 3447c6b, the README's results; hand: ``signoff sim`` of one bench at one corner on the
+684a855, 20bb17d and 595a037; L: ``.ci/run`` on a clean clone of e09c2b7; M: ``signoff sim`` of the vco bench of 65ed2ac at the four corners; N: ``.ci/run`` on a clean clone of 3447c6b; O and P: ``make signoff`` on the working trees of 78a97db and 6a550b6; Q: ``.ci/run`` on a clean clone of 4edb6fc, the README's results; hand: ``signoff sim`` of one bench at one corner on the
 working tree of the commit named, or in a copy of it with the change named). Comparator hysteresis and delay, DAC switch resistance, OTA gain, offset
 and noise, the VCO sizing trials and the collapse diagnoses come from hand runs of single blocks or
 decks at the corners named, in scratch decks that are not committed.
@@ -67,6 +67,12 @@ Run history
    Run P, ``make signoff`` on the working tree of 6a550b6 (the comparator's feedback devices at
    0.25 µm, C_nom 6.7 pF), took 2075 s of wall time and 16,001 CPU-seconds and ended SIGNOFF OPEN,
    with every specification row built so far met on the schematic and the three faults caught.
+
+   Run Q, ``.ci/run`` on a clean clone of 4edb6fc (the duty bench at reltol 1e-5), took 2656 s of
+   wall time and 20,485 CPU-seconds for the sign-off and ended SIGNOFF FAIL: the hysteresis, noise
+   and dacsw benches timed out in the queue (``Short benches timed out in the queue``, below). Every
+   other figure equals run P's but the duty INL, and mismatch sample 3's duty INL reads 0.0175 %,
+   which stands in ``signoff/pending``.
 
 No operating point for the modulator
    The transient benches stopped in gmin and source stepping. The modulator is a relaxation
@@ -394,3 +400,11 @@ Duty count at the slow corners
    counted periods, which cost about 310 CPU-seconds a job against 190. At tt that count then read
    0.004576 % at reltol 1e-4 against 0.006632 % at 1e-5, over the accuracy rule's 0.0015 %, and the
    duty bench moved to 1e-5 (``doc/accuracy.rst``), about 680 CPU-seconds a job.
+
+Short benches timed out in the queue
+   In run Q the hysteresis, noise and dacsw benches, whose runs take seconds, queued in
+   ``benches/pool.py`` behind every longer run (the pool serves the longest first), and with the
+   duty bench at reltol 1e-5 the queue held them past their 30 minutes: the three rows gave no
+   value and the sign-off ended SIGNOFF ERROR. In run P the queue had cleared in time. Fix: the
+   three benches take 90 minutes, as every other bench does; a bench's minutes cover its wait for
+   a core.

@@ -30,7 +30,14 @@ low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. RUN-SENTENCE
+extracted yet and the model is not built. Run Q is `.ci/run` (so `signoff run signoff/seivco.toml`) on
+a clean clone of commit 4edb6fc, with CI=true and no HOME. It ended SIGNOFF FAIL only because the
+hysteresis, noise and dacsw benches timed out in the queue (below, Simulation cost); their figures
+here are run P's. Run P, `make signoff` on the tree of 6a550b6, ended SIGNOFF OPEN and read every
+other figure as run Q, but with the duty bench at reltol 1e-4, where its
+INL read 0.0046, 0.0034, 0.0106 and 0.0122 % and 0.0036 to 0.0124 % over the samples. The duty
+bench has run at reltol 1e-5 since then, because at 1e-4 its INL at tt moved by more than the
+accuracy rule allows (`doc/accuracy.rst`).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -40,8 +47,8 @@ extracted yet and the model is not built. RUN-SENTENCE
 | vco_low | ≥ 5 % of high, ss_cold | | 13.61 | | | met |
 | carrier | 32 to 45 MHz | 38.15 | 43.76 | 36.22 | 37.59 | met |
 | carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.58 to 38.38 | | | | met |
-| duty_inl | ≤ 0.015 % of period | 0.0046 | 0.0034 | 0.0106 | 0.0122 | met |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0036 to 0.0124 | | | | met |
+| duty_inl | ≤ 0.015 % of period | 0.0066 | 0.0075 | 0.0122 | 0.0107 | met |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0030 to 0.0175 | | | | pending (sample 3) |
 | startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | met |
 | power | ≤ 3.5 mW at tt | 1.50 | | | | met |
 | function_typical | ≤ 2 % of full scale at tt | 0.21 | | | | met |
@@ -49,7 +56,7 @@ extracted yet and the model is not built. RUN-SENTENCE
 | model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
 
-Rows of the project's own, from the budgets that the specification's rows rest on:
+Rows of the project's own, from the budgets that the specification's rows rest on (skew from run Q, the others from run P):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -69,7 +76,7 @@ hysteresis falls from the trim condition to the hot corner, which holds ss_hot i
 loop phase margin at ss_cold, trim code 15, is 0.48° above its limit. The OTA's noise power is 0.47
 of the resistors' at ss_hot against the budget's 0.4 (resistors alone 21.12 µV).
 
-Planted faults (run P):
+Planted faults (run Q):
 
 | Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
@@ -81,8 +88,8 @@ With the latch's tail opened the comparator has no hysteresis; the carrier runs 
 codes 2 and 12 alike (76.76 and 71.54 MHz at tt), the search finds no trim that acts, and the bench
 prints a failing 0 MHz.
 
-Other figures at tt (run P): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
-0.32 mV; duty gain 0.504 per unit of u and input offset −0.97 mV; comparator power 0.155 mW and
+Other figures at tt (run Q): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
+0.32 mV; duty gain 0.504 per unit of u and input offset −0.94 mV; comparator power 0.155 mW and
 threshold −0.17 mV; R_dac 6.44 kΩ; full scale 2.394 to 24.421 codes a clock from the forced runs'
 transition rates, and mean codes 7.927, 13.453 and 18.957 at u = −0.5, 0 and +0.5.
 
@@ -90,7 +97,7 @@ transition rates, and mean codes 7.927, 13.453 and 18.957 at u = −0.5, 0 and +
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run P.
+The plots are drawn by `doc/plots.py` (`make plots`) from run Q.
 
 ## Ports
 
@@ -230,7 +237,37 @@ whatever its phase (`doc/accuracy.rst`).
 
 ## Simulation cost
 
-COST-SECTION
+The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
+iteration, so the cost of a run follows the transistors it carries and the time steps its edges
+force. Rank A's 31 clocked flip-flops are most of the converter's devices. The table is written by
+`doc/cost.py` (`make cost`) from run Q, from the CPU-seconds that `benches/pool.py` records for
+every ngspice process; each job's runs include its trim search.
+
+| Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
+|---|---|---|---|---|---|---|---|
+| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.8 to 1.0 | 4 | AC | |
+| vco | vco and clocked rank A | 4 | 8 | 326 to 386 | 1425 | 210 to 210 | 1.55 to 1.84 |
+| carrier | adsm and vco, ring held | 12 | 48 | 77 to 86 | 993 | 720 to 720 | 0.11 to 0.12 |
+| duty | adsm and vco, ring held | 12 | 144 | 621 to 693 | 7911 | 2413 to 2802 | 0.23 to 0.26 |
+| startup | adsm, vco and rank A's D inputs | 4 | 16 | 119 to 130 | 494 | 940 to 940 | 0.13 to 0.14 |
+| convert | seivco (adsm, vco, clocked rank A) | 4 | 32 | 1462 to 1739 | 6476 | 1041 to 1041 | 1.40 to 1.67 |
+| hysteresis | comp and the modulator's drivers | 4 | 0 | no timed ngspice run: the bench gave no value | | | |
+| noise | ota, intnet, dacsw (noise) | 4 | 0 | no timed ngspice run: the bench gave no value | | | |
+| dacsw | intnet, dacsw (operating point) | 4 | 0 | no timed ngspice run: the bench gave no value | | | |
+| loop | fault cc_halved | 4 | 4 | 0.7 to 1.1 | 4 | AC | |
+| carrier | fault comp_tail_removed | 4 | 8 | 55 to 58 | 227 | 360 to 360 | 0.15 to 0.16 |
+| vco | fault ring_en_stuck_high | 4 | 8 | 426 to 606 | 2075 | 210 to 210 | 2.03 to 2.89 |
+
+Run Q took 2656 s of wall time (44.3 minutes, as `.ci/run` printed) on an otherwise idle machine.
+The sign-off took 2652 s and 20,485 CPU-seconds (20,279 user and 206 system): the ngspice runs of
+the specification's rows 17,303 CPU-seconds, the planted faults 2305. That is 2.4 % over the
+20,000 CPU-seconds that the plan allows for what is built now, and its wall time is 0.7 minutes
+under the 45 allowed. The duty bench is the cause: at reltol 1e-5, which the accuracy rule asks of
+it, it costs 7911 CPU-seconds against 4946 at 1e-4 in run P (2075 s and 16,001 CPU-seconds in
+all). In run Q the hysteresis, noise and dacsw benches waited in the pool behind every longer run
+past their 30 minutes and gave no value, so run Q ended SIGNOFF FAIL; they now take 90 minutes, as
+every other bench does (`doc/failures.rst`), and cost under 40 CPU-seconds together (run P). The
+commits after 4edb6fc make that change and change documents only.
 
 ## Files
 
