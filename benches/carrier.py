@@ -12,6 +12,7 @@ LEAST_PERIODS = 2
 # a steering edge belongs to the vctl edge it follows or leads by less than this
 PAIRING = 2e-9
 PRIORITY = 40
+FAILING = ("fc_mhz = 0.0", "skew_ps = 1000.0")
 
 
 def frequency(waves):
@@ -59,8 +60,7 @@ def post(run, name="carrier"):
         fc_hz, periods = frequency(waves)
     except measure.MeasureError as error:
         print(f"# carrier: {error}")
-        print("fc_mhz = 0.0")
-        print("skew_ps = 1000.0")
+        print("\n".join(FAILING))
         return 0
     print(f"periods = {periods}")
     print(f"fc_mhz = {1e-6 * fc_hz:.4f}")
@@ -77,15 +77,10 @@ def post(run, name="carrier"):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    searched = trim.search(run, PRIORITY)
-    searched.report()
-    if searched.failed:
-        return 1
-    if not searched.found:
-        print("fc_mhz = 0.0")
-        print("skew_ps = 1000.0")
-        return 0
-    if not pool.simulate(run, "carrier", trim.carrier_deck("carrier", pool.header(), searched.code), PRIORITY):
+    code, status = trim.searched_code(run, PRIORITY, FAILING)
+    if code is None:
+        return status
+    if not pool.simulate(run, "carrier", trim.carrier_deck("carrier", pool.header(), code), PRIORITY):
         print("# carrier: the simulation failed (carrier.log)")
         return 1
     return post(run)

@@ -280,14 +280,10 @@ def main():
     clocks = int(sys.argv[1])
     runs = segments(clocks)
     run = Path(os.environ["SIGNOFF_DIR"])
-    searched = trim.search(run, len(runs) * PRIORITY)
-    searched.report()
-    if searched.failed:
-        return 1
-    if not searched.found:
-        print("code_error_pct_fs = 100.0")
-        return 0
-    failed = simulate(run, runs, searched.code)
+    code, status = trim.searched_code(run, len(runs) * PRIORITY, ["code_error_pct_fs = 100.0"])
+    if code is None:
+        return status
+    failed = simulate(run, runs, code)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(runs)} runs of {clocks} clocks")
     if failed:

@@ -18,15 +18,10 @@ def main():
 
     # a deck with trim pins first searches the code, as the production test does
     if "$TRIM" in body:
-        searched = trim.search(run, priority)
-        searched.report()
-        if searched.failed:
-            return 1
-        if not searched.found:
-            for line in module.FAILING:
-                print(line)
-            return 0
-        body = body.replace("$TRIM", trim.pins(searched.code))
+        code, status = trim.searched_code(run, priority, module.FAILING)
+        if code is None:
+            return status
+        body = body.replace("$TRIM", trim.pins(code))
 
     body = body.replace("$ROOT", str(pool.ROOT)).replace("$NAME", name)
     ok = pool.simulate(run, name, f"{title}\n{pool.header()}{body}", priority)

@@ -178,14 +178,11 @@ def main():
     # the counted and settling periods may be given, for the accuracy runs
     periods, settle = (int(value) for value in sys.argv[1:3]) if len(sys.argv) > 2 else (PERIODS, SETTLE_PERIODS)
     run = Path(os.environ["SIGNOFF_DIR"])
-    searched = trim.search(run, len(INPUTS) * PRIORITY)
-    searched.report()
-    if searched.failed:
-        sys.exit(1)
-    if not searched.found:
-        print(f"inl_pct = {figures([None])['inl_pct']}")
-        return
-    failures = simulate(run, searched.code, periods, settle)
+    failing = [f"inl_pct = {figures([None])['inl_pct']}"]
+    code, status = trim.searched_code(run, len(INPUTS) * PRIORITY, failing)
+    if code is None:
+        sys.exit(status)
+    failures = simulate(run, code, periods, settle)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s for {len(INPUTS)} inputs of "
           f"{settle} settling and {periods} counted periods")

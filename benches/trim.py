@@ -7,7 +7,6 @@ from pathlib import Path
 from benches import carrier, pool
 from model import measure
 
-NOMINAL = 6
 CODES = range(16)
 TARGET_HZ = 38e6
 SEARCH_TEMP = 25
@@ -29,14 +28,12 @@ def pins(code):
 def search_header(run):
     """The corner's header with its temperature and supplies set to the production test's."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    replaced = 0
     for pattern, line in ((r"^\.temp\s.*$", f".temp {SEARCH_TEMP}"),
                           (r"^\.param\s+vdd\s*=.*$", f".param vdd={SEARCH_VDD}"),
                           (r"^\.param\s+vddd\s*=.*$", f".param vddd={SEARCH_VDD}")):
         text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
         if count != 1:
             raise measure.MeasureError(f"the corner header has {count} lines like '{line.split()[0]}'")
-        replaced += count
     path = run / "search_header.spice"
     path.write_text(text)
     return (f".include {path}\n"
@@ -142,3 +139,20 @@ def search(run, priority):
         return result
     result.code = code
     return result
+
+
+def searched_code(run, priority, failing):
+    """The code that a bench measures at, after the search; or None and the bench's exit status.
+
+    A failed simulation exits non-zero; a trim that can't be found prints the bench's failing
+    figures (R6) and exits zero, so that a fault is caught by a figure.
+    """
+    searched = search(run, priority)
+    searched.report()
+    if searched.failed:
+        return None, 1
+    if not searched.found:
+        for line in failing:
+            print(line)
+        return None, 0
+    return searched.code, 0

@@ -93,3 +93,16 @@ def test_carrier_frequency_needs_whole_periods():
     short = {name: values[waves["time"] < 100e-9] for name, values in waves.items()}
     with pytest.raises(measure.MeasureError):
         carrier.frequency(short)
+
+
+@pytest.mark.parametrize("searched, expected, printed", [
+    (trim.Search(code=7, fc_trim_hz=38e6), (7, 0), ""),
+    (trim.Search(reason="the trim does not act"), (None, 0), "fc_mhz = 0.0"),
+    (trim.Search(failed=True, reason="a search run failed"), (None, 1), ""),
+])
+def test_searched_code(monkeypatch, capsys, searched, expected, printed):
+    monkeypatch.setattr(trim, "search", lambda run, priority: searched)
+    assert trim.searched_code(None, 40, ["fc_mhz = 0.0"]) == expected
+    output = capsys.readouterr().out
+    assert f"code = {searched.code}" in output
+    assert (printed in output) if printed else ("fc_mhz" not in output)

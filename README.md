@@ -267,7 +267,10 @@ it, it costs 7911 CPU-seconds against 4946 at 1e-4 in run P (2075 s and 16,001 C
 all). In run Q the hysteresis, noise and dacsw benches waited in the pool behind every longer run
 past their 30 minutes and gave no value, so run Q ended SIGNOFF FAIL; they now take 90 minutes, as
 every other bench does (`doc/failures.rst`), and cost under 40 CPU-seconds together (run P). The
-commits after 4edb6fc make that change and change documents only.
+commits after 4edb6fc make that change, change documents, and fold the benches' four copies of the
+trim search's exit handling into one helper (`trim.searched_code`); after it the carrier, startup,
+duty and convert benches read run Q's figures at tt (`signoff sim`, hand runs). No whole CI run
+was made after 4edb6fc.
 
 ## Files
 
