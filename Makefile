@@ -12,7 +12,7 @@ BENCH ?= carrier
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: netlist sim agreement vco-dload vco-start accuracy signoff test pytest pending plots cost clean
+.PHONY: netlist sim agreement vco-dload vco-start crossed accuracy signoff test pytest pending plots cost clean
 
 netlist: $(NETLISTS)
 
@@ -40,6 +40,11 @@ SEED ?= 2026
 vco-start: netlist
 	signoff sim $(CONFIG) vco -D vco_start=$(SEED) --corner $(CORNER) \
 	  --out build/signoff/vco-start-$(CORNER)-$(SEED)
+
+# outside CI: each block's shortest bench at the crossed corners of benches/crossed.toml;
+# writes doc/crossed.rst
+crossed: netlist
+	python3 -m benches.crossed
 
 signoff: netlist
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

@@ -31,7 +31,7 @@ xvco vctl vctlb ring_en ibias
 .options method=gear reltol=1e-3
 .save v(vctl) v(pwm) v(vdd) v(xadsm.d) v(xadsm.db)
 .control
-tran 0.1n 180n
+tran 0.1n $STOP
 write $NAME.raw v(vctl) v(pwm) v(vdd) v(xadsm.d) v(xadsm.db)
 rusage trantime
 .endc

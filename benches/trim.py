@@ -15,6 +15,11 @@ SEARCH_CODES = (2, 12)
 # The two search periods differ by 24 to 29 % of their mean over the process corners (C_int from
 # 0.78 to 1.38 C_nom, and the loop delay does not scale); below half of that the trim does not act.
 LEAST_SPAN = 0.12
+# The corner run carries the skew's edges after 40 ns of settling; a search run needs only three
+# rising edges after it, and its slowest carrier (27.3 MHz in run Q, ss process at code 12) has
+# them by 150 ns.
+CORNER_STOP = "180n"
+SEARCH_STOP = "150n"
 
 
 def pins(code):
@@ -41,10 +46,11 @@ def search_header(run):
             f".include {pool.STANDARD_CELLS}\n")
 
 
-def carrier_deck(name, header, code):
+def carrier_deck(name, header, code, stop=CORNER_STOP):
     """The carrier deck (modulator at zero input, ring held) at a trim code."""
     title, _, body = (pool.ROOT / "benches/carrier.sp").read_text().partition("\n")
-    body = body.replace("$ROOT", str(pool.ROOT)).replace("$TRIM", pins(code)).replace("$NAME", name)
+    body = (body.replace("$ROOT", str(pool.ROOT)).replace("$TRIM", pins(code)).replace("$NAME", name)
+            .replace("$STOP", stop))
     return f"{title}\n{header}{body}"
 
 
@@ -108,7 +114,8 @@ def search(run, priority):
     names = [f"trim_search{code}" for code in SEARCH_CODES]
     with ThreadPoolExecutor(max_workers=len(SEARCH_CODES)) as threads:
         passed = list(threads.map(
-            lambda item: pool.simulate(run, item[0], carrier_deck(item[0], header, item[1]), priority),
+            lambda item: pool.simulate(run, item[0], carrier_deck(item[0], header, item[1], SEARCH_STOP),
+                                       priority),
             zip(names, SEARCH_CODES)))
     if not all(passed):
         result.failed = True
@@ -128,7 +135,7 @@ def search(run, priority):
         result.code, result.fc_trim_hz = code, 1 / result.periods[code]
         return result
     name = f"trim_code{code}"
-    if not pool.simulate(run, name, carrier_deck(name, header, code), priority):
+    if not pool.simulate(run, name, carrier_deck(name, header, code, SEARCH_STOP), priority):
         result.failed = True
         result.reason = "the run at the chosen code failed"
         return result

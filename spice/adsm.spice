@@ -9,14 +9,25 @@ xdacsw d db dach dacl vsum vdump vdd vss dacsw
 xpwm pwm decision vdd vss sg13g2_buf_1
 xlevel tm_level_b tm_level vdd vss sg13g2_inv_1
 
+* Every stage of the four paths is two kit cells side by side, outputs joined: each cell has its
+* own mismatch draw (the kit draws length and threshold once a device, whatever its fingers), so
+* the pair halves the spread of a path's delay. With one cell a stage, the steering instant moved
+* by 10 ps (one sigma) against vctl over mismatch samples, and one sample's duty INL read 0.0175 %.
+
 * test path
 * vctl and vctlb each come through their own mux and two inverters, so that neither leads.
-xtest_mux test_high_select decision tm_level tm_force vdd vss sg13g2_mux2_1
-xtest_invert test_high_inverted test_high_select vdd vss sg13g2_inv_2
-xtest_drive vctl test_high_inverted vdd vss sg13g2_inv_8
-xtest_mux_b test_low_select decisionb tm_level_b tm_force vdd vss sg13g2_mux2_1
-xtest_invert_b test_low_inverted test_low_select vdd vss sg13g2_inv_2
-xtest_drive_b vctlb test_low_inverted vdd vss sg13g2_inv_8
+xtest_mux0 test_high_select decision tm_level tm_force vdd vss sg13g2_mux2_1
+xtest_mux1 test_high_select decision tm_level tm_force vdd vss sg13g2_mux2_1
+xtest_invert0 test_high_inverted test_high_select vdd vss sg13g2_inv_2
+xtest_invert1 test_high_inverted test_high_select vdd vss sg13g2_inv_2
+xtest_drive0 vctl test_high_inverted vdd vss sg13g2_inv_8
+xtest_drive1 vctl test_high_inverted vdd vss sg13g2_inv_8
+xtest_mux_b0 test_low_select decisionb tm_level_b tm_force vdd vss sg13g2_mux2_1
+xtest_mux_b1 test_low_select decisionb tm_level_b tm_force vdd vss sg13g2_mux2_1
+xtest_invert_b0 test_low_inverted test_low_select vdd vss sg13g2_inv_2
+xtest_invert_b1 test_low_inverted test_low_select vdd vss sg13g2_inv_2
+xtest_drive_b0 vctlb test_low_inverted vdd vss sg13g2_inv_8
+xtest_drive_b1 vctlb test_low_inverted vdd vss sg13g2_inv_8
 
 * dummy path
 * db copies the test path's cells. d is taken from decision too, through one more inverting stage,
@@ -26,15 +37,22 @@ xtest_drive_b vctlb test_low_inverted vdd vss sg13g2_inv_8
 * rise and fall difference, 18 to 57 ps over the corners, as a skew.
 xtie low vdd vss sg13g2_tielo
 xtie_b low_b vdd vss sg13g2_tielo
-xdummy_mux dummy_high_select decision low low vdd vss sg13g2_mux2_1
-xdummy_invert dummy_high_inverted dummy_high_select vdd vss sg13g2_inv_2
-xdummy_drive db dummy_high_inverted vdd vss sg13g2_inv_8
-xdummy_mux_b dummy_low_select decision low_b low_b vdd vss sg13g2_mux2_1
-xdummy_split_b dummy_low_split dummy_low_select low_b vdd vss sg13g2_nor2_2
-xdummy_invert_b dummy_low_inverted dummy_low_split vdd vss sg13g2_inv_2
-xdummy_drive_b d dummy_low_inverted vdd vss sg13g2_inv_8
+xdummy_mux0 dummy_high_select decision low low vdd vss sg13g2_mux2_1
+xdummy_mux1 dummy_high_select decision low low vdd vss sg13g2_mux2_1
+xdummy_invert0 dummy_high_inverted dummy_high_select vdd vss sg13g2_inv_2
+xdummy_invert1 dummy_high_inverted dummy_high_select vdd vss sg13g2_inv_2
+xdummy_drive0 db dummy_high_inverted vdd vss sg13g2_inv_8
+xdummy_drive1 db dummy_high_inverted vdd vss sg13g2_inv_8
+xdummy_mux_b0 dummy_low_select decision low_b low_b vdd vss sg13g2_mux2_1
+xdummy_mux_b1 dummy_low_select decision low_b low_b vdd vss sg13g2_mux2_1
+xdummy_split_b0 dummy_low_split dummy_low_select low_b vdd vss sg13g2_nor2_2
+xdummy_split_b1 dummy_low_split dummy_low_select low_b vdd vss sg13g2_nor2_2
+xdummy_invert_b0 dummy_low_inverted dummy_low_split vdd vss sg13g2_inv_2
+xdummy_invert_b1 dummy_low_inverted dummy_low_split vdd vss sg13g2_inv_2
+xdummy_drive_b0 d dummy_low_inverted vdd vss sg13g2_inv_8
+xdummy_drive_b1 d dummy_low_inverted vdd vss sg13g2_inv_8
 
-* steering loads, set by the carrier bench's skew
-xload_d d vss cap_cmim w=13u l=13u m=1
-xload_db db vss cap_cmim w=4.5u l=4.5u m=1
+* steering loads, set by the duty bow at the four corners (u = -0.5, 0, +0.5)
+xload_d d vss cap_cmim w=19.3u l=19.3u m=1
+xload_db db vss cap_cmim w=9.2u l=9.2u m=1
 .ends adsm_driver
