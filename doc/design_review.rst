@@ -57,9 +57,10 @@ runs that ``doc/failures.rst`` names.
      - high
      - ``en`` in every stage, stage 0's driven by ``ring_en``.
      - ``vco`` bench starts from three wavefronts with ``ring_en`` low and prints ``wavefronts``
-       (1 at every corner). Fault ``ring_en_stuck_high`` must fail ``vco_high``: it prints 234.7,
-       170.1 and 187.5 MHz at tt, ss_cold and ss_hot, but its run at ff_cold stops at 21 ns with a
-       NaN in a Newton iterate (``doc/failures.rst``), so the fault stands in ``signoff/pending``.
+       (1 at every corner). Fault ``ring_en_stuck_high`` fails ``vco_high`` at every corner:
+       235.7, 170.5, 188.0 and 151.2 MHz at tt, ss_cold, ss_hot and ff_cold (run Q), at reltol
+       1e-4, where its run at ff_cold no longer stops on a NaN (``nan_stops`` in
+       ``signoff/pending``).
    * - R6
      - A search-then-measure bench could print the search's figure, and a dead modulator crashed the
        post.

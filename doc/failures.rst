@@ -408,3 +408,19 @@ Short benches timed out in the queue
    value and the sign-off ended SIGNOFF ERROR. In run P the queue had cleared in time. Fix: the
    three benches take 90 minutes, as every other bench does; a bench's minutes cover its wait for
    a core.
+
+Driver timing over mismatch
+   In run Q, mismatch sample 3 read a duty INL of 0.0175 % against 0.015, though its skew row read
+   3.4 ps. Its duty was bowed as by a timing error of 25 ps a period, against 5.6 ps at tt. Runs
+   that kept the kit's mismatch in one block at a time, with every other device's draw set to a
+   spread of 1e-9 so that no draw moved, put 0.0135 % of the 0.0148 % that the transistors'
+   mismatch added to the sample's bow in the standard cells of the driver paths, about equally in the vctl, db and d paths (hand runs, u = -0.5, 0 and
+   +0.5). The kit draws a device's length (2 nm) and threshold once, whatever its fingers, so a
+   larger kit cell does not average its mismatch. Fix: every stage of the four paths is two kit
+   cells side by side, and the steering loads were set again (19.3 and 9.2 µm). Over the eight
+   fixed seeds the bow (the duty at u = 0 less the mean of u = ±0.5) fell from 0.0101 to 0.0074 %
+   (one sigma), worst 0.0108 against 0.0230 %; at the corners it reads at most 0.0099 % (ss_hot)
+   against 0.0164 %. Four cells a stage read 0.0037 %
+   but cost 1.75 times the CPU of a duty run, and four inverters with two muxes a stage 0.0074 %
+   at 1.15 times; neither was taken. The skew row does not see this error: over the eight samples
+   it read 1.0 to 10.7 ps in run Q, with no relation to the bow.
