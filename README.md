@@ -134,7 +134,7 @@ loads as the kit's `cparasitic`. The MOS subcircuits compute their junction area
 | `intnet` | R_in, R_dacH and R_dacL of four 1.62 kΩ rppd units each, interleaved with a dummy at each end; C_int of 26 cap_cmim units of 0.40 pF (C0 = 11 units, trim groups of 1, 2, 4 and 8), each group switched at `vsum` by 18 µm of nMOS a unit, an unused group's plate held at `vint` | |
 | `comp` | pMOS inputs whose sources are held by flipped followers, so that the rppd between them carries the input difference; the followers' currents copied into `la` and `lb`, which are loaded by nMOS sinks biased from their common mode (sensed through rhigh) and by a cross-coupled pair on its own 30 µA tail, so that the latch flips when the difference reaches that tail current (V_h = I·R); two equal output chains to `out` and `outb` | 0.155 mW |
 | `dacsw` | four nMOS switches of 18/0.13 µm: `d` puts R_dacH on `vsum` and R_dacL on `vdump`, `db` the reverse | |
-| `adsm_driver` (in `spice/adsm.spice`) | the test mux, an inverter and an 8× inverter to each of `vctl` and `vctlb`; the dummy path of the same cells to `db`, and to `d` with a `nor2_2` as one more inverting stage, with 13 and 4.5 µm of cap_cmim on `d` and `db` | |
+| `adsm_driver` (in `spice/adsm.spice`) | the test mux, an inverter and an 8× inverter to each of `vctl` and `vctlb`; the dummy path of the same cells to `db`, and to `d` with a `nor2_2` as one more inverting stage, with 19.3 and 9.2 µm of cap_cmim on `d` and `db`; every stage two kit cells side by side, each with its own mismatch draw | |
 
 ## Set-up and use
 
@@ -150,6 +150,7 @@ make sim BENCH=carrier CORNER=tt    # one bench at one corner, without mismatch 
 make agreement CORNER=tt SETTINGS=gear-1e-4   # the agreement runs, outside CI
 make vco-dload    # the vco bench with rank A's D inputs at every corner, outside CI
 make vco-start CORNER=ff_cold SEED=2026       # the vco bench from a seeded random start
+make crossed      # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed.rst
 make accuracy     # every bench at tt at its own settings and with reltol ten times tighter
 make cost         # the cost table below, from the last sign-off run
 make plots        # the plots in doc/, from the last sign-off run
@@ -196,7 +197,7 @@ pad node and a kit buffer, as the chip is clocked.
 | hysteresis | comp, the modulator's drivers | a 0.5 mV/ns triangle at `inn` for the static thresholds, then ramps of 6.5 mV/ns each way | vh_mv, delay_ns, threshold_mv, power_mw |
 | dacsw | intnet, dacsw | operating point in both steering states | ron_pct, r_dac_kohm |
 | vco | vco, clocked rank A, the modulator's drivers | two runs: three wavefronts held by `ring_en` low for 40 ns, the clock from 31.2 ns; forced high, 20 ns settling and 20 ns counted; forced low from 35 ns, 50 ns settling and 40 ns counted | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
-| carrier | adsm, vco held | the trim search, then u = 0 at the corner from a solved operating point, 180 ns, periods after 40 ns | code, fc_trim_mhz, fc_mhz, skew_ps |
+| carrier | adsm, vco held | the trim search (its runs 150 ns), then u = 0 at the corner from a solved operating point, 180 ns, periods after 40 ns | code, fc_trim_mhz, fc_mhz, skew_ps |
 | duty | adsm, vco held | the trim search, then nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 3 settling and 4 counted whole periods are seen | inl_pct, gain, offset_mv |
 | startup | adsm, vco, rank A's D inputs | the trim search, then supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 400 ns | settle_us |
 | convert | seivco | the trim search, then five runs from a solved operating point: forced low and forced high (4 settling and 4 counted clocks), u = −0.5, 0, +0.5 (6 settling and 20 counted clocks) | code_error_pct_fs, power_mw, code_low, code_high |
@@ -207,7 +208,15 @@ edge less that behind its falling edge. A delay that repeats every carrier perio
 about 0.146·δ·fc over the nine inputs, so a row of the project's own holds it within 6 ps. The
 charge that the switches steer into `vsum` turns 20 to 28 ps later on the rising edge than the
 crossing says (hand runs with meters inside `dacsw`), so the steering loads were set by the duty
-bow itself (`doc/failures.rst`).
+bow itself (`doc/failures.rst`). Over mismatch the skew row does not follow the bow either: in run
+Q it read 1.0 to 10.7 ps over the eight samples with no relation to their INL. The duty bench's
+mismatch row is the guard there.
+
+The kit draws a MOS device's mismatch (threshold, mobility, and 2 nm of length and 4 nm of width)
+once a device, whatever its fingers, and copies made with `m` share one draw. Devices that must
+match are separate instances in every leaf cell (the OTA's pair and mirrors, the comparator's
+halves, the resistor and capacitor units), and no cell uses `m` above 1. The driver paths pair two
+kit cells a stage for the same reason.
 
 The vco bench takes each frequency from the transition rate of all 31 phases: the interpolated
 mid-supply crossings of every phase, both directions, over a window of a multiple of four
@@ -278,8 +287,8 @@ was made after 4edb6fc.
 |---|---|
 | `design/` | leaf cells as xschem schematics: `ota`, `intnet`, `comp`, `dacsw`, `vco_stage`, `vco_bias` |
 | `spice/` | hand-written levels above the leaves: `integrator`, `adsm`, `vco`, `sampler`, `seivco`, and `rank_a_load`, rank A's D inputs |
-| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `agreement`; the trim search `trim.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice` |
+| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `agreement`; the trim search `trim.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice`; the crossed corners `crossed.toml` and their runner `crossed.py` |
 | `model/measure.py` | raw-file reader, edges and duty, INL, codes, SFDR and SNDR |
 | `signoff/` | the locked limits, the configuration `seivco.toml` and the pending list |
 | `tests/` | pytest tests of the measurement code and the posts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures, the recorded attempts, the accuracy table, and the generators of the plots and the cost table |
+| `doc/` | the design review table, the design failures, the recorded attempts, the accuracy table, the crossed corners (`crossed.rst`, written by `make crossed`), and the generators of the plots and the cost table |
