@@ -115,6 +115,11 @@ Cheaper settings that failed or are no candidate:
   reference, the design review read f_high 77.489 MHz at 1e-3 against 78.329 at 1e-4 on the former
   vco bench, and a convert figure 0.14 % of full scale apart.
 - The carrier and start-up benches pass at 1e-3 and take it.
+- The trim search's runs stop at 150 ns, the carrier's corner run at 180 ns. At tt the search read
+  42.973 and 32.379 MHz at codes 2 and 12 and 38.024 MHz at the chosen code 6, against 42.954,
+  32.371 and 38.015 MHz at 180 ns (within 0.05 %; hand runs of the carrier bench on the
+  paired-cell drivers). It chose codes 6, 1, 1 and 14 at the four corners both ways (the hand runs
+  before, run R after), and 5 or 6 over the eight samples, as in run Q.
 
 Held ring against running ring
 ------------------------------

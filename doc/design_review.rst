@@ -26,18 +26,22 @@ runs that ``doc/failures.rst`` names.
      - Two driver paths of kit cells from the comparator, one to the VCO and a dummy to the DAC
        switch. The dummy's ``d`` is taken from ``decision`` through one more inverting stage, so
        that both steering edges carry the mux's unequal rise and fall as ``vctl`` does, and its
-       loads were set by the duty bow (``doc/failures.rst``). Duty is taken at ``vctl``.
-     - ``duty`` bench at every corner: 0.0066, 0.0075, 0.0122 and 0.0107 % at tt, ss_cold, ss_hot
-       and ff_cold, and 0.0030 to 0.0175 % over the eight samples, sample 3 over the limit
-       (``signoff/pending``; run Q). The skew row of the carrier bench: 2.0 to 4.1 ps (run Q). The
-       unbalanced-path fault and the model's bow term are not built yet.
+       loads were set by the duty bow (``doc/failures.rst``). Every stage is two kit cells side by
+       side, each with its own mismatch draw (``doc/failures.rst``, driver timing over mismatch).
+       Duty is taken at ``vctl``.
+     - ``duty`` bench at every corner: 0.0038, 0.0039, 0.0072 and 0.0065 % at tt, ss_cold, ss_hot
+       and ff_cold, and 0.0056 to 0.0094 % over the eight samples (run R). The skew row of the
+       carrier bench: 0.2 to 2.4 ps (run R). Fault ``driver_unbalanced`` (the db path's dummy mux
+       one kit size up) fails the skew row at tt, ss_cold and ss_hot (6.7, 11.0 and 9.1 ps; 3.9 ps
+       at ff_cold; run R). The model's bow term is not built yet.
    * - R2
      - The trim could not reach its span, and the carrier overran 32 to 45 MHz.
      - high
      - A 4-bit trim (E3), searched at 25 °C and 1.2 V by every bench that depends on the carrier.
-     - ``carrier`` at every corner after the search (``benches/trim.py``): 38.15, 43.76, 36.22 and
-       37.59 MHz at codes 6, 1, 1 and 14, and 37.58 to 38.38 MHz over the eight samples (run Q).
-       The pinned-trim fault is not built yet.
+     - ``carrier`` at every corner after the search (``benches/trim.py``): 38.02, 43.50, 36.04 and
+       37.51 MHz at codes 6, 1, 1 and 14, and 37.47 to 38.24 MHz over the eight samples at codes 5
+       and 6 (run R). Fault ``trim_pinned`` (the search's code not applied, the part measured at
+       the nominal code 6) fails ``carrier`` at ss_hot and ff_cold, 31.30 and 46.37 MHz (run R).
    * - R3
      - The SNDR budget did not add up, and two parts were out of reach.
      - high
@@ -49,7 +53,7 @@ runs that ``doc/failures.rst`` names.
      - medium
      - Since E2, loop unity ≥ 160 MHz at ss_hot on the schematic.
      - ``loop`` bench at every corner, at trim codes 0 and 15: unity 110.5 MHz at ss_hot, PM 55.5°
-       at ss_cold (run Q), so the 160 MHz budget is missed (``loop_delay`` in ``signoff/pending``).
+       at ss_cold (run R), so the 160 MHz budget is missed (row ``ota_unity_budget``, pending).
        The fault ``cc_halved`` (Miller capacitor halved) fails ``loop_pm`` at every corner (39.1 to
        50.1°).
    * - R5
@@ -58,7 +62,7 @@ runs that ``doc/failures.rst`` names.
      - ``en`` in every stage, stage 0's driven by ``ring_en``.
      - ``vco`` bench starts from three wavefronts with ``ring_en`` low and prints ``wavefronts``
        (1 at every corner). Fault ``ring_en_stuck_high`` fails ``vco_high`` at every corner:
-       235.7, 170.5, 188.0 and 151.2 MHz at tt, ss_cold, ss_hot and ff_cold (run Q), at reltol
+       235.7, 170.5, 188.0 and 154.6 MHz at tt, ss_cold, ss_hot and ff_cold (run R), at reltol
        1e-4, where its run at ff_cold no longer stops on a NaN (``nan_stops`` in
        ``signoff/pending``).
    * - R6
@@ -68,8 +72,9 @@ runs that ``doc/failures.rst`` names.
      - Distinct names and raw files, sentinels, and a failing figure when too few periods are seen.
      - ``carrier``, ``duty``, ``startup`` and ``convert`` print a failing figure on too few periods,
        and on a trim search whose two periods differ by less than 12 %. Fault
-       ``comp_tail_removed`` fails ``carrier`` at every corner by such a figure (run Q). The
-       ibias-open fault is not built yet.
+       ``comp_tail_removed`` fails ``carrier`` at every corner by such a figure, and fault
+       ``ibias_open`` (the modulator's bias pin open in the corner run after a good search) by a
+       printed 0 MHz at every corner (run R).
    * - R7
      - The switch to 0.55 V is nearly off at ss_cold.
      - high
@@ -127,7 +132,7 @@ runs that ``doc/failures.rst`` names.
      - Hysteresis set by I·R: flipped followers hold each input's source, so the degeneration
        resistor carries the input difference exactly.
      - Row ``comp_hysteresis`` (30 to 40 mV): 37.5, 30.2, 34.3 and 38.6 mV at tt, ss_cold, ss_hot
-       and ff_cold (run Q). The hysteresis falls from each process's trim condition to its hot
+       and ff_cold (run R). The hysteresis falls from each process's trim condition to its hot
        corner, which offsets part of the loop delay's growth; ``carrier`` holds 32 to 45 MHz at
        every corner.
    * - S5
@@ -152,7 +157,7 @@ runs that ``doc/failures.rst`` names.
      - high
      - Hysteresis set by I·R, a 4-bit trim, the trim search in every bench that depends on the
        carrier.
-     - ``carrier`` at every corner: 38.15, 43.76, 36.22 and 37.59 MHz (run Q); three earlier
+     - ``carrier`` at every corner: 38.02, 43.50, 36.04 and 37.51 MHz (run R); three earlier
        attempts in ``doc/attempts/carrier.rst``.
    * - D3
      - Loop delay about 2 ns against 0.7 ns.
@@ -177,8 +182,8 @@ runs that ``doc/failures.rst`` names.
      - high
      - Current steering at the 0.3 V side.
      - ``dacsw``: R_dacH and R_dacL each switched between ``vsum`` and ``vdump`` by nMOS switches,
-       1.63 % of R at ss_cold; ``duty`` at ss_cold 0.0075 % and ``function`` 0.50 % of full scale
-       there (run Q).
+       1.63 % of R at ss_cold; ``duty`` at ss_cold 0.0039 % and ``function`` 0.40 % of full scale
+       there (run R).
    * - D7
      - The integration settings move the ring frequency by ±1.2 %.
      - medium
@@ -225,20 +230,20 @@ runs that ``doc/failures.rst`` names.
      - medium
      - τ budgeted by part at ss_hot; loop unity ≥ 160 MHz there.
      - ``hysteresis`` (1.32 to 1.86 ns) and ``loop`` (110.5 MHz at ss_hot) miss their parts of the
-       budget (``loop_delay``, ``comp_delay``, pending); ``carrier`` holds 32 to 45 MHz at every
-       corner (run Q).
+       budget (rows ``comp_delay`` and ``ota_unity_budget``, pending); ``carrier`` holds 32 to 45
+       MHz at every corner (run R).
    * - E3
      - The 4-bit trim had no code to spare at the ff end.
      - medium
      - C0 = 0.66 C_nom, units of 0.06, nominal code 6.
      - ``intnet``: C0 of 11 units, trim units of 1, 2, 4 and 8, the unit 0.40 pF. Searched codes 6,
-       1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold, and 5 or 6 over the eight samples (run Q).
+       1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold, and 5 or 6 over the eight samples (run R).
    * - E4
      - The resistors alone took the whole noise budget.
      - medium
      - R ≤ 7 kΩ with C_nom about 6 pF; OTA noise ≤ 0.4 of the resistors' power.
      - ``noise`` bench: 25.65 µV at ss_hot against 26; the OTA's power is 0.39 to 0.47 of the
-       resistors' against 0.4 (``ota_noise`` in ``signoff/pending``).
+       resistors' against 0.4 (row ``ota_noise``, pending).
    * - E5
      - The accuracy rule had no bound near a limit.
      - medium
@@ -283,14 +288,17 @@ runs that ``doc/failures.rst`` names.
      - high
      - Every line repriced from measured rates; CI within 45 minutes and 20,000 CPU-seconds for what
        is built now.
-     - CI's printed wall time and CPU-seconds (run N: 1885 s, 14,492 CPU-seconds).
+     - CI's printed wall time and CPU-seconds. Run R took 4284 s and 32,921 CPU-seconds, over the
+       45 minutes and 20,000 CPU-seconds and inside 90 minutes; run Q's carrier deck took 1.27
+       times its run-Q CPU on the machine that day (README, Simulation cost).
    * - F7
      - A two-run trim search fails on the pinned-trim fault by a crash.
      - medium
      - A third run at the chosen code gives the figure.
      - ``benches/trim.py``: the third run at the chosen code gives ``fc_trim_mhz``; two periods
-       closer than 12 % give code −1 and a failing figure (``tests/test_trim.py``). The
-       pinned-trim fault is not built yet.
+       closer than 12 % give code −1 and a failing figure (``tests/test_trim.py``); fault
+       ``comp_tail_removed`` takes that path at every corner. Fault ``trim_pinned`` measures at the
+       nominal code after a good search, and fails ``carrier`` by its range (R2).
    * - F8
      - The raw reader took two more kinds of garbled file.
      - medium

@@ -30,74 +30,102 @@ low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run Q is `.ci/run` (so `signoff run signoff/seivco.toml`) on
-a clean clone of commit 4edb6fc, with CI=true and no HOME. It ended SIGNOFF FAIL only because the
-hysteresis, noise and dacsw benches timed out in the queue (below, Simulation cost); their figures
-here are run P's. Run P, `make signoff` on the tree of 6a550b6, ended SIGNOFF OPEN and read every
-other figure as run Q, but with the duty bench at reltol 1e-4, where its
-INL read 0.0046, 0.0034, 0.0106 and 0.0122 % and 0.0036 to 0.0124 % over the samples. The duty
-bench has run at reltol 1e-5 since then, because at 1e-4 its INL at tt moved by more than the
-accuracy rule allows (`doc/accuracy.rst`).
+extracted yet and the model is not built. Run R is `.ci/run` (so `signoff run signoff/seivco.toml`) on
+a clean clone of commit 8670312, with CI=true and no HOME; it ended SIGNOFF OPEN, every failing item
+standing in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | loop_unity | ≥ 100 MHz | 153.35 | 204.85 | 110.52 | 191.98 | met |
 | loop_pm | ≥ 55° | 66.20 | 55.48 | 74.29 | 59.28 | met |
-| vco_high | ≤ 90 MHz | 78.55 | 56.62 | 62.62 | 83.40 | met |
+| vco_high | ≤ 90 MHz | 78.56 | 56.63 | 62.63 | 83.41 | met |
 | vco_low | ≥ 5 % of high, ss_cold | | 13.61 | | | met |
-| carrier | 32 to 45 MHz | 38.15 | 43.76 | 36.22 | 37.59 | met |
-| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.58 to 38.38 | | | | met |
-| duty_inl | ≤ 0.015 % of period | 0.0066 | 0.0075 | 0.0122 | 0.0107 | met |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0030 to 0.0175 | | | | pending (sample 3) |
+| carrier | 32 to 45 MHz | 38.02 | 43.50 | 36.04 | 37.51 | met |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.47 to 38.24 | | | | met |
+| duty_inl | ≤ 0.015 % of period | 0.0038 | 0.0039 | 0.0072 | 0.0065 | met |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0056 to 0.0094 | | | | met |
 | startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | met |
-| power | ≤ 3.5 mW at tt | 1.50 | | | | met |
-| function_typical | ≤ 2 % of full scale at tt | 0.21 | | | | met |
-| function | ≤ 2 % of full scale | 0.21 | 0.50 | 0.34 | 0.82 | met |
+| power | ≤ 3.5 mW at tt | 1.54 | | | | met |
+| function_typical | ≤ 2 % of full scale at tt | 0.33 | | | | met |
+| function | ≤ 2 % of full scale | 0.33 | 0.40 | 0.33 | 0.74 | met |
 | model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
 
-Rows of the project's own, from the budgets that the specification's rows rest on (skew from run Q, the others from run P):
+Rows of the project's own, from the budgets that the specification's rows rest on (run R):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
-| skew: DAC steering behind `vctl`, rising less falling | ≤ 6 ps | 4.10 | 3.82 | 4.14 | 2.01 | met |
+| skew: DAC steering behind `vctl`, rising less falling | ≤ 6 ps | 0.46 | 2.40 | 0.23 | 0.61 | met |
 | dac_switch: steering switch on-resistance | ≤ 2 % of R | 0.94 | 1.63 | 1.55 | 0.71 | met |
-| comp_hysteresis | 30 to 40 mV | 37.50 | 30.24 | 34.31 | 38.62 | met |
-| comp_delay | ≤ 0.8 ns | 1.51 | 1.56 | 1.86 | 1.32 | pending |
+| comp_hysteresis | 30 to 40 mV | 37.51 | 30.25 | 34.32 | 38.63 | met |
+| comp_delay | ≤ 0.8 ns | 1.52 | 1.57 | 1.87 | 1.32 | pending |
 | integrator_noise: referred to `vin`, 1 kHz to 1.5 MHz | ≤ 26 µV | 21.97 | 20.82 | 25.65 | 19.05 | met |
+| ota_noise: the OTA's noise power against the resistors' | ≤ 0.4 | 0.43 | 0.39 | 0.47 | 0.40 | pending |
+| ota_unity_budget: loop unity, at ss_hot | ≥ 160 MHz | | | 110.52 | | pending |
 
 Each bench that depends on the carrier searched the trim code first, at 25 °C and 1.2 V with the
-corner's process: codes 6, 1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold (38.15, 38.33, 38.33 and
-38.33 MHz there), and 5 or 6 over the eight mismatch samples. About half of the carrier period is
-loop delay, which the trim does not scale: the comparator takes 1.3 to 1.9 ns against the 0.8 ns of
-its budget and the OTA's loop unity is 110.5 MHz at ss_hot against 160, so the carrier moves from
-38.3 MHz at the trim condition to 43.8 MHz at ss_cold and 36.2 MHz at ss_hot. The comparator's
-hysteresis falls from the trim condition to the hot corner, which holds ss_hot inside the range. The
-loop phase margin at ss_cold, trim code 15, is 0.48° above its limit. The OTA's noise power is 0.47
-of the resistors' at ss_hot against the budget's 0.4 (resistors alone 21.12 µV).
+corner's process: codes 6, 1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold (38.02, 38.15, 38.15 and
+38.19 MHz there). About half of the carrier period is loop delay, which the trim does not scale:
+the comparator takes 1.3 to 1.9 ns against the 0.8 ns of its budget and the OTA's loop unity is
+110.5 MHz at ss_hot against 160, so the carrier moves from 38.2 MHz at the trim condition to
+43.5 MHz at ss_cold and 36.0 MHz at ss_hot. The comparator's hysteresis falls from the trim
+condition to the hot corner, which holds ss_hot inside the range. The loop phase margin at
+ss_cold, trim code 15, is 0.48° above its limit. The OTA's noise power is 0.47 of the resistors'
+at ss_hot against the budget's 0.4.
 
-Planted faults (run Q):
+Mismatch (run R: eight fixed-seed samples at tt, each with its own trim search in the carrier and
+the duty bench):
+
+| Figure | Over the eight samples |
+|---|---|
+| untrimmed input offset, referred to `vin` (the duty bench's `offset_mv`) | mean −1.04 mV, one sigma 0.67 mV, −1.92 to +0.02 mV |
+| searched trim code | 5 (samples 3 and 4) or 6, the same in both benches |
+| carrier | 37.47 MHz (sample 3) to 38.24 MHz |
+| duty INL | 0.0056 to 0.0094 % of period, worst sample 4 |
+| skew (a row at the corners only) | 0.94 to 4.63 ps |
+
+No trim acts on the offset; the sign-off's corner runs read −0.31 to −1.08 mV. Every stage of the
+modulator's driver paths is two kit cells side by side, each with its own mismatch draw: with one
+cell a stage, sample 3 read 0.0175 % of INL in run Q (`doc/failures.rst`, Driver timing over
+mismatch).
+
+Planted faults (run R):
 
 | Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|
 | `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 44.63 | 42.32 | 50.08 | 39.07 | caught |
-| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.49 | 188.02 | 151.22 | caught |
+| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.46 | 188.03 | 154.65 | caught |
 | `comp_tail_removed`: the latch's tail opened | carrier | 0 | 0 | 0 | 0 | caught |
+| `trim_pinned`: the searched code never loaded, the part measured at the nominal code 6 | carrier | 38.02 | 37.49 | 31.30 | 46.37 | caught |
+| `ibias_open`: the modulator's bias pin open in the corner run after a good search | carrier | 0 | 0 | 0 | 0 | caught |
+| `driver_unbalanced`: the db path's dummy mux one kit size up (mux2_2) | skew ≤ 6 ps | 6.72 | 11.03 | 9.08 | 3.91 | caught |
 
-With the latch's tail opened the comparator has no hysteresis; the carrier runs near 75 MHz at
-codes 2 and 12 alike (76.76 and 71.54 MHz at tt), the search finds no trim that acts, and the bench
-prints a failing 0 MHz.
+With the latch's tail opened the comparator has no hysteresis and the search finds no trim that
+acts; with the bias pin open the modulator does not oscillate. Both benches then print a failing
+0 MHz, not the search's carrier. With the db path's final inverters at half size (inv_4 in place of
+inv_8), the skew read 4.95 ps at most (hand runs of the carrier bench), inside its row: the
+row sees a mux of the wrong size, not every size slip in the path.
 
-Other figures at tt (run Q): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
-0.32 mV; duty gain 0.504 per unit of u and input offset −0.94 mV; comparator power 0.155 mW and
-threshold −0.17 mV; R_dac 6.44 kΩ; full scale 2.394 to 24.421 codes a clock from the forced runs'
-transition rates, and mean codes 7.927, 13.453 and 18.957 at u = −0.5, 0 and +0.5.
+Crossed corners: `make crossed` runs each block's shortest bench once, outside CI, at six
+crossings that the specification's ranges allow beyond the locked corners (slow and cold at
+1.32 V, fast and hot at 1.08 V, slow transistors with fast passives and the reverse, and the two
+mixed n/p processes cold at 1.08 V), and writes `doc/crossed.rst`. Every block works at every
+crossing, and the carrier reads 37.7 to 41.9 MHz, f_high at most 87.6 MHz (fast and hot at 1.08
+V). The OTA's loop misses 100 MHz (91.7 MHz, slow transistors with fast passives) and 55° (46.2°,
+fast transistors with slow passives), the hysteresis leaves 30 to 40 mV where the passives'
+corner crosses the transistors', and the skew reads 6.12 ps with slow nMOS and fast pMOS; these
+stand in `signoff/pending`.
+
+Other figures at tt (run R): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
+0.32 mV; duty gain 0.504 per unit of u and input offset −1.07 mV; comparator power 0.155 mW and
+threshold −0.17 mV; R_dac 6.44 kΩ; full scale 2.394 to 24.422 codes a clock from the forced runs'
+transition rates, and mean codes 7.926, 13.481 and 18.981 at u = −0.5, 0 and +0.5.
 
 ![duty and INL at tt](doc/duty_tt.png)
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run Q.
+The plots are drawn by `doc/plots.py` (`make plots`) from run R.
 
 ## Ports
 
@@ -249,37 +277,39 @@ whatever its phase (`doc/accuracy.rst`).
 The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
 iteration, so the cost of a run follows the transistors it carries and the time steps its edges
 force. Rank A's 31 clocked flip-flops are most of the converter's devices. The table is written by
-`doc/cost.py` (`make cost`) from run Q, from the CPU-seconds that `benches/pool.py` records for
+`doc/cost.py` (`make cost`) from run R, from the CPU-seconds that `benches/pool.py` records for
 every ngspice process; each job's runs include its trim search.
 
 | Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
 |---|---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.8 to 1.0 | 4 | AC | |
-| vco | vco and clocked rank A | 4 | 8 | 326 to 386 | 1425 | 210 to 210 | 1.55 to 1.84 |
-| carrier | adsm and vco, ring held | 12 | 48 | 77 to 86 | 993 | 720 to 720 | 0.11 to 0.12 |
-| duty | adsm and vco, ring held | 12 | 144 | 621 to 693 | 7911 | 2413 to 2802 | 0.23 to 0.26 |
-| startup | adsm, vco and rank A's D inputs | 4 | 16 | 119 to 130 | 494 | 940 to 940 | 0.13 to 0.14 |
-| convert | seivco (adsm, vco, clocked rank A) | 4 | 32 | 1462 to 1739 | 6476 | 1041 to 1041 | 1.40 to 1.67 |
-| hysteresis | comp and the modulator's drivers | 4 | 0 | no timed ngspice run: the bench gave no value | | | |
-| noise | ota, intnet, dacsw (noise) | 4 | 0 | no timed ngspice run: the bench gave no value | | | |
-| dacsw | intnet, dacsw (operating point) | 4 | 0 | no timed ngspice run: the bench gave no value | | | |
-| loop | fault cc_halved | 4 | 4 | 0.7 to 1.1 | 4 | AC | |
-| carrier | fault comp_tail_removed | 4 | 8 | 55 to 58 | 227 | 360 to 360 | 0.15 to 0.16 |
-| vco | fault ring_en_stuck_high | 4 | 8 | 426 to 606 | 2075 | 210 to 210 | 2.03 to 2.89 |
+| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.9 to 1.7 | 6 | AC | |
+| vco | vco and clocked rank A | 4 | 8 | 486 to 592 | 2163 | 210 to 210 | 2.32 to 2.82 |
+| carrier | adsm and vco, ring held | 12 | 48 | 109 to 140 | 1484 | 630 to 630 | 0.17 to 0.22 |
+| duty | adsm and vco, ring held | 12 | 144 | 964 to 1287 | 12982 | 2333 to 2712 | 0.36 to 0.49 |
+| startup | adsm, vco and rank A's D inputs | 4 | 16 | 176 to 197 | 753 | 850 to 850 | 0.21 to 0.23 |
+| convert | seivco (adsm, vco, clocked rank A) | 4 | 32 | 1897 to 2460 | 8743 | 951 to 951 | 1.99 to 2.59 |
+| hysteresis | comp and the modulator's drivers | 4 | 4 | 62 to 66 | 258 | 500 to 500 | 0.12 to 0.13 |
+| noise | ota, intnet, dacsw (noise) | 4 | 4 | 0.5 to 0.9 | 3 | noise | |
+| dacsw | intnet, dacsw (operating point) | 4 | 4 | 0.3 to 0.4 | 2 | operating point | |
+| loop | fault cc_halved | 4 | 4 | 1.2 to 1.7 | 6 | AC | |
+| carrier | fault comp_tail_removed | 4 | 8 | 74 to 90 | 326 | 300 to 300 | 0.25 to 0.30 |
+| carrier | fault driver_unbalanced | 4 | 16 | 121 to 131 | 504 | 630 to 630 | 0.19 to 0.21 |
+| carrier | fault ibias_open | 4 | 16 | 104 to 133 | 466 | 630 to 630 | 0.16 to 0.21 |
+| vco | fault ring_en_stuck_high | 4 | 8 | 617 to 913 | 2988 | 210 to 210 | 2.94 to 4.35 |
+| carrier | fault trim_pinned | 4 | 16 | 116 to 136 | 503 | 630 to 630 | 0.18 to 0.22 |
 
-Run Q took 2656 s of wall time (44.3 minutes, as `.ci/run` printed) on an otherwise idle machine.
-The sign-off took 2652 s and 20,485 CPU-seconds (20,279 user and 206 system): the ngspice runs of
-the specification's rows 17,303 CPU-seconds, the planted faults 2305. That is 2.4 % over the
-20,000 CPU-seconds that the plan allows for what is built now, and its wall time is 0.7 minutes
-under the 45 allowed. The duty bench is the cause: at reltol 1e-5, which the accuracy rule asks of
-it, it costs 7911 CPU-seconds against 4946 at 1e-4 in run P (2075 s and 16,001 CPU-seconds in
-all). In run Q the hysteresis, noise and dacsw benches waited in the pool behind every longer run
-past their 30 minutes and gave no value, so run Q ended SIGNOFF FAIL; they now take 90 minutes, as
-every other bench does (`doc/failures.rst`), and cost under 40 CPU-seconds together (run P). The
-commits after 4edb6fc make that change, change documents, and fold the benches' four copies of the
-trim search's exit handling into one helper (`trim.searched_code`); after it the carrier, startup,
-duty and convert benches read run Q's figures at tt (`signoff sim`, hand runs). No whole CI run
-was made after 4edb6fc.
+Run R took 4284 s of wall time (71.4 minutes, as `.ci/run` printed) on an otherwise idle machine.
+The sign-off took 4279 s and 32,921 CPU-seconds (32,540 user and 380 system): the ngspice runs of
+the specification's rows 26,392 CPU-seconds, the planted faults 4792. That is 65 % over the 20,000
+CPU-seconds and 26 minutes over the 45 minutes that the plan allows for what is built now, and
+inside CI's 90 minutes. Every bench's CPU a job rose against run Q (2656 s and 20,485
+CPU-seconds): 1.35 times for convert and 1.52 for vco, whose circuits changed only by the driver
+paths' cells, 1.64 for duty. Run Q's own carrier deck at tt, rerun alone on this machine after
+run R, took 27.4 CPU-seconds against the 21.6 it took inside run Q, so most of the rise is the
+machine's rate on the day, not the circuit. One duty input with the paired driver cells took 62
+CPU-seconds against 61 with one cell a stage (hand runs, two at a time), and the three new faults
+took 1,473 CPU-seconds. The trim search's runs now stop at
+150 ns in place of 180 (`doc/accuracy.rst`).
 
 ## Files
 
