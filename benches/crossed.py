@@ -24,7 +24,8 @@ BENCHES = {
     "vco": ("vco_stage, vco_bias", ["vco_high", "vco_low"]),
     "carrier": ("adsm", ["carrier", "skew"]),
 }
-ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+) (.*?) \((.*)\) at (\w+)$")
+# a row without a unit prints its value straight before the bar
+ROW = re.compile(r"^row (\w+), (met|missed) on the schematic: (\S+) (?:(.*?) )?\((.*)\) at (\w+)$")
 
 
 def crossings():
@@ -47,7 +48,7 @@ def rows_of(corner):
         found = ROW.match(line.strip())
         if found and found.group(6) == corner:
             name, state, value, unit, bar, _ = found.groups()
-            rows[name] = (state, value, unit, bar)
+            rows[name] = (state, value, unit or "", bar)
     return rows
 
 
@@ -67,21 +68,22 @@ def write(results, names, tree):
              "benches/crossed.toml, which the specification's ranges of 1.08 to 1.32 V and -20 to 85 C",
              "allow beyond the four locked corners. The locked corners are not changed by these runs.",
              "A figure reads as signoff sim printed it; a miss is listed in signoff/pending.", ""]
-    header = ["Row", "Bench"] + names
+    header = ["Row", "Bench (block)"] + names
     table = [header]
     misses = []
-    for bench, (_, rows) in BENCHES.items():
+    for bench, (block, rows) in BENCHES.items():
         for row in rows:
-            cells = [row, bench]
+            cells = [row, f"{bench} ({block})"]
             for corner in names:
                 entry = results[corner].get(row)
                 if entry is None:
                     cells.append("not judged here")
                     continue
                 state, value, unit, bar = entry
-                cells.append(f"{float(value):.4g} {unit}" + (" **missed**" if state == "missed" else ""))
+                figure = f"{float(value):.4g} {unit}".rstrip()
+                cells.append(figure + (" **missed**" if state == "missed" else ""))
                 if state == "missed":
-                    misses.append(f"- {row} at {corner}: {float(value):.4g} {unit} ({bar})")
+                    misses.append(f"- {row} at {corner}: {figure} ({bar})")
             table.append(cells)
     widths = [max(len(row[k]) for row in table) for k in range(len(header))]
     rule = "  ".join("=" * width for width in widths)

@@ -10,9 +10,9 @@ xpwm pwm decision vdd vss sg13g2_buf_1
 xlevel tm_level_b tm_level vdd vss sg13g2_inv_1
 
 * Every stage of the four paths is two kit cells side by side, outputs joined: each cell has its
-* own mismatch draw (the kit draws length and threshold once a device, whatever its fingers), so
-* the pair halves the spread of a path's delay. With one cell a stage, the steering instant moved
-* by 10 ps (one sigma) against vctl over mismatch samples, and one sample's duty INL read 0.0175 %.
+* own mismatch draw (the kit draws length and threshold once a device, whatever its fingers). Over
+* eight samples the pair cut the duty bow's spread from 0.0101 to 0.0074 % (one sigma); with one
+* cell a stage, one sample's duty INL read 0.0175 % (doc/failures.rst, driver timing over mismatch).
 
 * test path
 * vctl and vctlb each come through their own mux and two inverters, so that neither leads.

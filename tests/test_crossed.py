@@ -13,6 +13,13 @@ def test_rows_read_from_a_crossing_log(tmp_path, monkeypatch):
                     "loop_pm": ("missed", "49.3708", "deg", "at least 55")}
 
 
+def test_a_row_without_a_unit(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    (tmp_path / "ss_hot_bcs.log").write_text(
+        "row ota_noise, missed on the schematic: 0.474644 (at most 0.4) at ss_hot_bcs\n")
+    assert crossed.rows_of("ss_hot_bcs") == {"ota_noise": ("missed", "0.474644", "", "at most 0.4")}
+
+
 def test_a_log_without_rows_reads_as_no_rows(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed, "OUT", tmp_path)
     (tmp_path / "ff_hot_lv.log").write_text("signoff sim: error: a bench failed\n")
