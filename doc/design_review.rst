@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading only, and fixed. A second reading of
 the plan added cases S1 to S5. A second round, D1 to D10, was held on the first transistor circuit
 by rerunning its benches, and its fixes were reviewed by reading, E1 to E5. A third round, F1 to F8,
-priced the sign-off against what is still to come by rerunning benches at tt. The table keeps each
+priced the sign-off against what is still to come by rerunning benches at tt. A fourth round, G1 to
+G13, held the redesigned schematic against the specification's whole range. The table keeps each
 finding with its failing case, its severity, the fix, and the bench, run or test that covers it. "Not built yet" means the part that carries the fix
 does not exist, and the item stands in ``signoff/pending``. Figures are from the schematic, in the
 runs that ``doc/failures.rst`` names.
@@ -306,3 +307,68 @@ runs that ``doc/failures.rst`` names.
        analysis; each post names its analysis.
      - ``tests/test_measure.py`` (a trace named twice, an AC file read as a transient) and
        ``tests/test_posts.py`` (an AC file handed to the carrier, vco, startup and convert posts).
+   * - G1
+     - The ring's switching bends the transfer: curvature −0.231 % of the span at ff_cold in the agreement runs (HD2 about −47 dBc).
+     - high
+     - Switching bench and row ``switching_hd2`` (≤ −73 dBc at every corner). The stage is not redesigned yet: three variants were tried at tt (``doc/attempts/switching_hd2.rst``).
+     - ``switching`` bench: −50.3 dBc at tt on the committed stage (hand run on 065b012); row pending.
+   * - G2
+     - The four locked corners did not bound the carrier: 29.93 MHz at ff_hot, hysteresis 47.5 mV there.
+     - high
+     - Fifth locked corner ff_hot, run by every bench. The hysteresis current from a voltage across an rppd is not built yet.
+     - Every bench at ff_hot. ``signoff sim`` on 065b012: carrier 29.93 MHz and hysteresis 47.52 mV, both pending.
+   * - G3
+     - loop_pm 49.4° and loop_unity 98.6 MHz at the crossed supply ends.
+     - high
+     - Not built yet (a bias whose gm follows 1/RC).
+     - ``make crossed``; ``crossed_loop`` pending.
+   * - G4
+     - The extracted core would multiply the sign-off's cost (380 fingers for 34 devices).
+     - high
+     - Not built yet (the layout).
+     - Not built yet.
+   * - G5
+     - Five corners, the layout, the logic and the model do not fit 90 minutes.
+     - high
+     - The VCO stand-in in carrier and duty is not built yet.
+     - CI's printed wall time and CPU-seconds.
+   * - G6
+     - The raw reader took data beyond its header's point count.
+     - medium
+     - Not changed in this round.
+     - Not built yet.
+   * - G7
+     - ``benches/carrier.py`` and ``benches/trim.py`` import each other.
+     - low
+     - Not changed in this round.
+     - Not built yet.
+   * - G8
+     - Mean ring frequencies under switching are not accurate at the agreement runs' settings.
+     - high
+     - Not built yet (the agreement rows come with the model).
+     - Not built yet.
+   * - G9
+     - A source-driven bench measures the ring against the source.
+     - high
+     - The switching bench takes e against ``vctl``'s own duty in the same run.
+     - ``benches/switching.py``.
+   * - G10
+     - A curvature from three mean frequencies cannot reach its budget's accuracy.
+     - high
+     - Phase lines fitted inside each high and low stretch; the phase read in the middle of each high stretch. The spread from period to period is printed; at tt it is ±0.054 % of the span, larger than the budget, and the accuracy check against a tighter or longer run is not done yet.
+     - ``benches/switching.py``; accuracy not recorded yet.
+   * - G11
+     - The budget at completion is over CI's limit.
+     - high
+     - Not built yet (stand-in, NaN stops, agreement settings).
+     - CI's printed figures.
+   * - G12
+     - The model's per-period error needs its own switching runs.
+     - medium
+     - Not built yet (the model).
+     - Not built yet.
+   * - G13
+     - The SFDR stack did not add up with the ring's share.
+     - low
+     - The ring's share set at ≤ −73 dBc.
+     - Row ``switching_hd2``.

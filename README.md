@@ -73,6 +73,32 @@ condition to the hot corner, which holds ss_hot inside the range. The loop phase
 ss_cold, trim code 15, is 0.48° above its limit. The OTA's noise power is 0.47 of the resistors'
 at ss_hot against the budget's 0.4.
 
+### Fifth corner and the ring's switching
+
+The lock now has a fifth corner, ff_hot (ff, 1.32 V, 85 °C, best-case passives), run by every bench;
+run R above predates it. Hand runs of `signoff sim` at ff_hot on commit 065b012 read a carrier of
+29.93 MHz at code 14 and a hysteresis of 47.52 mV, both pending, and met loop_pm (71.3°), skew
+(0.80 ps), dac_switch (0.82 %), integrator_noise (23.5 µV), function (0.86 % of full scale) and power
+(1.87 mW).
+
+The `switching` bench drives the ring through its real driver path (test mux and inverters to
+`vctl` and `vctlb`, the dummy path on `dacsw`) with rank A's D inputs, from `decision` and `decisionb`
+each buffered by a kit cell from its own source. The runs use the duty and period that the modulator
+gives at u = −0.5, 0 and +0.5 for a 45 MHz carrier at u = 0, plus forced high and forced low. The bench
+measures e(u) = (f(u) − f_low − (f_high − f_low)·duty(u)) / (f_high − f_low), with the duty of `vctl`
+read in the same run. The ring's phase is read in the middle of each high stretch from a line
+through its transitions, with an alternating term for the rising and falling stage delays. It
+prints `curvature_pct`, `hd2_db` (twice the curvature, in dBc) and `phase_error_ps`. Comment lines
+split e into the state frequencies and the edges. The row `switching_hd2` (≤ −73 dBc) is pending.
+
+| Stage | Corner | Curvature, % of span | HD2 | Run |
+|---|---|---|---|---|
+| committed (switched sources) | tt | −0.153 ± 0.054 | −50.3 dBc | `signoff sim` of the switching bench, commit 065b012 |
+
+The three stage variants tried at tt are in `doc/attempts/switching_hd2.rst`. None met the row, and
+the stage is unchanged. The spread from period to period is larger than the row's budget, so the
+bench cannot resolve a curvature of 0.01 % yet.
+
 Mismatch (run R: eight fixed-seed samples at tt, each with its own trim search in the carrier and
 the duty bench):
 
@@ -317,7 +343,7 @@ took 1,473 CPU-seconds. The trim search's runs now stop at
 |---|---|
 | `design/` | leaf cells as xschem schematics: `ota`, `intnet`, `comp`, `dacsw`, `vco_stage`, `vco_bias` |
 | `spice/` | hand-written levels above the leaves: `integrator`, `adsm`, `vco`, `sampler`, `seivco`, and `rank_a_load`, rank A's D inputs |
-| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `agreement`; the trim search `trim.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice`; the crossed corners `crossed.toml` and their runner `crossed.py` |
+| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `switching`, `agreement`; the trim search `trim.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice`; the crossed corners `crossed.toml` and their runner `crossed.py` |
 | `model/measure.py` | raw-file reader, edges and duty, INL, codes, SFDR and SNDR |
 | `signoff/` | the locked limits, the configuration `seivco.toml` and the pending list |
 | `tests/` | pytest tests of the measurement code and the posts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
