@@ -12,7 +12,7 @@ BENCH ?= carrier
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: netlist sim agreement vco-dload vco-start crossed accuracy signoff test pytest pending plots cost clean
+.PHONY: netlist sim agreement vco-dload vco-start held-check crossed accuracy signoff test pytest pending plots cost clean
 
 netlist: $(NETLISTS)
 
@@ -40,6 +40,18 @@ SEED ?= 2026
 vco-start: netlist
 	signoff sim $(CONFIG) vco -D vco_start=$(SEED) --corner $(CORNER) \
 	  --out build/signoff/vco-start-$(CORNER)-$(SEED)
+
+# outside CI: carrier and duty with the held ring itself against its switch devices alone, the
+# stand-in that the sign-off runs (benches/held.py); doc/accuracy.rst records both
+HELD_CORNERS ?= tt,ff_cold
+held-check: netlist
+	for bench in carrier duty; do \
+	  for held in ring switches; do \
+	    SEIVCO_HELD=$$held signoff sim $(CONFIG) $$bench --corner $(HELD_CORNERS) --samples 0 \
+	      --out build/held/$$bench-$$held > build/held-$$bench-$$held.log 2>&1 & \
+	  done; \
+	done; wait
+	grep -h "^[a-z_]* [a-z_]*:" build/held-*.log
 
 # outside CI: each block's shortest bench at the crossed corners of benches/crossed.toml;
 # writes doc/crossed.rst

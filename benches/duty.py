@@ -6,12 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import pool, trim
+from benches import held, pool, trim
 from model import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTINGS = ROOT / "benches/duty_settings.spice"
-STAGES = 31
 VCM = 0.3
 FULL_SCALE = 0.25
 INPUTS = [-0.5 + 0.125 * k for k in range(9)]
@@ -33,18 +32,15 @@ PRIORITY = 50
 def deck(index, u, periods, settle, settings, code):
     """One input from a solved operating point, run until settle + periods whole periods are seen.
 
-    The ring's phases (one wavefront), the integrator output and the OTA's summing node are held by
-    .ic while the operating point is solved: the VCO bias and the OTA start settled, the OTA's inputs
-    balanced, and the first edge comes within a half period.
+    The integrator output and the OTA's summing node (and the held ring's levels, where the ring
+    itself is the load) are held by .ic while the operating point is solved: the VCO bias and the
+    OTA start settled, the OTA's inputs balanced, and the first edge comes within a half period.
     """
     edges = settle + periods + 1
-    single_wavefront = " ".join(f"v(ph{k})={{vdd}}" if k % 2 else f"v(ph{k})=0" for k in range(STAGES))
-    phases = " ".join(f"ph{k}" for k in range(STAGES))
     return f"""duty at u = {u:+.3f}
 {pool.header()}
 .include {ROOT}/spice/integrator.spice
 .include {ROOT}/spice/adsm.spice
-.include {ROOT}/spice/vco.spice
 .include {ROOT}/benches/fixture.spice
 .include {settings}
 {trim.pins(code)}
@@ -54,14 +50,9 @@ Vin in_source 0 {VCM + FULL_SCALE * u:.6f}
 Rin in_source vin 50
 Rforce tm_force 0 200
 Rlevel tm_level 0 200
-Ren ring_en 0 200
 
 xadsm vin vcm vdump vrefh vrefl ibias trim3 trim2 trim1 trim0 tm_force tm_level vctl vctlb pwm vdd 0 adsm
-xvco vctl vctlb ring_en ibias
-+ {phases}
-+ vdd 0 vco
-
-.ic {single_wavefront}
+{held.block()}
 .ic v(xadsm.vint)={VINT_START} v(xadsm.vsum)={VCM}
 .options noinit
 

@@ -17,15 +17,24 @@ INPUTS = {"negative": -0.5, "zero": 0.0, "positive": 0.5}
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
 SETTLE = 60e-9
-PERIODS = 8
+PERIODS = 20
 FORCED = {"forced_high": (1, 20e-9, 24e-9), "forced_low": (0, 30e-9, 60e-9)}
 # transitions this close after a vctl edge carry the edge itself, not the state
 AFTER_EDGE = 0.4e-9
 BEFORE_EDGE = 0.1e-9
 LEAST_POINTS = 6
 FAILED_HD2_DB = 0.0
+# The error a period gains at its edges depends on where the wavefront stands when vctl switches,
+# and repeats when it has moved on by two stages. Each high stretch is lengthened or shortened by a
+# seeded draw within the time that the fast ring takes for two stages (from the lowest f_high that
+# the VCO row allows), so that the edges fall at every place, as the modulator's do; e is then the
+# constant of a fit in harmonics of that place, not a plain mean, which beats where the period is
+# near a whole number of stage pairs. The rising edges keep the period.
+DITHER_SEED = 22
+LOWEST_HIGH = 56e6
+HARMONICS = 2
 # expected CPU-seconds of one run, its place in the queue for a core
-PRIORITY = 300
+PRIORITY = 500
 PHASES = " ".join(f"ph{k}" for k in range(STAGES))
 SAVED = "v(vctl) v(vctlb) v(vdd) v(xvco.vbp) v(xvco.vbn) " + " ".join(f"v(ph{k})" for k in range(STAGES))
 
@@ -34,29 +43,43 @@ def period(u):
     return 1 / (CARRIER * (1 - u * u))
 
 
-def stimulus(u):
+def dither(count):
+    """Seeded change of each high stretch, centred, within the fast ring's time for two stages."""
+    pair = 2 / (TRANSITIONS * LOWEST_HIGH)
+    return pair * (np.random.default_rng(DITHER_SEED).random(count) - 0.5)
+
+
+LEVELS = ("0", "{vdd}")
+
+
+def stimulus(u, count):
     """decision and decisionb from two complementary sources, each through a kit buffer."""
     length = period(u)
     high = (1 + u) / 2 * length - EDGE
-    low = length - high - 2 * EDGE
+    points = [(0.0, 0)]
+    for index, change in enumerate(dither(count)):
+        start, stretch = FIRST_EDGE + index * length, high + change
+        points += [(start, 0), (start + EDGE, 1), (start + EDGE + stretch, 1), (start + 2 * EDGE + stretch, 0)]
+    wave = " ".join(f"{time:.6e} {LEVELS[level]}" for time, level in points)
+    inverse = " ".join(f"{time:.6e} {LEVELS[1 - level]}" for time, level in points)
     return f"""* decision and decisionb, each from a source through a kit buffer
-Vdecision decision_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {length:.6e})
+Vdecision decision_source 0 pwl({wave})
 Rdecision decision_source decision_in 200
 xdecision decision decision_in vdd 0 sg13g2_buf_1
-Vdecisionb decisionb_source 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {length:.6e})
+Vdecisionb decisionb_source 0 pwl({inverse})
 Rdecisionb decisionb_source decisionb_in 200
 xdecisionb decisionb decisionb_in vdd 0 sg13g2_buf_1
 """
 
 
-def deck(name, options):
+def deck(name, options, periods=PERIODS):
     if name in FORCED:
         level, settle, window = FORCED[name]
         pins, source, stop = test_pins(True, level), "", settle + window
     else:
         u = INPUTS[name]
-        pins, source = test_pins(False, False), stimulus(u)
-        stop = FIRST_EDGE + SETTLE + (PERIODS + 2) * period(u)
+        stop = FIRST_EDGE + SETTLE + (periods + 2) * period(u)
+        pins, source = test_pins(False, False), stimulus(u, int(stop / period(u)) + 2)
     wavefront = " ".join(f"v(ph{k})={{vdd}}" if k % 2 else f"v(ph{k})=0" for k in range(STAGES))
     return f"""switching run {name}
 {pool.header()}
@@ -141,7 +164,25 @@ def segments(ring, rising, falling, start):
     return found
 
 
-def switching_error(waves, high, low):
+def placed_mean(errors, falling, rising):
+    """The constant of a fit of the per-period errors in harmonics of the wavefront's place (in
+    stage pairs) at the period's falling and rising vctl edge, and its standard error."""
+    columns = [np.ones(len(errors))]
+    for harmonic in range(1, HARMONICS + 1):
+        for places in (falling, rising):
+            angle = 2 * np.pi * harmonic * np.asarray(places)
+            columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns)
+    freedom = len(errors) - basis.shape[1]
+    fitted, residual, rank, _ = np.linalg.lstsq(basis, errors, rcond=None)
+    if freedom < 3 or rank < basis.shape[1]:
+        raise measure.MeasureError(f"{len(errors)} periods at too few places of the wavefront for "
+                                   f"{HARMONICS} harmonics at each edge")
+    variance = float(residual[0]) / freedom
+    return fitted[0], np.sqrt(variance * np.linalg.inv(basis.T @ basis)[0, 0])
+
+
+def switching_error(waves, high, low, periods=PERIODS):
     """e over whole periods, its spread from period to period, and its parts.
 
     e = (f - f_low - (f_high - f_low) duty) / (f_high - f_low), with the duty of vctl itself.
@@ -153,9 +194,9 @@ def switching_error(waves, high, low):
     rising = measure.crossings(time, vctl, threshold, +1)
     falling = measure.crossings(time, vctl, threshold, -1)
     found = segments(ring, rising, falling, FIRST_EDGE + SETTLE)
-    if len(found) < PERIODS + 1:
-        raise measure.MeasureError(f"{max(len(found) - 1, 0)} whole carrier periods, {PERIODS} needed")
-    found = np.array(found[: PERIODS + 1])
+    if len(found) < periods + 1:
+        raise measure.MeasureError(f"{max(len(found) - 1, 0)} whole carrier periods, {periods} needed")
+    found = np.array(found[: periods + 1])
     middle, at_middle, high_rate, high_time, low_rate = found.T
     span = high - low
 
@@ -170,11 +211,15 @@ def switching_error(waves, high, low):
     rate = (at_middle[-1] - at_middle[0]) / length
     state_high = np.mean(high_rate)
     state_low = np.nanmean(low_rate) if np.any(np.isfinite(low_rate)) else float("nan")
+    at_falling = (STAGES * (at_middle + high_rate * high_time / 2)) % 1
+    at_rising = (STAGES * (at_middle - high_rate * high_time / 2)) % 1
+    error, spread = placed_mean(errors, at_falling[:-1], at_rising[1:])
     return {
-        "error": (rate - low - span * duty) / span,
-        "spread": np.std(errors, ddof=1) / np.sqrt(len(errors)),
+        "error": error,
+        "spread": spread,
+        "mean": (rate - low - span * duty) / span,
         "duty": duty,
-        "period": length / PERIODS,
+        "period": length / periods,
         "rate": rate,
         "state_high": state_high,
         "state_low": state_low,
@@ -182,7 +227,7 @@ def switching_error(waves, high, low):
     }
 
 
-def post(folder):
+def post(folder, periods=PERIODS):
     forced = {}
     for name, (_, settle, _) in FORCED.items():
         waves = measure.read_raw(folder / f"{name}.raw", "transient")
@@ -197,7 +242,7 @@ def post(folder):
     errors = {}
     for name, u in INPUTS.items():
         try:
-            part = switching_error(measure.read_raw(folder / f"{name}.raw", "transient"), high, low)
+            part = switching_error(measure.read_raw(folder / f"{name}.raw", "transient"), high, low, periods)
         except measure.MeasureError as error:
             print(f"# {name}: {error}")
             continue
@@ -207,7 +252,7 @@ def post(folder):
                  + (part["state_low"] - low) * (1 - part["duty"])) / span
         print(f"# u {u:+.2f}: duty {part['duty']:.5f}, period {1e9 * part['period']:.3f} ns, "
               f"f {1e-6 * part['rate']:.4f} MHz, e {100 * part['error']:+.4f} % "
-              f"(+-{100 * part['spread']:.4f}), high state {1e-6 * part['state_high']:.3f} MHz, "
+              f"(+-{100 * part['spread']:.4f}; plain mean {100 * part['mean']:+.4f}), high state {1e-6 * part['state_high']:.3f} MHz, "
               f"low state {1e-6 * part['state_low']:.3f} MHz, states {100 * state:+.4f} %, "
               f"edges {100 * (part['error'] - state):+.4f} %, {part['kicked']} kicked edges")
         print(f"e_{agreement.SHORT[name]}_pct = {100 * part['error']:.5f}")
@@ -218,7 +263,7 @@ def post(folder):
     curvature = (errors["positive"]["error"] + errors["negative"]["error"]) / 2 - errors["zero"]["error"]
     spread = np.sqrt((errors["positive"]["spread"] ** 2 + errors["negative"]["spread"] ** 2) / 4
                      + errors["zero"]["spread"] ** 2)
-    print(f"# curvature {100 * curvature:+.5f} % of the span, +-{100 * spread:.5f} from period to period")
+    print(f"# curvature {100 * curvature:+.5f} % of the span, +-{100 * spread:.5f} (standard error of the fits)")
     print(f"curvature_pct = {100 * curvature:.5f}")
     print(f"hd2_db = {20 * np.log10(2 * abs(curvature)):.2f}")
     print(f"phase_error_ps = {1e12 * errors['zero']['error'] * errors['zero']['period']:.3f}")
@@ -227,13 +272,15 @@ def post(folder):
 
 def main():
     settings = sys.argv[1] if len(sys.argv) > 1 else "gear-1e-4"
+    # more counted periods may be given, for the accuracy runs
+    periods = int(sys.argv[2]) if len(sys.argv) > 2 else PERIODS
     options = agreement.integration_options(settings)
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"# {settings}: {options[1:]}")
     names = list(FORCED) + list(INPUTS)
     with ThreadPoolExecutor(max_workers=len(names)) as threads:
         passed = list(threads.map(
-            lambda name: pool.simulate(folder, name, deck(name, options), PRIORITY), names))
+            lambda name: pool.simulate(folder, name, deck(name, options, periods), PRIORITY), names))
     for name, ok in zip(names, passed):
         if not ok:
             for line in pool.stop_lines((folder / f"{name}.log").read_text(errors="replace")):
@@ -243,7 +290,7 @@ def main():
         print("# switching: a simulation failed")
         return 1
     try:
-        return post(folder)
+        return post(folder, periods)
     except measure.MeasureError as error:
         print(f"# switching: {error}")
         print(f"hd2_db = {FAILED_HD2_DB}")

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches import carrier, pool
+from benches import carrier, held, pool
 from model import measure
 
 CODES = range(16)
@@ -50,7 +50,7 @@ def carrier_deck(name, header, code, stop=CORNER_STOP):
     """The carrier deck (modulator at zero input, ring held) at a trim code."""
     title, _, body = (pool.ROOT / "benches/carrier.sp").read_text().partition("\n")
     body = (body.replace("$ROOT", str(pool.ROOT)).replace("$TRIM", pins(code)).replace("$NAME", name)
-            .replace("$STOP", stop))
+            .replace("$STOP", stop).replace("$HELD", held.block()))
     return f"{title}\n{header}{body}"
 
 
