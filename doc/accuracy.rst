@@ -162,6 +162,68 @@ them.
      - 0.000533
      - 194, 420 CPU
 
+Switch devices against the held ring
+------------------------------------
+
+With the ring held, ``vctl`` and ``vctlb`` see only the gates of the stages' devices that they
+drive, and a held stage leaves every node of its pMOS side at ``vdd`` and of its nMOS side at
+``vss``. Carrier, duty and every trim search therefore carry ``vco_bias`` and, 31 times, each
+``vco_stage`` device gated by ``vctl`` or ``vctlb`` with its source and drain on its bulk.
+``benches/held.py`` writes this stand-in into the run folder from the netlist that the run
+simulates, so it follows the stage. ``make held-check`` runs both benches at tt and ff_cold with
+the stand-in and with the held ring itself (``SEIVCO_HELD=ring``); commit c952169, schematic of
+1404773's cells. Seconds are CPU-seconds summed over each bench's runs at that corner, trim search
+included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (allowed difference)
+     - Corner
+     - Switch devices
+     - Held ring
+     - Difference
+     - Seconds (switch devices, held ring)
+   * - fc_mhz (1.3)
+     - tt
+     - 38.004
+     - 38.015
+     - 0.011
+     - 35, 72
+   * - fc_mhz (1.3)
+     - ff_cold
+     - 37.503
+     - 37.504
+     - 0.001
+     - 37, 80
+   * - skew_ps (0.6)
+     - tt
+     - 0.305
+     - 0.455
+     - 0.150
+     - (carrier's runs)
+   * - skew_ps (0.6)
+     - ff_cold
+     - 0.452
+     - 0.522
+     - 0.070
+     - (carrier's runs)
+   * - inl_pct (0.0015)
+     - tt
+     - 0.003142
+     - 0.003848
+     - 0.000706
+     - 291, 666
+   * - inl_pct (0.0015)
+     - ff_cold
+     - 0.006543
+     - 0.006465
+     - 0.000078
+     - 302, 766
+
+Both benches keep their codes (6 at tt, 14 at ff_cold) and meet the rule at both corners for
+less than half the CPU. The allowed carrier difference is 10 % of the row's 13 MHz range.
+
 Rank A's D inputs against clocked rank A
 ----------------------------------------
 
