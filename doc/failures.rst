@@ -424,3 +424,18 @@ Driver timing over mismatch
    but cost 1.75 times the CPU of a duty run, and four inverters with two muxes a stage 0.0074 %
    at 1.15 times; neither was taken. The skew row does not see this error: over the eight samples
    it read 1.0 to 10.7 ps in run Q, with no relation to the bow.
+
+Switching bench read a beat as a curvature
+   The first switching bench took e(u) as a plain mean over eight or sixteen whole carrier
+   periods at the modulator's fixed period. The error a period gains at its edges depends on where
+   the wavefront stands when ``vctl`` switches, and on the committed stage it swung by ±0.17 % of
+   the span from one period to the next. At u = +0.5 the period was close to a whole number of
+   stage pairs, so all sixteen periods met the wavefront at nearly one place (within a fifth of a
+   stage pair), and the mean stood wherever that place put it. Spreading the periods' start by a
+   seeded shift did not help, because a shifted period moves the wavefront's place at the edges
+   only by the slow ring's advance over the shift. Fix: each high stretch is lengthened or
+   shortened by a seeded draw within the fast ring's time for two stages, so that the wavefront's
+   place at the edges covers all of a stage pair, and e is the constant of a fit of the per-period
+   errors in two harmonics of the place at each of the period's two edges. On the committed stage
+   at tt the curvature then read −0.086 ± 0.014 % (trapezoidal, reltol 1e-4), −0.118 % (1e-5) and
+   −0.099 % (gear, 1e-4), against −0.114 to −0.153 % from plain means.
