@@ -164,11 +164,11 @@ def segments(ring, rising, falling, start):
     return found
 
 
-def placed_mean(errors, falling, rising):
+def placed_mean(errors, falling, rising, harmonics=HARMONICS):
     """The constant of a fit of the per-period errors in harmonics of the wavefront's place (in
     stage pairs) at the period's falling and rising vctl edge, and its standard error."""
     columns = [np.ones(len(errors))]
-    for harmonic in range(1, HARMONICS + 1):
+    for harmonic in range(1, harmonics + 1):
         for places in (falling, rising):
             angle = 2 * np.pi * harmonic * np.asarray(places)
             columns += [np.cos(angle), np.sin(angle)]
@@ -177,7 +177,7 @@ def placed_mean(errors, falling, rising):
     fitted, residual, rank, _ = np.linalg.lstsq(basis, errors, rcond=None)
     if freedom < 3 or rank < basis.shape[1]:
         raise measure.MeasureError(f"{len(errors)} periods at too few places of the wavefront for "
-                                   f"{HARMONICS} harmonics at each edge")
+                                   f"{harmonics} harmonics at each edge")
     variance = float(residual[0]) / freedom
     return fitted[0], np.sqrt(variance * np.linalg.inv(basis.T @ basis)[0, 0])
 
@@ -214,9 +214,16 @@ def switching_error(waves, high, low, periods=PERIODS):
     at_falling = (STAGES * (at_middle + high_rate * high_time / 2)) % 1
     at_rising = (STAGES * (at_middle - high_rate * high_time / 2)) % 1
     error, spread = placed_mean(errors, at_falling[:-1], at_rising[1:])
+    # The per-period error also jumps where an edge meets a stage inside its transition, which no
+    # few harmonics follow, so the fit's own standard error understates the spread. The two
+    # halves, each fitted in the first harmonic, give the larger of the two.
+    half = len(errors) // 2
+    halves = [placed_mean(errors[part], at_falling[:-1][part], at_rising[1:][part], 1)[0]
+              for part in (slice(0, half), slice(half, None))]
     return {
         "error": error,
-        "spread": spread,
+        "spread": max(spread, abs(halves[1] - halves[0]) / 2),
+        "halves": halves,
         "mean": (rate - low - span * duty) / span,
         "duty": duty,
         "period": length / periods,
@@ -252,7 +259,8 @@ def post(folder, periods=PERIODS):
                  + (part["state_low"] - low) * (1 - part["duty"])) / span
         print(f"# u {u:+.2f}: duty {part['duty']:.5f}, period {1e9 * part['period']:.3f} ns, "
               f"f {1e-6 * part['rate']:.4f} MHz, e {100 * part['error']:+.4f} % "
-              f"(+-{100 * part['spread']:.4f}; plain mean {100 * part['mean']:+.4f}), high state {1e-6 * part['state_high']:.3f} MHz, "
+              f"(+-{100 * part['spread']:.4f}; halves {100 * part['halves'][0]:+.4f}, {100 * part['halves'][1]:+.4f}; "
+              f"plain mean {100 * part['mean']:+.4f}), high state {1e-6 * part['state_high']:.3f} MHz, "
               f"low state {1e-6 * part['state_low']:.3f} MHz, states {100 * state:+.4f} %, "
               f"edges {100 * (part['error'] - state):+.4f} %, {part['kicked']} kicked edges")
         print(f"e_{agreement.SHORT[name]}_pct = {100 * part['error']:.5f}")
@@ -263,7 +271,7 @@ def post(folder, periods=PERIODS):
     curvature = (errors["positive"]["error"] + errors["negative"]["error"]) / 2 - errors["zero"]["error"]
     spread = np.sqrt((errors["positive"]["spread"] ** 2 + errors["negative"]["spread"] ** 2) / 4
                      + errors["zero"]["spread"] ** 2)
-    print(f"# curvature {100 * curvature:+.5f} % of the span, +-{100 * spread:.5f} (standard error of the fits)")
+    print(f"# curvature {100 * curvature:+.5f} % of the span, +-{100 * spread:.5f} (from the fits and their halves)")
     print(f"curvature_pct = {100 * curvature:.5f}")
     print(f"hd2_db = {20 * np.log10(2 * abs(curvature)):.2f}")
     print(f"phase_error_ps = {1e12 * errors['zero']['error'] * errors['zero']['period']:.3f}")
