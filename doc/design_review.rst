@@ -310,8 +310,8 @@ runs that ``doc/failures.rst`` names.
    * - G1
      - The ring's switching bends the transfer: curvature −0.231 % of the span at ff_cold in the agreement runs (HD2 about −47 dBc).
      - high
-     - Switching bench and row ``switching_hd2`` (≤ −73 dBc at every corner). The stage is not redesigned yet: three variants were tried at tt (``doc/attempts/switching_hd2.rst``).
-     - ``switching`` bench: −50.3 dBc at tt on the committed stage (hand run on 065b012); row pending.
+     - Switching bench and row ``switching_hd2`` (≤ −73 dBc at every corner). The stage is not redesigned: six variants were tried (``doc/attempts/switching_hd2.rst``), the best −64 to −67 dBc at tt, none met at every corner.
+     - ``switching`` bench (``signoff sim``, bench of c952169): −54.1 dBc at tt and −44.7 dBc at ff_hot on the committed stage; row pending. The fault ``vctlb_late`` (``tests/faults/vctlb_late.patch``) is not in the sign-off while the row misses without it.
    * - G2
      - The four locked corners did not bound the carrier: 29.93 MHz at ff_hot, hysteresis 47.5 mV there.
      - high
@@ -330,8 +330,8 @@ runs that ``doc/failures.rst`` names.
    * - G5
      - Five corners, the layout, the logic and the model do not fit 90 minutes.
      - high
-     - The VCO stand-in in carrier and duty is not built yet.
-     - CI's printed wall time and CPU-seconds.
+     - Carrier, duty and every trim search carry the held ring as its switch devices in their held states (``benches/held.py``), at less than half the CPU.
+     - ``make held-check`` against the held ring at tt and ff_cold (``doc/accuracy.rst``); ``tests/test_held.py``; CI's printed wall time and CPU-seconds.
    * - G6
      - The raw reader took data beyond its header's point count.
      - medium

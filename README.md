@@ -83,21 +83,44 @@ run R above predates it. Hand runs of `signoff sim` at ff_hot on commit 065b012 
 
 The `switching` bench drives the ring through its real driver path (test mux and inverters to
 `vctl` and `vctlb`, the dummy path on `dacsw`) with rank A's D inputs, from `decision` and `decisionb`
-each buffered by a kit cell from its own source. The runs use the duty and period that the modulator
-gives at u = −0.5, 0 and +0.5 for a 45 MHz carrier at u = 0, plus forced high and forced low. The bench
-measures e(u) = (f(u) − f_low − (f_high − f_low)·duty(u)) / (f_high − f_low), with the duty of `vctl`
-read in the same run. The ring's phase is read in the middle of each high stretch from a line
-through its transitions, with an alternating term for the rising and falling stage delays. It
-prints `curvature_pct`, `hd2_db` (twice the curvature, in dBc) and `phase_error_ps`. Comment lines
-split e into the state frequencies and the edges. The row `switching_hd2` (≤ −73 dBc) is pending.
+each buffered by a kit cell from its own source. The runs use the period and duty that the
+modulator gives at u = −0.5, 0 and +0.5 for a 45 MHz carrier at u = 0, plus forced high and forced
+low. Each high stretch is lengthened or shortened by a seeded draw within the fast ring's time for
+two stages, so that the `vctl` edges meet the wavefront at every place, as the modulator's do. The
+bench measures e(u) = (f(u) − f_low − (f_high − f_low)·duty(u)) / (f_high − f_low) over 20 periods,
+with the duty of `vctl` read in the same run. The ring's phase is read in the middle of each high
+stretch from a line through its transitions, with an alternating term for the rising and falling
+stage delays. e is the constant of a fit of the per-period errors in two harmonics of the
+wavefront's place at each of the period's edges, and its spread the larger of the fit's standard
+error and half the difference of its two halves. It prints `curvature_pct`, `hd2_db` (twice the
+curvature, in dBc) and `phase_error_ps`. Comment lines split e into the state frequencies and the
+edges. The row `switching_hd2` (≤ −73 dBc) is pending.
 
-| Stage | Corner | Curvature, % of span | HD2 | Run |
+| Corner | f_high, f_low (MHz) | Curvature, % of span | HD2 | Phase error a period |
 |---|---|---|---|---|
-| committed (switched sources) | tt | −0.153 ± 0.054 | −50.3 dBc | `signoff sim` of the switching bench, commit 065b012 |
+| tt | 77.22, 7.647 | −0.099 ± 0.067 | −54.1 dBc | +73.7 ps |
+| ss_cold | 55.93, 7.632 | +0.024 ± 0.013 | −66.5 dBc | +7.0 ps |
+| ss_hot | 61.79, 8.104 | −0.015 ± 0.006 | −70.2 dBc | +1.3 ps |
+| ff_cold | 81.81, 6.927 | −0.252 ± 0.026 | −46.0 dBc | +173.9 ps |
+| ff_hot | 78.42, 6.434 | −0.293 ± 0.013 | −44.7 dBc | +184.3 ps |
 
-The three stage variants tried at tt are in `doc/attempts/switching_hd2.rst`. None met the row, and
-the stage is unchanged. The spread from period to period is larger than the row's budget, so the
-bench cannot resolve a curvature of 0.01 % yet.
+The table is from `signoff sim` of the switching bench on commit c952169 (gear, reltol 1e-4) with
+the committed stage. The first bench, a plain mean over eight periods, had read −0.153 ± 0.054 % at
+tt. It read a beat as a curvature (`doc/failures.rst`). The agreement runs of the first redesign
+had read −0.224 % at ff_cold and −0.015 to −0.124 % at tt, depending on the settings.
+
+Six stage and driver variants are in `doc/attempts/switching_hd2.rst`, and none met the row at every
+corner, so the stage is unchanged. Short-gate sources with full-size dummy switches read −59.7 dBc
+at ff_cold and −58.3 dBc at ss_hot. At tt the error cancelled only because the drivers' and the
+stage's terms are of opposite sign. In the committed driver, `vctlb` crosses mid-rail 40 ps ahead of
+`vctl` at the rising edge and 75 ps ahead at the falling one (tt). One-way follower inverters from
+`vctl`'s path to `vctlb`'s cut that difference to 4.6 ps, with a skew of 4.2 ps. The stage's own
+term remains, +22 to +31 ps a period at tt.
+
+In carrier, duty and every trim search, the held ring is replaced by its switch devices in their
+held states. `benches/held.py` writes them from the netlist that the run simulates. Against the
+held ring at tt and ff_cold, the carrier moved by at most 0.011 MHz, the skew by 0.15 ps and the duty
+INL by 0.0007 % of period, at less than half the CPU (`doc/accuracy.rst`).
 
 Mismatch (run R: eight fixed-seed samples at tt, each with its own trim search in the carrier and
 the duty bench):
@@ -206,6 +229,7 @@ make vco-dload    # the vco bench with rank A's D inputs at every corner, outsid
 make vco-start CORNER=ff_cold SEED=2026       # the vco bench from a seeded random start
 make crossed      # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed.rst
 make accuracy     # every bench at tt at its own settings and with reltol ten times tighter
+make held-check   # carrier and duty at tt and ff_cold with the switch devices and with the held ring
 make cost         # the cost table below, from the last sign-off run
 make plots        # the plots in doc/, from the last sign-off run
 ```
@@ -222,8 +246,10 @@ ngspice processes run than there are cores and the longest runs start first.
 
 Each bench carries the circuit that its figure depends on. The vco and convert benches carry rank
 A clocked, because its flip-flops load the ring and the codes are theirs. The carrier and duty
-benches hold the ring by `ring_en` low, with the VCO on `vctl` as its load, since the DAC has its own
-driver path and the ring reaches the duty only through `pwm`'s load. The start-up bench and the
+benches, and every trim search, load `vctl` and `vctlb` with the held ring's switch devices (each
+`vco_stage` device gated by either, 31 times, its channel ends on its bulk, and `vco_bias`), since
+the DAC has its own driver path and the ring reaches the duty only through `pwm`'s load
+(`benches/held.py`; `SEIVCO_HELD=ring` runs the held ring itself). The start-up bench and the
 agreement runs load each phase with rank A's D input (`spice/rank_a_load.spice`: the first stage of
 `sg13g2_dfrbpq_1`, a 0.42/0.13 µm gate pair). Each stand-in is checked against the running circuit
 in `doc/accuracy.rst`.
@@ -240,7 +266,8 @@ before its run. The loop bench needs no search: it runs at code 0 and code 15 an
 Each bench takes the cheapest integration settings that pass the accuracy rule of
 `doc/accuracy.rst`: gear with reltol 1e-4 (`benches/settings.spice`) for loop, noise, vco and
 convert, 1e-4 for hysteresis and dacsw in their decks, 1e-5 for duty (`benches/duty_settings.spice`),
-1e-3 for carrier and startup, steps of at most 0.1 ns everywhere. Every
+1e-3 for carrier and startup, steps of at most 0.1 ns everywhere. The switching bench takes gear
+with reltol 1e-4 from its command (`switching_settings`). Every
 bench that clocks rank A takes its clock from `benches/clock.spice`: a 50 Ω source into a 100 fF
 pad node and a kit buffer, as the chip is clocked.
 
@@ -251,10 +278,11 @@ pad node and a kit buffer, as the chip is clocked.
 | hysteresis | comp, the modulator's drivers | a 0.5 mV/ns triangle at `inn` for the static thresholds, then ramps of 6.5 mV/ns each way | vh_mv, delay_ns, threshold_mv, power_mw |
 | dacsw | intnet, dacsw | operating point in both steering states | ron_pct, r_dac_kohm |
 | vco | vco, clocked rank A, the modulator's drivers | two runs: three wavefronts held by `ring_en` low for 40 ns, the clock from 31.2 ns; forced high, 20 ns settling and 20 ns counted; forced low from 35 ns, 50 ns settling and 40 ns counted | f_high_mhz, f_low_mhz, low_ratio_pct, wavefronts |
-| carrier | adsm, vco held | the trim search (its runs 150 ns), then u = 0 at the corner from a solved operating point, 180 ns, periods after 40 ns | code, fc_trim_mhz, fc_mhz, skew_ps |
-| duty | adsm, vco held | the trim search, then nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 3 settling and 4 counted whole periods are seen | inl_pct, gain, offset_mv |
+| carrier | adsm, held ring's switch devices | the trim search (its runs 150 ns), then u = 0 at the corner from a solved operating point, 180 ns, periods after 40 ns | code, fc_trim_mhz, fc_mhz, skew_ps |
+| duty | adsm, held ring's switch devices | the trim search, then nine inputs from −0.5 to +0.5, one run each from a solved operating point, each until 3 settling and 4 counted whole periods are seen | inl_pct, gain, offset_mv |
 | startup | adsm, vco, rank A's D inputs | the trim search, then supplies ramp in 50 ns; reset sequence through kit buffers (VCO forced high and `ring_en` low for 32 clocks, `ring_en` released, the force released 8 clocks later); 400 ns | settle_us |
 | convert | seivco | the trim search, then five runs from a solved operating point: forced low and forced high (4 settling and 4 counted clocks), u = −0.5, 0, +0.5 (6 settling and 20 counted clocks) | code_error_pct_fs, power_mw, code_low, code_high |
+| switching | adsm's drivers, dacsw, vco, rank A's D inputs | forced high (20 ns settling, 24 ns counted) and forced low (30 and 60 ns), then u = −0.5, 0, +0.5 from kit-buffered sources at the modulator's period and duty for a 45 MHz carrier, dithered high stretches, 60 ns settling and 20 counted periods | f_high_mhz, f_low_mhz, e_neg_pct, e_zero_pct, e_pos_pct, curvature_pct, hd2_db, phase_error_ps |
 | agreement (outside CI) | adsm, vco, rank A's D inputs | the trim search, then forced high and low, then u = −0.5, 0, +0.5 for 150 clocks each | mean VCO frequencies |
 
 `skew_ps` is the delay of the DAC's steering instant (`d` crossing `db`) behind `vctl`'s rising
@@ -343,7 +371,7 @@ took 1,473 CPU-seconds. The trim search's runs now stop at
 |---|---|
 | `design/` | leaf cells as xschem schematics: `ota`, `intnet`, `comp`, `dacsw`, `vco_stage`, `vco_bias` |
 | `spice/` | hand-written levels above the leaves: `integrator`, `adsm`, `vco`, `sampler`, `seivco`, and `rank_a_load`, rank A's D inputs |
-| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `switching`, `agreement`; the trim search `trim.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice`; the crossed corners `crossed.toml` and their runner `crossed.py` |
+| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `switching`, `agreement`; the trim search `trim.py`, the held ring's stand-in `held.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice`; the crossed corners `crossed.toml` and their runner `crossed.py` |
 | `model/measure.py` | raw-file reader, edges and duty, INL, codes, SFDR and SNDR |
 | `signoff/` | the locked limits, the configuration `seivco.toml` and the pending list |
 | `tests/` | pytest tests of the measurement code and the posts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
