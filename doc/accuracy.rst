@@ -162,6 +162,49 @@ them.
      - 0.000533
      - 194, 420 CPU
 
+Switching bench
+---------------
+
+The switching bench's own settings (gear, reltol 1e-4, 20 counted periods) against reltol 1e-5 and
+against 40 counted periods, on the committed stage at tt (``signoff sim`` of the bench of commit
+c952169, ``-D switching_settings="gear-1e-5"`` and ``"gear-1e-4 40"``). The spread is the bench's,
+the larger of the fit's standard error and half the difference of its halves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - e(−0.5), e(0), e(+0.5) (% of span)
+     - Curvature (%)
+     - hd2_db
+     - Difference from own
+     - Seconds
+   * - own
+     - +0.2763, +0.3316, +0.1888
+     - −0.0991 ± 0.0672
+     - −54.06
+     - —
+     - 870
+   * - reltol 1e-5
+     - +0.2600, +0.3335, +0.1835
+     - −0.1118 ± 0.0155
+     - −53.01
+     - 1.05 dB
+     - 1576
+   * - 40 periods
+     - +0.2734, +0.3353, +0.1882
+     - −0.1045 ± 0.0069
+     - −53.60
+     - 0.46 dB
+     - 1165
+
+The figure is within 1 dB of the run twice as long and 1.05 dB from the run ten times tighter, so
+the settings pass the rule by the longer run and miss it by 0.05 dB against the tighter one. Both
+differences lie inside the own run's spread, whose u = 0 halves read +0.377 and +0.243 %. A
+curvature near the row's 0.011 % is not resolved by 20 periods on this stage, whose per-period
+error swings by ±0.15 % of the span. The check was made on the committed stage only, at −54 dBc,
+not near the limit.
+
 Switch devices against the held ring
 ------------------------------------
 

@@ -355,8 +355,8 @@ runs that ``doc/failures.rst`` names.
    * - G10
      - A curvature from three mean frequencies cannot reach its budget's accuracy.
      - high
-     - Phase lines fitted inside each high and low stretch; the phase read in the middle of each high stretch. The spread from period to period is printed; at tt it is ±0.054 % of the span, larger than the budget, and the accuracy check against a tighter or longer run is not done yet.
-     - ``benches/switching.py``; accuracy not recorded yet.
+     - Phase lines fitted inside each high and low stretch, the phase read in the middle of each high stretch; dithered high stretches and a fit over the wavefront's place at both edges of each period, with a spread from the fit and its halves. At tt on the committed stage the spread is ±0.067 % of the span, larger than the budget.
+     - ``benches/switching.py``, ``tests/test_switching.py``; ``doc/accuracy.rst`` (1.05 dB against reltol 1e-5, 0.46 dB against 40 periods, tt). The check against the agreement runs is in ``doc/accuracy.rst`` where it was run.
    * - G11
      - The budget at completion is over CI's limit.
      - high
