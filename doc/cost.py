@@ -17,10 +17,11 @@ from model import measure  # noqa: E402
 CIRCUITS = {
     "loop": "ota, intnet, comp, dacsw (AC)",
     "vco": "vco and clocked rank A",
-    "carrier": "adsm and vco, ring held",
-    "duty": "adsm and vco, ring held",
+    "carrier": "adsm and the held ring's switch devices",
+    "duty": "adsm and the held ring's switch devices",
     "startup": "adsm, vco and rank A's D inputs",
     "convert": "seivco (adsm, vco, clocked rank A)",
+    "switching": "adsm's drivers, dacsw, vco and rank A's D inputs",
     "hysteresis": "comp and the modulator's drivers",
     "noise": "ota, intnet, dacsw (noise)",
     "dacsw": "intnet, dacsw (operating point)",

@@ -30,42 +30,43 @@ low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run R is `.ci/run` (so `signoff run signoff/seivco.toml`) on
-a clean clone of commit 8670312, with CI=true and no HOME; it ended SIGNOFF OPEN, every failing item
-standing in `signoff/pending`.
+extracted yet and the model is not built. Run S is `.ci/run` (so `signoff run signoff/seivco.toml`) on
+a clean clone of commit fd01619, with CI=true and no HOME, at the five locked corners; it ended
+SIGNOFF OPEN, every failing item standing in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
-|---|---|---|---|---|---|---|
-| loop_unity | ≥ 100 MHz | 153.35 | 204.85 | 110.52 | 191.98 | met |
-| loop_pm | ≥ 55° | 66.20 | 55.48 | 74.29 | 59.28 | met |
-| vco_high | ≤ 90 MHz | 78.56 | 56.63 | 62.63 | 83.41 | met |
-| vco_low | ≥ 5 % of high, ss_cold | | 13.61 | | | met |
-| carrier | 32 to 45 MHz | 38.02 | 43.50 | 36.04 | 37.51 | met |
-| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.47 to 38.24 | | | | met |
-| duty_inl | ≤ 0.015 % of period | 0.0038 | 0.0039 | 0.0072 | 0.0065 | met |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0056 to 0.0094 | | | | met |
-| startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | met |
-| power | ≤ 3.5 mW at tt | 1.54 | | | | met |
-| function_typical | ≤ 2 % of full scale at tt | 0.33 | | | | met |
-| function | ≤ 2 % of full scale | 0.33 | 0.40 | 0.33 | 0.74 | met |
-| model_agreement, sfdr, sndr, count_match | | | | | | not built (model) |
-| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | not built (logic) |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|
+| loop_unity | ≥ 100 MHz | 153.35 | 204.85 | 110.52 | 191.98 | 108.81 | met |
+| loop_pm | ≥ 55° | 66.20 | 55.48 | 74.29 | 59.28 | 71.35 | met |
+| vco_high | ≤ 90 MHz | 78.56 | 56.63 | 62.63 | 83.41 | 79.67 | met |
+| vco_low | ≥ 5 % of high, ss_cold | | 13.61 | | | | met |
+| carrier | 32 to 45 MHz | 38.00 | 43.50 | 36.03 | 37.50 | 29.93 | pending (ff_hot) |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.47 to 38.24 | | | | | met |
+| duty_inl | ≤ 0.015 % of period | 0.0031 | 0.0054 | 0.0065 | 0.0065 | 0.0125 | met |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0047 to 0.0097 | | | | | met |
+| startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | 0.262 | met |
+| power | ≤ 3.5 mW at tt | 1.54 | | | | | met |
+| function_typical | ≤ 2 % of full scale at tt | 0.33 | | | | | met |
+| function | ≤ 2 % of full scale | 0.33 | 0.40 | 0.33 | 0.74 | 0.86 | met |
+| model_agreement, sfdr, sndr, count_match | | | | | | | not built (model) |
+| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | not built (logic) |
 
-Rows of the project's own, from the budgets that the specification's rows rest on (run R):
+Rows of the project's own, from the budgets that the specification's rows rest on (run S):
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | State |
-|---|---|---|---|---|---|---|
-| skew: DAC steering behind `vctl`, rising less falling | ≤ 6 ps | 0.46 | 2.40 | 0.23 | 0.61 | met |
-| dac_switch: steering switch on-resistance | ≤ 2 % of R | 0.94 | 1.63 | 1.55 | 0.71 | met |
-| comp_hysteresis | 30 to 40 mV | 37.51 | 30.25 | 34.32 | 38.63 | met |
-| comp_delay | ≤ 0.8 ns | 1.52 | 1.57 | 1.87 | 1.32 | pending |
-| integrator_noise: referred to `vin`, 1 kHz to 1.5 MHz | ≤ 26 µV | 21.97 | 20.82 | 25.65 | 19.05 | met |
-| ota_noise: the OTA's noise power against the resistors' | ≤ 0.4 | 0.43 | 0.39 | 0.47 | 0.40 | pending |
-| ota_unity_budget: loop unity, at ss_hot | ≥ 160 MHz | | | 110.52 | | pending |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|
+| skew: DAC steering behind `vctl`, rising less falling | ≤ 6 ps | 0.31 | 2.91 | 1.07 | 0.45 | 1.14 | met |
+| dac_switch: steering switch on-resistance | ≤ 2 % of R | 0.94 | 1.63 | 1.55 | 0.71 | 0.82 | met |
+| comp_hysteresis | 30 to 40 mV | 37.51 | 30.25 | 34.32 | 38.63 | 47.52 | pending (ff_hot) |
+| comp_delay | ≤ 0.8 ns | 1.52 | 1.57 | 1.87 | 1.32 | 1.53 | pending |
+| integrator_noise: referred to `vin`, 1 kHz to 1.5 MHz | ≤ 26 µV | 21.97 | 20.82 | 25.65 | 19.05 | 23.51 | met |
+| ota_noise: the OTA's noise power against the resistors' | ≤ 0.4 | 0.43 | 0.39 | 0.47 | 0.40 | 0.50 | pending |
+| ota_unity_budget: loop unity, at ss_hot | ≥ 160 MHz | | | 110.52 | | | pending |
+| switching_hd2: the ring's switching, HD2 at −6 dBFS and 45 MHz | ≤ −73 dBc | −54.06 | −66.53 | −70.20 | −45.95 | −44.65 | pending |
 
 Each bench that depends on the carrier searched the trim code first, at 25 °C and 1.2 V with the
-corner's process: codes 6, 1, 1 and 14 at tt, ss_cold, ss_hot and ff_cold (38.02, 38.15, 38.15 and
-38.19 MHz there). About half of the carrier period is loop delay, which the trim does not scale:
+corner's process: codes 6, 1, 1, 14 and 14 at tt, ss_cold, ss_hot, ff_cold and ff_hot (38.01, 38.15, 38.15, 38.20
+and 38.20 MHz there). About half of the carrier period is loop delay, which the trim does not scale:
 the comparator takes 1.3 to 1.9 ns against the 0.8 ns of its budget and the OTA's loop unity is
 110.5 MHz at ss_hot against 160, so the carrier moves from 38.2 MHz at the trim condition to
 43.5 MHz at ss_cold and 36.0 MHz at ss_hot. The comparator's hysteresis falls from the trim
@@ -75,11 +76,9 @@ at ss_hot against the budget's 0.4.
 
 ### Fifth corner and the ring's switching
 
-The lock now has a fifth corner, ff_hot (ff, 1.32 V, 85 °C, best-case passives), run by every bench;
-run R above predates it. Hand runs of `signoff sim` at ff_hot on commit 065b012 read a carrier of
-29.93 MHz at code 14 and a hysteresis of 47.52 mV, both pending, and met loop_pm (71.3°), skew
-(0.80 ps), dac_switch (0.82 %), integrator_noise (23.5 µV), function (0.86 % of full scale) and power
-(1.87 mW).
+The lock now has a fifth corner, ff_hot (ff, 1.32 V, 85 °C, best-case passives), run by every
+bench. There the carrier reads 29.93 MHz at code 14 and the hysteresis 47.52 mV, both pending, and
+every other specification row is met (run S).
 
 The `switching` bench drives the ring through its real driver path (test mux and inverters to
 `vctl` and `vctlb`, the dummy path on `dacsw`) with rank A's D inputs, from `decision` and `decisionb`
@@ -122,32 +121,37 @@ held states. `benches/held.py` writes them from the netlist that the run simulat
 held ring at tt and ff_cold, the carrier moved by at most 0.011 MHz, the skew by 0.15 ps and the duty
 INL by 0.0007 % of period, at less than half the CPU (`doc/accuracy.rst`).
 
-Mismatch (run R: eight fixed-seed samples at tt, each with its own trim search in the carrier and
+Mismatch (run S: eight fixed-seed samples at tt, each with its own trim search in the carrier and
 the duty bench):
 
 | Figure | Over the eight samples |
 |---|---|
-| untrimmed input offset, referred to `vin` (the duty bench's `offset_mv`) | mean −1.04 mV, one sigma 0.67 mV, −1.92 to +0.02 mV |
+| untrimmed input offset, referred to `vin` (the duty bench's `offset_mv`) | mean −1.05 mV, one sigma 0.67 mV, −1.93 to +0.02 mV |
 | searched trim code | 5 (samples 3 and 4) or 6, the same in both benches |
-| carrier | 37.47 MHz (sample 3) to 38.24 MHz |
-| duty INL | 0.0056 to 0.0094 % of period, worst sample 4 |
-| skew (a row at the corners only) | 0.94 to 4.63 ps |
+| carrier | 37.47 MHz (sample 2) to 38.24 MHz |
+| duty INL | 0.0047 to 0.0097 % of period, worst sample 4 |
+| skew (a row at the corners only) | 0.91 to 4.50 ps |
 
-No trim acts on the offset; the sign-off's corner runs read −0.31 to −1.08 mV. Every stage of the
+No trim acts on the offset; the sign-off's corner runs read −0.31 to −1.60 mV. Every stage of the
 modulator's driver paths is two kit cells side by side, each with its own mismatch draw: with one
 cell a stage, sample 3 read 0.0175 % of INL in run Q (`doc/failures.rst`, Driver timing over
 mismatch).
 
-Planted faults (run R):
+Planted faults (run S):
 
-| Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | State |
-|---|---|---|---|---|---|---|
-| `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 44.63 | 42.32 | 50.08 | 39.07 | caught |
-| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.46 | 188.03 | 154.65 | caught |
-| `comp_tail_removed`: the latch's tail opened | carrier | 0 | 0 | 0 | 0 | caught |
-| `trim_pinned`: the searched code never loaded, the part measured at the nominal code 6 | carrier | 38.02 | 37.49 | 31.30 | 46.37 | caught |
-| `ibias_open`: the modulator's bias pin open in the corner run after a good search | carrier | 0 | 0 | 0 | 0 | caught |
-| `driver_unbalanced`: the db path's dummy mux one kit size up (mux2_2) | skew ≤ 6 ps | 6.72 | 11.03 | 9.08 | 3.91 | caught |
+| Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|
+| `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 44.63 | 42.32 | 50.08 | 39.07 | 43.38 | caught |
+| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.46 | 188.03 | 154.65 | 77.81 | caught |
+| `comp_tail_removed`: the latch's tail opened | carrier | 0 | 0 | 0 | 0 | 0 | pending |
+| `trim_pinned`: the searched code never loaded, the part measured at the nominal code 6 | carrier | 38.00 | 37.47 | 31.30 | 46.40 | 37.11 | pending |
+| `ibias_open`: the modulator's bias pin open in the corner run after a good search | carrier | 0 | 0 | 0 | 0 | 0 | pending |
+| `driver_unbalanced`: the db path's dummy mux one kit size up (mux2_2) | skew ≤ 6 ps | 5.93 | 10.51 | 9.56 | 4.26 | 3.95 | caught |
+
+The three carrier faults fail their row at every corner they can, but carrier also misses at ff_hot
+without them, so the sign-off counts no catch and they stand in `signoff/pending` until the carrier
+is mended there. With three wavefronts kept, the ring at ff_hot ran at 77.8 MHz, inside its row;
+the fault is caught at the four other corners.
 
 With the latch's tail opened the comparator has no hysteresis and the search finds no trim that
 acts; with the bias pin open the modulator does not oscillate. Both benches then print a failing
@@ -165,8 +169,8 @@ fast transistors with slow passives), the hysteresis leaves 30 to 40 mV where th
 corner crosses the transistors', and the skew reads 6.12 ps with slow nMOS and fast pMOS; these
 stand in `signoff/pending`.
 
-Other figures at tt (run R): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
-0.32 mV; duty gain 0.504 per unit of u and input offset −1.07 mV; comparator power 0.155 mW and
+Other figures at tt (run S): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
+0.32 mV; duty gain 0.504 per unit of u and input offset −1.08 mV; comparator power 0.155 mW and
 threshold −0.17 mV; R_dac 6.44 kΩ; full scale 2.394 to 24.422 codes a clock from the forced runs'
 transition rates, and mean codes 7.926, 13.481 and 18.981 at u = −0.5, 0 and +0.5.
 
@@ -331,39 +335,39 @@ whatever its phase (`doc/accuracy.rst`).
 The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
 iteration, so the cost of a run follows the transistors it carries and the time steps its edges
 force. Rank A's 31 clocked flip-flops are most of the converter's devices. The table is written by
-`doc/cost.py` (`make cost`) from run R, from the CPU-seconds that `benches/pool.py` records for
+`doc/cost.py` (`make cost`) from run S, from the CPU-seconds that `benches/pool.py` records for
 every ngspice process; each job's runs include its trim search.
 
 | Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
 |---|---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 4 | 4 | 0.9 to 1.7 | 6 | AC | |
-| vco | vco and clocked rank A | 4 | 8 | 486 to 592 | 2163 | 210 to 210 | 2.32 to 2.82 |
-| carrier | adsm and vco, ring held | 12 | 48 | 109 to 140 | 1484 | 630 to 630 | 0.17 to 0.22 |
-| duty | adsm and vco, ring held | 12 | 144 | 964 to 1287 | 12982 | 2333 to 2712 | 0.36 to 0.49 |
-| startup | adsm, vco and rank A's D inputs | 4 | 16 | 176 to 197 | 753 | 850 to 850 | 0.21 to 0.23 |
-| convert | seivco (adsm, vco, clocked rank A) | 4 | 32 | 1897 to 2460 | 8743 | 951 to 951 | 1.99 to 2.59 |
-| hysteresis | comp and the modulator's drivers | 4 | 4 | 62 to 66 | 258 | 500 to 500 | 0.12 to 0.13 |
-| noise | ota, intnet, dacsw (noise) | 4 | 4 | 0.5 to 0.9 | 3 | noise | |
-| dacsw | intnet, dacsw (operating point) | 4 | 4 | 0.3 to 0.4 | 2 | operating point | |
-| loop | fault cc_halved | 4 | 4 | 1.2 to 1.7 | 6 | AC | |
-| carrier | fault comp_tail_removed | 4 | 8 | 74 to 90 | 326 | 300 to 300 | 0.25 to 0.30 |
-| carrier | fault driver_unbalanced | 4 | 16 | 121 to 131 | 504 | 630 to 630 | 0.19 to 0.21 |
-| carrier | fault ibias_open | 4 | 16 | 104 to 133 | 466 | 630 to 630 | 0.16 to 0.21 |
-| vco | fault ring_en_stuck_high | 4 | 8 | 617 to 913 | 2988 | 210 to 210 | 2.94 to 4.35 |
-| carrier | fault trim_pinned | 4 | 16 | 116 to 136 | 503 | 630 to 630 | 0.18 to 0.22 |
+| loop | ota, intnet, comp, dacsw (AC) | 5 | 5 | 0.9 to 1.5 | 6 | AC | |
+| vco | vco and clocked rank A | 5 | 10 | 255 to 301 | 1383 | 210 to 210 | 1.22 to 1.43 |
+| carrier | adsm and the held ring's switch devices | 13 | 52 | 32 to 42 | 476 | 630 to 630 | 0.05 to 0.07 |
+| duty | adsm and the held ring's switch devices | 13 | 156 | 257 to 296 | 3533 | 2333 to 3191 | 0.09 to 0.12 |
+| startup | adsm, vco and rank A's D inputs | 5 | 20 | 70 to 82 | 371 | 850 to 850 | 0.08 to 0.10 |
+| convert | seivco (adsm, vco, clocked rank A) | 5 | 40 | 1143 to 1442 | 6410 | 951 to 951 | 1.20 to 1.52 |
+| switching | adsm's drivers, dacsw, vco and rank A's D inputs | 5 | 25 | 539 to 821 | 3334 | 2113 to 2113 | 0.26 to 0.39 |
+| hysteresis | comp and the modulator's drivers | 5 | 5 | 49 to 54 | 253 | 500 to 500 | 0.10 to 0.11 |
+| noise | ota, intnet, dacsw (noise) | 5 | 5 | 0.5 to 0.8 | 3 | noise | |
+| dacsw | intnet, dacsw (operating point) | 5 | 5 | 0.3 to 0.5 | 2 | operating point | |
+| loop | fault cc_halved | 5 | 5 | 0.7 to 1.3 | 5 | AC | |
+| carrier | fault comp_tail_removed | 5 | 10 | 20 to 26 | 112 | 300 to 300 | 0.07 to 0.08 |
+| carrier | fault driver_unbalanced | 5 | 20 | 30 to 35 | 164 | 630 to 630 | 0.05 to 0.06 |
+| carrier | fault ibias_open | 5 | 20 | 28 to 29 | 144 | 630 to 630 | 0.04 to 0.05 |
+| vco | fault ring_en_stuck_high | 5 | 10 | 381 to 527 | 2290 | 210 to 210 | 1.82 to 2.51 |
+| carrier | fault trim_pinned | 5 | 20 | 30 to 34 | 160 | 630 to 630 | 0.05 to 0.05 |
 
-Run R took 4284 s of wall time (71.4 minutes, as `.ci/run` printed) on an otherwise idle machine.
-The sign-off took 4279 s and 32,921 CPU-seconds (32,540 user and 380 system): the ngspice runs of
-the specification's rows 26,392 CPU-seconds, the planted faults 4792. That is 65 % over the 20,000
-CPU-seconds and 26 minutes over the 45 minutes that the plan allows for what is built now, and
-inside CI's 90 minutes. Every bench's CPU a job rose against run Q (2656 s and 20,485
-CPU-seconds): 1.35 times for convert and 1.52 for vco, whose circuits changed only by the driver
-paths' cells, 1.64 for duty. Run Q's own carrier deck at tt, rerun alone on this machine after
-run R, took 27.4 CPU-seconds against the 21.6 it took inside run Q, so most of the rise is the
-machine's rate on the day, not the circuit. One duty input with the paired driver cells took 62
-CPU-seconds against 61 with one cell a stage (hand runs, two at a time), and the three new faults
-took 1,473 CPU-seconds. The trim search's runs now stop at
-150 ns in place of 180 (`doc/accuracy.rst`).
+Run S is `.ci/run` on a clean clone of commit fd01619 with the five-corner lock, CI=true and no
+HOME. It printed a wall time of 3207 s (53.5 minutes). The sign-off took 3203 s and 20,431
+CPU-seconds (20,075 user and 356 system): the ngspice runs of the specification's rows 15,771
+CPU-seconds, the planted faults 2875. For its first 45 minutes the machine also ran about 9,400
+CPU-seconds of hand runs (the switching bench's accuracy runs, the vctlb fault on the committed
+stage, and the agreement runs at tt and ff_cold), so the wall time is an upper bound. Against run R
+(four corners, 32,921 CPU-seconds), the held ring's switch devices cut carrier from 109 to 140
+CPU-seconds a job to 32 to 42 and duty from 964 to 1287 to 257 to 296. The switching bench at 20
+periods costs 539 to 821 CPU-seconds a corner. The vco and convert jobs also took about half of run
+R's CPU with unchanged circuits, so part of the fall is the machine's rate on the day (run Q to run
+R had shown the same effect in the other direction).
 
 ## Files
 
