@@ -316,7 +316,7 @@ runs that ``doc/failures.rst`` names.
      - The four locked corners did not bound the carrier: 29.93 MHz at ff_hot, hysteresis 47.5 mV there.
      - high
      - Fifth locked corner ff_hot, run by every bench. The hysteresis current from a voltage across an rppd is not built yet.
-     - Every bench at ff_hot. ``signoff sim`` on 065b012: carrier 29.93 MHz and hysteresis 47.52 mV, both pending.
+     - Every bench at ff_hot. Run S (``.ci/run`` on fd01619): carrier 29.93 MHz and hysteresis 47.52 mV, both pending, every other specification row met there.
    * - G3
      - loop_pm 49.4° and loop_unity 98.6 MHz at the crossed supply ends.
      - high
@@ -360,8 +360,8 @@ runs that ``doc/failures.rst`` names.
    * - G11
      - The budget at completion is over CI's limit.
      - high
-     - Not built yet (stand-in, NaN stops, agreement settings).
-     - CI's printed figures.
+     - The held ring's stand-in is built; the NaN stops and the agreement runs' settings are not.
+     - Run S: 3207 s of wall time and 20,431 CPU-seconds at five corners with the switching bench, the machine shared with about 9,400 CPU-seconds of hand runs (README, Simulation cost).
    * - G12
      - The model's per-period error needs its own switching runs.
      - medium
