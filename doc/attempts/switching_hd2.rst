@@ -222,7 +222,55 @@ and too slow for the bench's window. Attempt 6 removed the drivers' term. The st
 (+22 to +31 ps a period at tt), and the high state still ran faster than forced at low duty (68.98,
 68.92 and 68.85 MHz against 68.81), which alone is a curvature of −0.02 %.
 
-None of the six met the row at every corner, and the committed stage stays in place. With attempt
-6's drivers, the stage's own term is the one left. It scales with the charge on the switched
-nodes, and the bias lines must recover within a small part of the period. Those are the next
-steps.
+Attempt 7 combined attempt 6's follower drivers with attempt 5's steered stage (7a), and then
+added ``vco_bias``'s diodes at L 0.25 µm (p 4u, n 2u, ng 2) so that the short sources track them
+(7b). Both were run at tt and ff_cold only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - f_high, f_low (MHz)
+     - e(−0.5), e(0), e(+0.5) (%)
+     - Curvature (%)
+     - HD2 (dBc)
+     - Phase error (ps)
+   * - 7a
+     - tt
+     - 71.98, 7.247
+     - −0.019, −0.014, −0.012
+     - −0.001 ± 0.008
+     - −93.1 printed, not resolved
+     - −3.2
+   * - 7a
+     - ff_cold
+     - 74.58, 6.433
+     - +0.088, +0.117, +0.087
+     - −0.029 ± 0.016
+     - −64.8
+     - +25.9
+   * - 7b
+     - tt
+     - 69.06, 7.208
+     - −0.023, −0.029, −0.024
+     - +0.006 ± 0.006
+     - −78.8
+     - −6.5
+   * - 7b
+     - ff_cold
+     - 77.15, 7.271
+     - +0.050, +0.069, +0.046
+     - −0.022 ± 0.004
+     - −67.3
+     - +15.4
+
+Attempt 7b is the best at ff_cold so far, but its per-period error still moves by 22 ps from tt to
+ff_cold, and on the vco bench at ss_cold its f_high read 52.4 MHz (low ratio 11.7 %), under the
+VCO budget's 56 MHz. It was not run at ss_cold, ss_hot or ff_hot on the switching bench, nor on
+the rows that the stage change would touch.
+
+None of the seven met the row at every corner, and the committed stage stays in place. With attempt
+6's drivers and attempt 7b's stage, the stage's own term is the one left. It scales with the
+charge on the switched nodes, and the bias lines must recover within a small part of the period.
+Those are the next steps.
