@@ -265,9 +265,10 @@ added ``vco_bias``'s diodes at L 0.25 µm (p 4u, n 2u, ng 2) so that the short s
      - −67.3
      - +15.4
 
-Attempt 7b is the best at ff_cold so far, but its per-period error still moves by 22 ps from tt to
-ff_cold, and on the vco bench at ss_cold its f_high read 52.4 MHz (low ratio 11.7 %), under the
-VCO budget's 56 MHz. It was not run at ss_cold, ss_hot or ff_hot on the switching bench, nor on
+Attempt 7b is kept as ``doc/attempts/switching_hd2_7b.patch``, which is not in the product. It is
+the best at ff_cold so far, but its per-period error still moves by 22 ps from tt to ff_cold. On
+the vco bench at ss_cold its f_high read 52.4 MHz (low ratio 11.7 %), under the VCO budget's
+56 MHz. Its tt curvature is not resolved: with its spread it is bounded at −72.3 dBc. It was not run at ss_cold, ss_hot or ff_hot on the switching bench, nor on
 the rows that the stage change would touch.
 
 None of the seven met the row at every corner, and the committed stage stays in place. With attempt
