@@ -1,7 +1,9 @@
 import os
+import threading
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from benches import pool
+
 STAGES = 31
 CONTROLS = ("vctl", "vctlb")
 RAILS = ("vdd", "vss")
@@ -51,7 +53,7 @@ def switches(text):
         if bulk.lower() not in RAILS:
             raise ValueError(f"{name} in vco_stage has its bulk on {bulk}, not on a rail")
         found.append((name, gate.lower(), bulk.lower(), " ".join(words[5:])))
-    if not {gate for _, gate, _, _ in found} == set(CONTROLS):
+    if {gate for _, gate, _, _ in found} != set(CONTROLS):
         raise ValueError("vco_stage has no device gated by vctl or by vctlb")
     return found
 
@@ -76,7 +78,7 @@ def block():
     its levels."""
     if mode() == "ring":
         levels = " ".join(f"v(ph{k})={{vdd}}" if k % 2 else f"v(ph{k})=0" for k in range(STAGES))
-        lines = [f".include {ROOT}/spice/vco.spice",
+        lines = [f".include {pool.ROOT}/spice/vco.spice",
                  "xvco vctl vctlb ring_en ibias",
                  f"+ {PHASES}",
                  "+ vdd 0 vco",
@@ -87,7 +89,7 @@ def block():
     path = Path(os.environ["SIGNOFF_DIR"]) / "vco_held.spice"
     text = standin(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     if not path.exists() or path.read_text() != text:
-        scratch = path.with_name(f"vco_held.{os.getpid()}.{id(text)}.tmp")
+        scratch = path.with_name(f"vco_held.{os.getpid()}.{threading.get_ident()}.tmp")
         scratch.write_text(text)
         scratch.replace(path)
     return f".include {path}\nxvco vctl vctlb ibias vdd 0 vco_held\n"

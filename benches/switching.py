@@ -26,8 +26,8 @@ LEAST_POINTS = 6
 FAILED_HD2_DB = 0.0
 # The error a period gains at its edges depends on where the wavefront stands when vctl switches,
 # and repeats when it has moved on by two stages. Each high stretch is lengthened or shortened by a
-# seeded draw within the time that the fast ring takes for two stages (from the lowest f_high that
-# the VCO row allows), so that the edges fall at every place, as the modulator's do; e is then the
+# seeded draw within the time that the fast ring takes for two stages (at the 56 MHz that the VCO
+# budget sets as the lowest f_high), so that the edges fall at every place, as the modulator's do; e is then the
 # constant of a fit in harmonics of that place, not a plain mean, which beats where the period is
 # near a whole number of stage pairs. The rising edges keep the period.
 DITHER_SEED = 22

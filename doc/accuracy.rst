@@ -237,8 +237,8 @@ drive, and a held stage leaves every node of its pMOS side at ``vdd`` and of its
 ``vco_stage`` device gated by ``vctl`` or ``vctlb`` with its source and drain on its bulk.
 ``benches/held.py`` writes this stand-in into the run folder from the netlist that the run
 simulates, so it follows the stage. ``make held-check`` runs both benches at tt and ff_cold with
-the stand-in and with the held ring itself (``SEIVCO_HELD=ring``); commit c952169, schematic of
-1404773's cells. Seconds are CPU-seconds summed over each bench's runs at that corner, trim search
+the stand-in and with the held ring itself (``SEIVCO_HELD=ring``) on commit c952169 with the committed
+cells. Seconds are CPU-seconds summed over each bench's runs at that corner, trim search
 included.
 
 .. list-table::
@@ -250,13 +250,13 @@ included.
      - Held ring
      - Difference
      - Seconds (switch devices, held ring)
-   * - fc_mhz (1.3)
+   * - fc_mhz (4.5)
      - tt
      - 38.004
      - 38.015
      - 0.011
      - 35, 72
-   * - fc_mhz (1.3)
+   * - fc_mhz (4.5)
      - ff_cold
      - 37.503
      - 37.504
@@ -288,7 +288,8 @@ included.
      - 302, 766
 
 Both benches keep their codes (6 at tt, 14 at ff_cold) and meet the rule at both corners for
-less than half the CPU. The allowed carrier difference is 10 % of the row's 13 MHz range.
+less than half the CPU. The allowed carrier difference is 10 % of the row's 45 MHz limit, as in the
+section above.
 
 Rank A's D inputs against clocked rank A
 ----------------------------------------

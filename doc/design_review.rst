@@ -310,7 +310,7 @@ runs that ``doc/failures.rst`` names.
    * - G1
      - The ring's switching bends the transfer: curvature −0.231 % of the span at ff_cold in the agreement runs (HD2 about −47 dBc).
      - high
-     - Switching bench and row ``switching_hd2`` (≤ −73 dBc at every corner). The stage is not redesigned: seven variants were tried (``doc/attempts/switching_hd2.rst``), the best −78.8 dBc at tt and −67.3 dBc at ff_cold, none met at every corner.
+     - Switching bench and row ``switching_hd2`` (≤ −73 dBc at every corner). The stage is not redesigned: seven variants were tried (``doc/attempts/switching_hd2.rst``), the best −67.3 dBc at ff_cold and −78.8 dBc printed at tt (bounded at −72.3 by its spread), none met at every corner.
      - ``switching`` bench (``signoff sim``, bench of c952169): −54.1 dBc at tt and −44.7 dBc at ff_hot on the committed stage; row pending. The fault ``vctlb_late`` (``tests/faults/vctlb_late.patch``) is not in the sign-off while the row misses without it.
    * - G2
      - The four locked corners did not bound the carrier: 29.93 MHz at ff_hot, hysteresis 47.5 mV there.

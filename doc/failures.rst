@@ -437,5 +437,5 @@ Switching bench read a beat as a curvature
    shortened by a seeded draw within the fast ring's time for two stages, so that the wavefront's
    place at the edges covers all of a stage pair, and e is the constant of a fit of the per-period
    errors in two harmonics of the place at each of the period's two edges. On the committed stage
-   at tt the curvature then read −0.086 ± 0.014 % (trapezoidal, reltol 1e-4), −0.118 % (1e-5) and
+   at tt the curvature then read −0.086 ± 0.014 % (the fit's own standard error; trapezoidal, reltol 1e-4), −0.118 % (1e-5) and
    −0.099 % (gear, 1e-4), against −0.114 to −0.153 % from plain means.

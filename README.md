@@ -110,7 +110,8 @@ had read −0.224 % at ff_cold and −0.015 to −0.124 % at tt, depending on th
 
 Seven stage and driver variants are in `doc/attempts/switching_hd2.rst`, and none met the row at
 every corner, so the stage is unchanged. The best, follower drivers with a steered stage and short
-bias diodes, read −78.8 dBc at tt and −67.3 dBc at ff_cold and was not run at the other corners. Short-gate sources with full-size dummy switches read −59.7 dBc
+bias diodes, read −67.3 dBc at ff_cold and −78.8 dBc at tt, where its spread bounds it only at
+−72.3 dBc. It was not run at the other corners. Short-gate sources with full-size dummy switches read −59.7 dBc
 at ff_cold and −58.3 dBc at ss_hot. At tt the error cancelled only because the drivers' and the
 stage's terms are of opposite sign. In the committed driver, `vctlb` crosses mid-rail 40 ps ahead of
 `vctl` at the rising edge and 75 ps ahead at the falling one (tt). One-way follower inverters from
