@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-CELLS := ota intnet comp dacsw vco_stage vco_bias
+CELLS := ota intnet comp dacsw phase_split vco_stage vco_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/seivco.toml
@@ -12,7 +12,7 @@ BENCH ?= carrier
 CORNER ?= tt
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: netlist sim agreement vco-dload vco-start held-check crossed accuracy signoff test pytest pending plots cost clean
+.PHONY: netlist sim agreement vco-dload vco-start held-check crossed duty-range accuracy signoff test pytest pending plots cost clean
 
 netlist: $(NETLISTS)
 
@@ -57,6 +57,11 @@ held-check: netlist
 # writes doc/crossed.rst
 crossed: netlist
 	python3 -m benches.crossed
+
+# outside CI: the duty bench at the supply and temperature crossings of benches/duty_range.toml;
+# writes doc/duty_range.rst
+duty-range: netlist
+	python3 -m benches.crossed duty
 
 signoff: netlist
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

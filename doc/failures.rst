@@ -439,3 +439,20 @@ Switching bench read a beat as a curvature
    errors in two harmonics of the place at each of the period's two edges. On the committed stage
    at tt the curvature then read −0.086 ± 0.014 % (the fit's own standard error; trapezoidal, reltol 1e-4), −0.118 % (1e-5) and
    −0.099 % (gear, 1e-4), against −0.114 to −0.153 % from plain means.
+
+Steering instant over the supply and temperature range
+   With ``d`` taken from ``decision`` through a path of its own, one inverting stage longer than
+   ``db``'s, and loads of 19.3 and 9.2 µm on ``d`` and ``db``, the duty INL read 0.0237 % at ss,
+   1.32 V and 85 °C (the sixth locked corner, ``ss_hot_hv``), with the duties bowed by −0.032 %
+   between u = 0 and the mean of u = ±0.5. The bow followed ``d``'s load and the supply: with no
+   loads it read +0.050 % at ss_cold and −0.010 % at ss_hot_hv, so the loads had balanced it only
+   where they were set. With ``d`` held to an ideal mirror of ``db`` (a hand run with a controlled
+   source, d = vdd − db) the bow read −0.0008 to −0.0065 % at the six locked corners: the bow came
+   from ``d`` and ``db`` not crossing together with mirrored edges, not from the switches or the
+   integrator. Fix: ``d`` and ``db`` come from one node through a phase splitter (``phase_split``,
+   a pass gate and an inverter of equal delay at tt), and ``vctl``'s path carries the same
+   splitter, so that ``db`` copies ``vctl``. Two forms were not taken (hand runs of a timing deck
+   and of the duty bench at three inputs). The splitter on the dummy path alone left ``db``'s
+   rising and falling delays behind ``vctl`` 27 ps apart at tt and 43 ps at ss_cold. Splitter
+   outputs sharpened by a pair of inverters each crossed within 2 ps at tt but 20 to 30 ps apart at
+   ss_cold, where the pass gate is slow at 1.08 V. The duty INL with the fix is in the README.

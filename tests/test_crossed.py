@@ -29,3 +29,10 @@ def test_a_log_without_rows_reads_as_no_rows(tmp_path, monkeypatch):
 def test_every_crossing_is_named_once():
     names = crossed.crossings()
     assert len(names) == len(set(names)) == 6
+
+
+def test_the_duty_crossings_are_named_once_and_none_is_locked():
+    names = crossed.crossings(crossed.SETS["duty"]["config"])
+    locked = crossed.crossings("signoff/seivco.limits.toml")
+    assert len(names) == len(set(names)) == 7
+    assert not set(names) & set(locked)

@@ -217,7 +217,8 @@ loads as the kit's `cparasitic`. The MOS subcircuits compute their junction area
 | `intnet` | R_in, R_dacH and R_dacL of four 1.62 kΩ rppd units each, interleaved with a dummy at each end; C_int of 26 cap_cmim units of 0.40 pF (C0 = 11 units, trim groups of 1, 2, 4 and 8), each group switched at `vsum` by 18 µm of nMOS a unit, an unused group's plate held at `vint` | |
 | `comp` | pMOS inputs whose sources are held by flipped followers, so that the rppd between them carries the input difference; the followers' currents copied into `la` and `lb`, which are loaded by nMOS sinks biased from their common mode (sensed through rhigh) and by a cross-coupled pair on its own 30 µA tail, so that the latch flips when the difference reaches that tail current (V_h = I·R); two equal output chains to `out` and `outb` | 0.155 mW |
 | `dacsw` | four nMOS switches of 18/0.13 µm: `d` puts R_dacH on `vsum` and R_dacL on `vdump`, `db` the reverse | |
-| `adsm_driver` (in `spice/adsm.spice`) | the test mux, an inverter and an 8× inverter to each of `vctl` and `vctlb`; the dummy path of the same cells to `db`, and to `d` with a `nor2_2` as one more inverting stage, with 19.3 and 9.2 µm of cap_cmim on `d` and `db`; every stage two kit cells side by side, each with its own mismatch draw | |
+| `phase_split` | a pass gate (2.2/4 µm, always on) and an inverter (2.6/6.5 µm) from one input, of equal delay at tt, to an output in phase and one inverted | |
+| `adsm_driver` (in `spice/adsm.spice`) | to `vctl`: the test mux, an inverter, `phase_split` and an 8× inverter on its in-phase output (a spare 8× inverter on the other); to `vctlb`: the test mux, an inverter and an 8× inverter; the dummy path, a copy of `vctl`'s, to `db` from the splitter's in-phase output and to `d` from its inverted one; every kit-cell stage two cells side by side, each with its own mismatch draw | |
 
 ## Set-up and use
 
@@ -234,6 +235,7 @@ make agreement CORNER=tt SETTINGS=gear-1e-4   # the agreement runs, outside CI
 make vco-dload    # the vco bench with rank A's D inputs at every corner, outside CI
 make vco-start CORNER=ff_cold SEED=2026       # the vco bench from a seeded random start
 make crossed      # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed.rst
+make duty-range   # the duty bench at the supply and temperature crossings, outside CI; writes doc/duty_range.rst
 make accuracy     # every bench at tt at its own settings and with reltol ten times tighter
 make held-check   # carrier and duty at tt and ff_cold with the switch devices and with the held ring
 make cost         # the cost table below, from the last sign-off run
@@ -293,12 +295,13 @@ pad node and a kit buffer, as the chip is clocked.
 
 `skew_ps` is the delay of the DAC's steering instant (`d` crossing `db`) behind `vctl`'s rising
 edge less that behind its falling edge. A delay that repeats every carrier period bows the duty by
-about 0.146·δ·fc over the nine inputs, so a row of the project's own holds it within 6 ps. The
-charge that the switches steer into `vsum` turns 20 to 28 ps later on the rising edge than the
-crossing says (hand runs with meters inside `dacsw`), so the steering loads were set by the duty
-bow itself (`doc/failures.rst`). Over mismatch the skew row does not follow the bow either: in run
-Q it read 1.0 to 10.7 ps over the eight samples with no relation to their INL. The duty bench's
-mismatch row is the guard there.
+about 0.146·δ·fc over the nine inputs, so a row of the project's own holds it within 6 ps. When
+`d` and `db` do not cross together with mirrored edges, the charge that the switches steer into
+`vsum` turns at another instant than the crossing, and that instant moves with the supply and the
+temperature. `d` and `db` therefore come from one node through `phase_split`, and `db` copies
+`vctl` through the same cells (`doc/failures.rst`, Steering instant over the supply and temperature
+range). Over mismatch the skew row does not follow the bow: in run Q it read 1.0 to 10.7 ps over
+the eight samples with no relation to their INL. The duty bench's mismatch row is the guard there.
 
 The kit draws a MOS device's mismatch (threshold, mobility, and 2 nm of length and 4 nm of width)
 once a device, whatever its fingers, and copies made with `m` share one draw. Devices that must
@@ -375,10 +378,10 @@ R had shown the same effect in the other direction).
 
 | Folder | Contents |
 |---|---|
-| `design/` | leaf cells as xschem schematics: `ota`, `intnet`, `comp`, `dacsw`, `vco_stage`, `vco_bias` |
+| `design/` | leaf cells as xschem schematics: `ota`, `intnet`, `comp`, `dacsw`, `phase_split`, `vco_stage`, `vco_bias` |
 | `spice/` | hand-written levels above the leaves: `integrator`, `adsm`, `vco`, `sampler`, `seivco`, and `rank_a_load`, rank A's D inputs |
-| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `switching`, `agreement`; the trim search `trim.py`, the held ring's stand-in `held.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice`; the crossed corners `crossed.toml` and their runner `crossed.py` |
+| `benches/` | ngspice decks and command benches with their posts: `loop`, `noise`, `hysteresis`, `dacsw`, `vco`, `carrier`, `duty`, `startup`, `convert`, `switching`, `agreement`; the trim search `trim.py`, the held ring's stand-in `held.py`, the pool of cores `pool.py` and the deck runner `deck.py`; shared `settings.spice`, `clock.spice` and `fixture.spice`; the crossed corners `crossed.toml`, the duty bench's crossings `duty_range.toml` and their runner `crossed.py` |
 | `model/measure.py` | raw-file reader, edges and duty, INL, codes, SFDR and SNDR |
 | `signoff/` | the locked limits, the configuration `seivco.toml` and the pending list |
 | `tests/` | pytest tests of the measurement code and the posts, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures, the recorded attempts, the accuracy table, the crossed corners (`crossed.rst`, written by `make crossed`), and the generators of the plots and the cost table |
+| `doc/` | the design review table, the design failures, the recorded attempts, the accuracy table, the crossed corners (`crossed.rst`, written by `make crossed`, and `duty_range.rst`, written by `make duty-range`), and the generators of the plots and the cost table |
