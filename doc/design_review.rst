@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading only, and fixed. 
 the plan added cases S1 to S5. A second round, D1 to D10, was held on the first transistor circuit
 by rerunning its benches, and its fixes were reviewed by reading, E1 to E5. A third round, F1 to F8,
 priced the sign-off against what is still to come by rerunning benches at tt. A fourth round, G1 to
-G13, held the redesigned schematic against the specification's whole range. The table keeps each
+G13, held the redesigned schematic against the specification's whole range, and H1 came from the
+sixth locked corner. The table keeps each
 finding with its failing case, its severity, the fix, and the bench, run or test that covers it. "Not built yet" means the part that carries the fix
 does not exist, and the item stands in ``signoff/pending``. Figures are from the schematic, in the
 runs that ``doc/failures.rst`` names.
@@ -25,11 +26,11 @@ runs that ``doc/failures.rst`` names.
        HD2 near −54 dBc.
      - high
      - Two driver paths of kit cells from the comparator, one to the VCO and a dummy to the DAC
-       switch. The dummy's ``d`` is taken from ``decision`` through one more inverting stage, so
-       that both steering edges carry the mux's unequal rise and fall as ``vctl`` does, and its
-       loads were set by the duty bow (``doc/failures.rst``). Every stage is two kit cells side by
-       side, each with its own mismatch draw (``doc/failures.rst``, driver timing over mismatch).
-       Duty is taken at ``vctl``.
+       switch. ``d`` and ``db`` come from one node of the dummy path through ``phase_split``, so
+       that they cross together with mirrored edges, and ``vctl``'s path carries the same
+       splitter, so that ``db`` copies ``vctl``'s unequal rise and fall (``doc/failures.rst``).
+       Every kit-cell stage is two cells side by side, each with its own mismatch draw
+       (``doc/failures.rst``, driver timing over mismatch). Duty is taken at ``vctl``.
      - ``duty`` bench at every corner: 0.0038, 0.0039, 0.0072 and 0.0065 % at tt, ss_cold, ss_hot
        and ff_cold, and 0.0056 to 0.0094 % over the eight samples (run R). The skew row of the
        carrier bench: 0.2 to 2.4 ps (run R). Fault ``driver_unbalanced`` (the db path's dummy mux
@@ -372,3 +373,8 @@ runs that ``doc/failures.rst`` names.
      - low
      - The ring's share set at ≤ −73 dBc.
      - Row ``switching_hd2``.
+   * - H1
+     - Duty INL 0.0237 % at ss, 1.32 V, 85 °C: the steering loads balanced the bow only where they were set.
+     - high
+     - Sixth locked corner ``ss_hot_hv``; ``d`` and ``db`` through ``phase_split`` (R1).
+     - ``duty`` at every corner and ``make duty-range`` (R1).
