@@ -97,6 +97,10 @@ Settings
      - 0.106 (0.2)
      - 1455, 2940; full scale 2.3939 to 24.421 against 2.3939 to 24.441
 
+On the phase-split driver (``signoff sim`` of the duty bench on the tree of 0093ad0 at tt, the
+second run in a copy with reltol 1e-6 in ``benches/duty_settings.spice``) the duty INL read
+0.003071 % at 1e-5 and 0.003229 % at 1e-6, 0.00016 % apart, in 211 and 329 CPU-seconds.
+
 Cheaper settings that failed or are no candidate:
 
 - Duty at reltol 1e-4 read an INL of 0.004576 % at tt on the redesigned modulator against

@@ -456,3 +456,13 @@ Steering instant over the supply and temperature range
    rising and falling delays behind ``vctl`` 27 ps apart at tt and 43 ps at ss_cold. Splitter
    outputs sharpened by a pair of inverters each crossed within 2 ps at tt but 20 to 30 ps apart at
    ss_cold, where the pass gate is slow at 1.08 V. The duty INL with the fix is in the README.
+
+Floating spare inverters stopped an operating point
+   The first phase-split driver loaded the test path's splitter with a spare inv_8 pair whose
+   output was left open, so that its inverted output saw the load of ``d``'s pair. In run T
+   (``.ci/run`` on eff32b3) the switching bench's forced-high run at ss_cold found no operating
+   point: every node went to NaN through gmin and source stepping, and the row gave no value. The
+   same deck with the spare pair removed, or with the former driver, ran to its end; a capacitor on
+   the open output did not help. Fix: the test path's inverted splitter output is left unloaded.
+   Without the pair ``vctl`` moved 1.7 to 3.3 ps later against ``db``, alike on both edges within
+   0.5 ps (timing deck at tt, ss_cold and ff_cold).

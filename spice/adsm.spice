@@ -14,7 +14,9 @@ xlevel tm_level_b tm_level vdd vss sg13g2_inv_1
 
 * test path
 * vctl comes through the same cells as db, phase splitter included, so that db copies vctl's
-* unequal rise and fall. The splitter's inverted output drives a spare inv_8 pair as d's does.
+* unequal rise and fall. The splitter's inverted output is left unloaded here: a spare inv_8 pair
+* with a floating output stopped the switching bench's operating point at ss_cold, and the pair's
+* load moved vctl against db by 3.3 ps at most, alike on both edges within 0.5 ps.
 xtest_mux0 test_high_select decision tm_level tm_force vdd vss sg13g2_mux2_1
 xtest_mux1 test_high_select decision tm_level tm_force vdd vss sg13g2_mux2_1
 xtest_invert0 test_high_inverted test_high_select vdd vss sg13g2_inv_2
@@ -22,8 +24,6 @@ xtest_invert1 test_high_inverted test_high_select vdd vss sg13g2_inv_2
 xtest_split test_high_inverted test_high_passed test_high_split vdd vss phase_split
 xtest_drive0 vctl test_high_passed vdd vss sg13g2_inv_8
 xtest_drive1 vctl test_high_passed vdd vss sg13g2_inv_8
-xtest_spare0 test_spare test_high_split vdd vss sg13g2_inv_8
-xtest_spare1 test_spare test_high_split vdd vss sg13g2_inv_8
 xtest_mux_b0 test_low_select decisionb tm_level_b tm_force vdd vss sg13g2_mux2_1
 xtest_mux_b1 test_low_select decisionb tm_level_b tm_force vdd vss sg13g2_mux2_1
 xtest_invert_b0 test_low_inverted test_low_select vdd vss sg13g2_inv_2
