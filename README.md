@@ -218,7 +218,7 @@ loads as the kit's `cparasitic`. The MOS subcircuits compute their junction area
 | `comp` | pMOS inputs whose sources are held by flipped followers, so that the rppd between them carries the input difference; the followers' currents copied into `la` and `lb`, which are loaded by nMOS sinks biased from their common mode (sensed through rhigh) and by a cross-coupled pair on its own 30 µA tail, so that the latch flips when the difference reaches that tail current (V_h = I·R); two equal output chains to `out` and `outb` | 0.155 mW |
 | `dacsw` | four nMOS switches of 18/0.13 µm: `d` puts R_dacH on `vsum` and R_dacL on `vdump`, `db` the reverse | |
 | `phase_split` | a pass gate (2.2/4 µm, always on) and an inverter (2.6/6.5 µm) from one input, of equal delay at tt, to an output in phase and one inverted | |
-| `adsm_driver` (in `spice/adsm.spice`) | to `vctl`: the test mux, an inverter, `phase_split` and an 8× inverter on its in-phase output (a spare 8× inverter on the other); to `vctlb`: the test mux, an inverter and an 8× inverter; the dummy path, a copy of `vctl`'s, to `db` from the splitter's in-phase output and to `d` from its inverted one; every kit-cell stage two cells side by side, each with its own mismatch draw | |
+| `adsm_driver` (in `spice/adsm.spice`) | to `vctl`: the test mux, an inverter, `phase_split` and an 8× inverter on its in-phase output (the inverted output unloaded); to `vctlb`: the test mux, an inverter and an 8× inverter; the dummy path, a copy of `vctl`'s, to `db` from the splitter's in-phase output and to `d` from its inverted one; every kit-cell stage two cells side by side, each with its own mismatch draw | |
 
 ## Set-up and use
 
