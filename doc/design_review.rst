@@ -31,11 +31,12 @@ runs that ``doc/failures.rst`` names.
        splitter, so that ``db`` copies ``vctl``'s unequal rise and fall (``doc/failures.rst``).
        Every kit-cell stage is two cells side by side, each with its own mismatch draw
        (``doc/failures.rst``, driver timing over mismatch). Duty is taken at ``vctl``.
-     - ``duty`` bench at every corner: 0.0038, 0.0039, 0.0072 and 0.0065 % at tt, ss_cold, ss_hot
-       and ff_cold, and 0.0056 to 0.0094 % over the eight samples (run R). The skew row of the
-       carrier bench: 0.2 to 2.4 ps (run R). Fault ``driver_unbalanced`` (the db path's dummy mux
-       one kit size up) fails the skew row at tt, ss_cold and ss_hot (6.7, 11.0 and 9.1 ps; 3.9 ps
-       at ff_cold; run R). The model's bow term is not built yet.
+     - ``duty`` bench at every corner: 0.0027, 0.0068, 0.0042, 0.0036, 0.0009 and 0.0019 % at tt,
+       ss_cold, ss_hot, ss_hot_hv, ff_cold and ff_hot, and 0.0009 to 0.0092 % over the eight samples
+       (run U, ``.ci/run`` on 0554fb3); 0.0007 to 0.0049 % at the seven supply and temperature
+       crossings (``doc/duty_range.rst``). The skew row of the carrier bench: 0.07 to 3.68 ps (run
+       U). Fault ``driver_unbalanced`` (the dummy path's mux one kit size up) fails the skew row at
+       every corner, 8.6 to 16.8 ps (run U). The model's bow term is not built yet.
    * - R2
      - The trim could not reach its span, and the carrier overran 32 to 45 MHz.
      - high
