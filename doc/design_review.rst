@@ -313,12 +313,12 @@ runs that ``doc/failures.rst`` names.
      - The ring's switching bends the transfer: curvature −0.231 % of the span at ff_cold in the agreement runs (HD2 about −47 dBc).
      - high
      - Switching bench and row ``switching_hd2`` (≤ −73 dBc at every corner). The stage is not redesigned: seven variants were tried (``doc/attempts/switching_hd2.rst``), the best −67.3 dBc at ff_cold and −78.8 dBc printed at tt (bounded at −72.3 by its spread), none met at every corner.
-     - ``switching`` bench (``signoff sim``, bench of c952169): −54.1 dBc at tt and −44.7 dBc at ff_hot on the committed stage; row pending. The fault ``vctlb_late`` (``tests/faults/vctlb_late.patch``) is not in the sign-off while the row misses without it.
+     - ``switching`` bench, run V (``.ci/run`` on 7146983): −59.3 dBc at tt, −45.8 at ff_cold and ff_hot; pending. That HD2 alone holds sfdr and sndr to 45.8 dB: both missed, not only unbuilt. Fault ``vctlb_late`` stays out while the row misses.
    * - G2
      - The four locked corners did not bound the carrier: 29.93 MHz at ff_hot, hysteresis 47.5 mV there.
      - high
      - Fifth locked corner ff_hot, run by every bench. The hysteresis current from a voltage across an rppd is not built yet.
-     - Every bench at ff_hot. Run S (``.ci/run`` on fd01619): carrier 29.93 MHz and hysteresis 47.52 mV, both pending, every other specification row met there.
+     - Every bench at ff_hot. Run V (``.ci/run`` on 7146983): carrier 29.83 MHz and hysteresis 47.52 mV, both pending, every other built row of the specification's table met there.
    * - G3
      - loop_pm 49.4° and loop_unity 98.6 MHz at the crossed supply ends.
      - high
@@ -357,13 +357,13 @@ runs that ``doc/failures.rst`` names.
    * - G10
      - A curvature from three mean frequencies cannot reach its budget's accuracy.
      - high
-     - Phase lines fitted inside each high and low stretch, the phase read in the middle of each high stretch; dithered high stretches and a fit over the wavefront's place at both edges of each period, with a spread from the fit and its halves. At tt on the committed stage the spread is ±0.067 % of the span, larger than the budget.
+     - Phase lines fitted inside each high and low stretch, the phase read in the middle of each high stretch; dithered high stretches and a fit over the wavefront's place at both edges of each period, with a spread from the fit and its halves. At tt in run V the spread is ±0.100 % of the span, larger than the budget.
      - ``benches/switching.py``, ``tests/test_switching.py``; ``doc/accuracy.rst`` (1.05 dB against reltol 1e-5, 0.46 dB against 40 periods, tt). The check against the agreement runs is in ``doc/accuracy.rst`` where it was run.
    * - G11
      - The budget at completion is over CI's limit.
      - high
      - The held ring's stand-in is built; the NaN stops and the agreement runs' settings are not.
-     - Run S: 3207 s of wall time and 20,431 CPU-seconds at five corners with the switching bench, the machine shared with about 9,400 CPU-seconds of hand runs (README, Simulation cost).
+     - Run V: 2937 s of wall time and 23,045 CPU-seconds at six corners with the switching bench, on an otherwise idle machine (README, Simulation cost).
    * - G12
      - The model's per-period error needs its own switching runs.
      - medium

@@ -30,136 +30,149 @@ low and forced high.
 ## Results
 
 Every figure below comes from the schematic (the leaf cells with estimated wire loads). No layout is
-extracted yet and the model is not built. Run S is `.ci/run` (so `signoff run signoff/seivco.toml`) on
-a clean clone of commit fd01619, with CI=true and no HOME, at the five locked corners; it ended
+extracted yet and the model is not built. Run V is `.ci/run` (so `signoff run signoff/seivco.toml`) on
+a clean clone of commit 7146983, with CI=true and no HOME, at the six locked corners; it ended
 SIGNOFF OPEN, every failing item standing in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
-|---|---|---|---|---|---|---|---|
-| loop_unity | ≥ 100 MHz | 153.35 | 204.85 | 110.52 | 191.98 | 108.81 | met |
-| loop_pm | ≥ 55° | 66.20 | 55.48 | 74.29 | 59.28 | 71.35 | met |
-| vco_high | ≤ 90 MHz | 78.56 | 56.63 | 62.63 | 83.41 | 79.67 | met |
-| vco_low | ≥ 5 % of high, ss_cold | | 13.61 | | | | met |
-| carrier | 32 to 45 MHz | 38.00 | 43.50 | 36.03 | 37.50 | 29.93 | pending (ff_hot) |
-| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.47 to 38.24 | | | | | met |
-| duty_inl | ≤ 0.015 % of period | 0.0031 | 0.0054 | 0.0065 | 0.0065 | 0.0125 | met |
-| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0047 to 0.0097 | | | | | met |
-| startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | 0.262 | met |
-| power | ≤ 3.5 mW at tt | 1.54 | | | | | met |
-| function_typical | ≤ 2 % of full scale at tt | 0.33 | | | | | met |
-| function | ≤ 2 % of full scale | 0.33 | 0.40 | 0.33 | 0.74 | 0.86 | met |
-| model_agreement, sfdr, sndr, count_match | | | | | | | not built (model) |
-| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | not built (logic) |
+| Row | Limit | tt | ss_cold | ss_hot | ss_hot_hv | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|---|
+| loop_unity | ≥ 100 MHz | 153.35 | 204.85 | 110.52 | 127.72 | 191.98 | 108.81 | met |
+| loop_pm | ≥ 55° | 66.20 | 55.48 | 74.29 | 71.07 | 59.28 | 71.35 | met |
+| vco_high | ≤ 90 MHz | 78.54 | 56.61 | 62.63 | 74.28 | 83.41 | 79.67 | met |
+| vco_low | ≥ 5 % of high, ss_cold | | 13.61 | | | | | met |
+| carrier | 32 to 45 MHz | 37.90 | 43.58 | 36.08 | 34.72 | 37.36 | 29.83 | pending (ff_hot) |
+| carrier_mismatch | 32 to 45 MHz, 8 samples at tt | 37.50 to 38.54 | | | | | | met |
+| duty_inl | ≤ 0.015 % of period | 0.0027 | 0.0068 | 0.0042 | 0.0036 | 0.0009 | 0.0019 | met |
+| duty_inl_mismatch | ≤ 0.015 %, 8 samples at tt | 0.0009 to 0.0092 | | | | | | met |
+| startup | ≤ 5 µs | 0.262 | 0.262 | 0.262 | 0.262 | 0.262 | 0.262 | met |
+| power | ≤ 3.5 mW at tt | 1.50 | | | | | | met |
+| function_typical | ≤ 2 % of full scale at tt | 0.29 | | | | | | met |
+| function | ≤ 2 % of full scale | 0.29 | 0.55 | 0.59 | 0.37 | 0.61 | 1.01 | met |
+| sfdr | ≥ 62 dB, −6 dBFS tone (model, worst corner) | | | | | | | missed by the ring's switching: HD2 −45.8 dBc at ff_cold and ff_hot (`switching_hd2`) alone holds it to 45.8 dB; the model, which will print it, is not built |
+| sndr | ≥ 60 dB, −6 dBFS tone (model, worst corner) | | | | | | | missed by the ring's switching: HD2 −45.8 dBc at ff_cold and ff_hot (`switching_hd2`) alone holds it to 45.8 dB; the model, which will print it, is not built |
+| model_agreement, count_match | | | | | | | | not built (model) |
+| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | | | | | | | not built (logic) |
 
-Rows of the project's own, from the budgets that the specification's rows rest on (run S):
+Rows of the project's own, from the budgets that the specification's rows rest on (run V):
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
-|---|---|---|---|---|---|---|---|
-| skew: DAC steering behind `vctl`, rising less falling | ≤ 6 ps | 0.31 | 2.91 | 1.07 | 0.45 | 1.14 | met |
-| dac_switch: steering switch on-resistance | ≤ 2 % of R | 0.94 | 1.63 | 1.55 | 0.71 | 0.82 | met |
-| comp_hysteresis | 30 to 40 mV | 37.51 | 30.25 | 34.32 | 38.63 | 47.52 | pending (ff_hot) |
-| comp_delay | ≤ 0.8 ns | 1.52 | 1.57 | 1.87 | 1.32 | 1.53 | pending |
-| integrator_noise: referred to `vin`, 1 kHz to 1.5 MHz | ≤ 26 µV | 21.97 | 20.82 | 25.65 | 19.05 | 23.51 | met |
-| ota_noise: the OTA's noise power against the resistors' | ≤ 0.4 | 0.43 | 0.39 | 0.47 | 0.40 | 0.50 | pending |
-| ota_unity_budget: loop unity, at ss_hot | ≥ 160 MHz | | | 110.52 | | | pending |
-| switching_hd2: the ring's switching, HD2 at −6 dBFS and 45 MHz | ≤ −73 dBc | −54.06 | −66.53 | −70.20 | −45.95 | −44.65 | pending |
+| Row | Limit | tt | ss_cold | ss_hot | ss_hot_hv | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|---|
+| skew: DAC steering behind `vctl`, rising less falling | ≤ 6 ps | 0.29 | 0.07 | 1.87 | 1.46 | 2.65 | 3.68 | met |
+| dac_switch: steering switch on-resistance | ≤ 2 % of R | 0.94 | 1.63 | 1.55 | 0.77 | 0.71 | 0.82 | met |
+| comp_hysteresis | 30 to 40 mV | 37.50 | 30.25 | 34.31 | 43.57 | 38.63 | 47.52 | pending (ss_hot_hv, ff_hot) |
+| comp_delay | ≤ 0.8 ns | 1.51 | 1.57 | 1.86 | 1.67 | 1.32 | 1.53 | pending |
+| integrator_noise: referred to `vin`, 1 kHz to 1.5 MHz | ≤ 26 µV | 21.97 | 20.82 | 25.65 | 25.53 | 19.05 | 23.51 | met |
+| ota_noise: the OTA's noise power against the resistors' | ≤ 0.4 | 0.43 | 0.39 | 0.47 | 0.46 | 0.40 | 0.50 | pending |
+| ota_unity_budget: loop unity, at ss_hot | ≥ 160 MHz | | | 110.52 | | | | pending |
+| switching_hd2: the ring's switching, HD2 at −6 dBFS and 45 MHz | ≤ −73 dBc | −59.29 | −60.70 | −62.98 | −55.77 | −45.81 | −45.82 | pending |
 
 Each bench that depends on the carrier searched the trim code first, at 25 °C and 1.2 V with the
-corner's process: codes 6, 1, 1, 14 and 14 at tt, ss_cold, ss_hot, ff_cold and ff_hot (38.01, 38.15, 38.15, 38.20
-and 38.20 MHz there). About half of the carrier period is loop delay, which the trim does not scale:
-the comparator takes 1.3 to 1.9 ns against the 0.8 ns of its budget and the OTA's loop unity is
-110.5 MHz at ss_hot against 160, so the carrier moves from 38.2 MHz at the trim condition to
-43.5 MHz at ss_cold and 36.0 MHz at ss_hot. The comparator's hysteresis falls from the trim
-condition to the hot corner, which holds ss_hot inside the range. The loop phase margin at
-ss_cold, trim code 15, is 0.48° above its limit. The OTA's noise power is 0.47 of the resistors'
-at ss_hot against the budget's 0.4.
+corner's process: codes 6, 1, 1, 1, 14 and 14 at tt, ss_cold, ss_hot, ss_hot_hv, ff_cold and ff_hot
+(37.91, 38.09, 38.09, 38.09, 38.07 and 38.07 MHz there). About half of the carrier period is loop
+delay, which the trim does not scale: the comparator takes 1.3 to 1.9 ns against the 0.8 ns of its
+budget and the OTA's loop unity is 110.5 MHz at ss_hot against 160, so the carrier moves from
+38.1 MHz at the trim condition to 43.6 MHz at ss_cold and 36.1 MHz at ss_hot. The comparator's
+hysteresis falls from the trim condition to the hot corner, which holds ss_hot inside the range.
+The loop phase margin at ss_cold, trim code 15, is 0.48° above its limit. The OTA's noise power is
+0.47 of the resistors' at ss_hot and 0.50 at ff_hot against the budget's 0.4.
 
-### Fifth corner and the ring's switching
+### Hot corners at 1.32 V
 
-The lock now has a fifth corner, ff_hot (ff, 1.32 V, 85 °C, best-case passives), run by every
-bench. There the carrier reads 29.93 MHz at code 14 and the hysteresis 47.52 mV, both pending, and
-every other specification row is met (run S).
+The lock has two corners at 1.32 V and 85 °C, run by every bench: ff_hot (ff, best-case
+passives) and ss_hot_hv (ss, worst-case passives). At ff_hot the carrier reads 29.83 MHz at code
+14, pending; every other row of the specification's table that the sign-off measures is met at
+both. Of the project's
+own rows, the hysteresis reads 47.52 mV at ff_hot and 43.57 mV at ss_hot_hv, and comp_delay,
+ota_noise and switching_hd2 miss there as at the other corners (run V).
 
-The `switching` bench drives the ring through its real driver path (test mux and inverters to
-`vctl` and `vctlb`, the dummy path on `dacsw`) with rank A's D inputs, from `decision` and `decisionb`
-each buffered by a kit cell from its own source. The runs use the period and duty that the
-modulator gives at u = −0.5, 0 and +0.5 for a 45 MHz carrier at u = 0, plus forced high and forced
-low. Each high stretch is lengthened or shortened by a seeded draw within the fast ring's time for
-two stages, so that the `vctl` edges meet the wavefront at every place, as the modulator's do. The
-bench measures e(u) = (f(u) − f_low − (f_high − f_low)·duty(u)) / (f_high − f_low) over 20 periods,
-with the duty of `vctl` read in the same run. The ring's phase is read in the middle of each high
-stretch from a line through its transitions, with an alternating term for the rising and falling
-stage delays. e is the constant of a fit of the per-period errors in two harmonics of the
-wavefront's place at each of the period's edges, and its spread the larger of the fit's standard
-error and half the difference of its two halves. It prints `curvature_pct`, `hd2_db` (twice the
-curvature, in dBc) and `phase_error_ps`. Comment lines split e into the state frequencies and the
-edges. The row `switching_hd2` (≤ −73 dBc) is pending.
+At ss_hot_hv the DAC's steering instant moves against `vctl`'s edges with the supply and the
+temperature unless `d` and `db` cross together with mirrored edges. Both come from one node
+through `phase_split`, and `db` copies `vctl`'s path through the same cells, so the duty INL reads
+0.0036 % there and 0.0007 to 0.0049 % at seven supply and temperature crossings (`make
+duty-range`, `doc/duty_range.rst`).
+
+### The ring's switching
+
+The `switching` bench drives the ring through its real driver path (test mux, inverters and
+`phase_split` to `vctl`, test mux and inverters to `vctlb`, the dummy path on `dacsw`) with rank
+A's D inputs, from `decision` and `decisionb` each buffered by a kit cell from its own source. The
+runs use the period and duty that the modulator gives at u = −0.5, 0 and +0.5 for a 45 MHz carrier
+at u = 0, plus forced high and forced low. Each high stretch is lengthened or shortened by a seeded
+draw within the fast ring's time for two stages, so that the `vctl` edges meet the wavefront at
+every place, as the modulator's do. The bench measures e(u) = (f(u) − f_low − (f_high −
+f_low)·duty(u)) / (f_high − f_low) over 20 periods, with the duty of `vctl` read in the same run.
+The ring's phase is read in the middle of each high stretch from a line through its transitions,
+with an alternating term for the rising and falling stage delays. e is the constant of a fit of the
+per-period errors in two harmonics of the wavefront's place at each of the period's edges, and its
+spread the larger of the fit's standard error and half the difference of its two halves. It prints
+`curvature_pct`, `hd2_db` (twice the curvature, in dBc) and `phase_error_ps`. Comment lines split e
+into the state frequencies and the edges. The row `switching_hd2` (≤ −73 dBc) is pending.
 
 | Corner | f_high, f_low (MHz) | Curvature, % of span | HD2 | Phase error a period |
 |---|---|---|---|---|
-| tt | 77.22, 7.647 | −0.099 ± 0.067 | −54.1 dBc | +73.7 ps |
-| ss_cold | 55.93, 7.632 | +0.024 ± 0.013 | −66.5 dBc | +7.0 ps |
-| ss_hot | 61.79, 8.104 | −0.015 ± 0.006 | −70.2 dBc | +1.3 ps |
-| ff_cold | 81.81, 6.927 | −0.252 ± 0.026 | −46.0 dBc | +173.9 ps |
-| ff_hot | 78.42, 6.434 | −0.293 ± 0.013 | −44.7 dBc | +184.3 ps |
+| tt | 77.22, 7.647 | −0.054 ± 0.100 | −59.3 dBc | +38.5 ps |
+| ss_cold | 55.93, 7.632 | +0.046 ± 0.027 | −60.7 dBc | −47.6 ps |
+| ss_hot | 61.79, 8.104 | +0.035 ± 0.034 | −63.0 dBc | −57.4 ps |
+| ss_hot_hv | 73.08, 6.894 | −0.081 ± 0.060 | −55.8 dBc | +42.6 ps |
+| ff_cold | 81.81, 6.927 | −0.256 ± 0.019 | −45.8 dBc | +159.5 ps |
+| ff_hot | 78.42, 6.434 | −0.256 ± 0.032 | −45.8 dBc | +167.3 ps |
 
-The table is from `signoff sim` of the switching bench on commit c952169 (gear, reltol 1e-4) with
-the committed stage. The first bench, a plain mean over eight periods, had read −0.153 ± 0.054 % at
-tt. It read a beat as a curvature (`doc/failures.rst`). The agreement runs of the first redesign
-had read −0.224 % at ff_cold and −0.015 to −0.124 % at tt, depending on the settings.
+The table is from the switching bench in run V (gear, reltol 1e-4). At the fast corners the high
+state runs faster under switching than forced high, by 2.0 % at u = −0.5 and 0.3 to 0.4 % at
+u = +0.5; of e, the state frequencies give +0.17 to +0.56 % of the span and the edges +0.07 to
++0.22 %. In the driver of run V, `vctlb` crosses
+mid-rail 60 ps ahead of `vctl` at `vctl`'s rising edge and 122 ps ahead at its falling one at tt, 44
+and 77 ps at ff_cold (the median over the edges of the u = 0 run after 60 ns, read off its raw
+file).
 
-Seven stage and driver variants are in `doc/attempts/switching_hd2.rst`, and none met the row at
-every corner, so the stage is unchanged. The best, follower drivers with a steered stage and short
-bias diodes, read −67.3 dBc at ff_cold and −78.8 dBc at tt, where its spread bounds it only at
-−72.3 dBc. It was not run at the other corners. Short-gate sources with full-size dummy switches read −59.7 dBc
-at ff_cold and −58.3 dBc at ss_hot. At tt the error cancelled only because the drivers' and the
-stage's terms are of opposite sign. In the committed driver, `vctlb` crosses mid-rail 40 ps ahead of
-`vctl` at the rising edge and 75 ps ahead at the falling one (tt). One-way follower inverters from
-`vctl`'s path to `vctlb`'s cut that difference to 4.6 ps, with a skew of 4.2 ps. The stage's own
-term remains, +22 to +31 ps a period at tt.
+Seven stage and driver variants, all on the driver before `phase_split`, are in
+`doc/attempts/switching_hd2.rst`, and none met the row at every corner, so the stage is unchanged.
+The best, follower drivers with a steered stage and short bias diodes, read −67.3 dBc at ff_cold
+and −78.8 dBc at tt, where its spread bounds it only at −72.3 dBc. It was not run at the other
+corners.
 
 In carrier, duty and every trim search, the held ring is replaced by its switch devices in their
 held states. `benches/held.py` writes them from the netlist that the run simulates. Against the
 held ring at tt and ff_cold, the carrier moved by at most 0.011 MHz, the skew by 0.15 ps and the duty
 INL by 0.0007 % of period, at less than half the CPU (`doc/accuracy.rst`).
 
-Mismatch (run S: eight fixed-seed samples at tt, each with its own trim search in the carrier and
+Mismatch (run V: eight fixed-seed samples at tt, each with its own trim search in the carrier and
 the duty bench):
 
 | Figure | Over the eight samples |
 |---|---|
-| untrimmed input offset, referred to `vin` (the duty bench's `offset_mv`) | mean −1.05 mV, one sigma 0.67 mV, −1.93 to +0.02 mV |
-| searched trim code | 5 (samples 3 and 4) or 6, the same in both benches |
-| carrier | 37.47 MHz (sample 2) to 38.24 MHz |
-| duty INL | 0.0047 to 0.0097 % of period, worst sample 4 |
-| skew (a row at the corners only) | 0.91 to 4.50 ps |
+| untrimmed input offset, referred to `vin` (the duty bench's `offset_mv`) | mean −1.04 mV, one sigma 0.69 mV, −2.00 to +0.01 mV |
+| searched trim code | 4 (sample 3), 5 (samples 2 and 4) or 6, the same in both benches |
+| carrier | 37.50 MHz (sample 8) to 38.54 MHz (sample 3) |
+| duty INL | 0.0009 to 0.0092 % of period, worst sample 4 |
+| skew (a row at the corners only) | 0.08 to 5.79 ps |
 
-No trim acts on the offset; the sign-off's corner runs read −0.31 to −1.60 mV. Every stage of the
+No trim acts on the offset; the sign-off's corner runs read −0.60 to −1.88 mV. Every stage of the
 modulator's driver paths is two kit cells side by side, each with its own mismatch draw: with one
 cell a stage, sample 3 read 0.0175 % of INL in run Q (`doc/failures.rst`, Driver timing over
 mismatch).
 
-Planted faults (run S):
+Planted faults (run V):
 
-| Fault | Must fail | tt | ss_cold | ss_hot | ff_cold | ff_hot | State |
-|---|---|---|---|---|---|---|---|
-| `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 44.63 | 42.32 | 50.08 | 39.07 | 43.38 | caught |
-| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.73 | 170.46 | 188.03 | 154.65 | 77.81 | caught |
-| `comp_tail_removed`: the latch's tail opened | carrier | 0 | 0 | 0 | 0 | 0 | pending |
-| `trim_pinned`: the searched code never loaded, the part measured at the nominal code 6 | carrier | 38.00 | 37.47 | 31.30 | 46.40 | 37.11 | pending |
-| `ibias_open`: the modulator's bias pin open in the corner run after a good search | carrier | 0 | 0 | 0 | 0 | 0 | pending |
-| `driver_unbalanced`: the db path's dummy mux one kit size up (mux2_2) | skew ≤ 6 ps | 5.93 | 10.51 | 9.56 | 4.26 | 3.95 | caught |
+| Fault | Must fail | tt | ss_cold | ss_hot | ss_hot_hv | ff_cold | ff_hot | State |
+|---|---|---|---|---|---|---|---|---|
+| `cc_halved`: Miller capacitor halved | loop_pm ≥ 55° | 44.63 | 42.32 | 50.08 | 49.20 | 39.07 | 43.38 | caught |
+| `ring_en_stuck_high`: three wavefronts kept | vco_high ≤ 90 MHz | 235.70 | 170.47 | 188.04 | 222.71 | no value | 77.82 | pending |
+| `comp_tail_removed`: the latch's tail opened | carrier | 0 | 0 | 0 | 0 | 0 | 0 | pending |
+| `trim_pinned`: the searched code never loaded, the part measured at the nominal code 6 | carrier | 37.90 | 37.55 | 31.34 | 29.27 | 46.12 | 36.90 | pending |
+| `ibias_open`: the modulator's bias pin open in the corner run after a good search | carrier | 0 | 0 | 0 | 0 | 0 | 0 | pending |
+| `driver_unbalanced`: the db path's dummy mux one kit size up (mux2_2) | skew ≤ 6 ps | 10.55 | 16.85 | 16.79 | 10.67 | 8.63 | 8.81 | caught |
 
 The three carrier faults fail their row at every corner they can, but carrier also misses at ff_hot
 without them, so the sign-off counts no catch and they stand in `signoff/pending` until the carrier
-is mended there. With three wavefronts kept, the ring at ff_hot ran at 77.8 MHz, inside its row;
-the fault is caught at the four other corners.
+is mended there. With three wavefronts kept, the ring fails its row at tt, ss_cold, ss_hot and
+ss_hot_hv, runs at 77.8 MHz at ff_hot, inside its row, and its vco run at ff_cold stopped on a NaN
+in a Newton iterate (the open `nan_stops` item); the sign-off counts no catch while a run of the
+fault gives no value.
 
 With the latch's tail opened the comparator has no hysteresis and the search finds no trim that
 acts; with the bias pin open the modulator does not oscillate. Both benches then print a failing
-0 MHz, not the search's carrier. With the db path's final inverters at half size (inv_4 in place of
-inv_8), the skew read 4.95 ps at most (hand runs of the carrier bench), inside its row: the
-row sees a mux of the wrong size, not every size slip in the path.
+0 MHz, not the search's carrier.
 
 Crossed corners: `make crossed` runs each block's shortest bench once, outside CI, at six
 crossings that the specification's ranges allow beyond the locked corners (slow and cold at
@@ -171,16 +184,16 @@ fast transistors with slow passives), the hysteresis leaves 30 to 40 mV where th
 corner crosses the transistors', and the skew reads 6.12 ps with slow nMOS and fast pMOS; these
 stand in `signoff/pending`.
 
-Other figures at tt (run S): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
-0.32 mV; duty gain 0.504 per unit of u and input offset −1.08 mV; comparator power 0.155 mW and
+Other figures at tt (run V): OTA current 700 µA, DC loop gain 51.7 dB and systematic offset
+0.32 mV; duty gain 0.504 per unit of u and input offset −1.10 mV; comparator power 0.155 mW and
 threshold −0.17 mV; R_dac 6.44 kΩ; full scale 2.394 to 24.422 codes a clock from the forced runs'
-transition rates, and mean codes 7.926, 13.481 and 18.981 at u = −0.5, 0 and +0.5.
+transition rates, and mean codes 7.920, 13.461 and 18.979 at u = −0.5, 0 and +0.5.
 
 ![duty and INL at tt](doc/duty_tt.png)
 
 ![carrier at tt](doc/carrier_tt.png)
 
-The plots are drawn by `doc/plots.py` (`make plots`) from run R.
+The plots are drawn by `doc/plots.py` (`make plots`) from run V.
 
 ## Ports
 
@@ -340,39 +353,33 @@ whatever its phase (`doc/accuracy.rst`).
 The kit's PSP transistor model costs about 13 µs of CPU for each transistor at each Newton
 iteration, so the cost of a run follows the transistors it carries and the time steps its edges
 force. Rank A's 31 clocked flip-flops are most of the converter's devices. The table is written by
-`doc/cost.py` (`make cost`) from run S, from the CPU-seconds that `benches/pool.py` records for
+`doc/cost.py` (`make cost`) from run V, from the CPU-seconds that `benches/pool.py` records for
 every ngspice process; each job's runs include its trim search.
 
 | Bench | Circuit | Jobs | ngspice runs | CPU-s a job | CPU-s in all | Simulated ns a job | CPU-s a simulated ns |
 |---|---|---|---|---|---|---|---|
-| loop | ota, intnet, comp, dacsw (AC) | 5 | 5 | 0.9 to 1.5 | 6 | AC | |
-| vco | vco and clocked rank A | 5 | 10 | 255 to 301 | 1383 | 210 to 210 | 1.22 to 1.43 |
-| carrier | adsm and the held ring's switch devices | 13 | 52 | 32 to 42 | 476 | 630 to 630 | 0.05 to 0.07 |
-| duty | adsm and the held ring's switch devices | 13 | 156 | 257 to 296 | 3533 | 2333 to 3191 | 0.09 to 0.12 |
-| startup | adsm, vco and rank A's D inputs | 5 | 20 | 70 to 82 | 371 | 850 to 850 | 0.08 to 0.10 |
-| convert | seivco (adsm, vco, clocked rank A) | 5 | 40 | 1143 to 1442 | 6410 | 951 to 951 | 1.20 to 1.52 |
-| switching | adsm's drivers, dacsw, vco and rank A's D inputs | 5 | 25 | 539 to 821 | 3334 | 2113 to 2113 | 0.26 to 0.39 |
-| hysteresis | comp and the modulator's drivers | 5 | 5 | 49 to 54 | 253 | 500 to 500 | 0.10 to 0.11 |
-| noise | ota, intnet, dacsw (noise) | 5 | 5 | 0.5 to 0.8 | 3 | noise | |
-| dacsw | intnet, dacsw (operating point) | 5 | 5 | 0.3 to 0.5 | 2 | operating point | |
-| loop | fault cc_halved | 5 | 5 | 0.7 to 1.3 | 5 | AC | |
-| carrier | fault comp_tail_removed | 5 | 10 | 20 to 26 | 112 | 300 to 300 | 0.07 to 0.08 |
-| carrier | fault driver_unbalanced | 5 | 20 | 30 to 35 | 164 | 630 to 630 | 0.05 to 0.06 |
-| carrier | fault ibias_open | 5 | 20 | 28 to 29 | 144 | 630 to 630 | 0.04 to 0.05 |
-| vco | fault ring_en_stuck_high | 5 | 10 | 381 to 527 | 2290 | 210 to 210 | 1.82 to 2.51 |
-| carrier | fault trim_pinned | 5 | 20 | 30 to 34 | 160 | 630 to 630 | 0.05 to 0.05 |
+| loop | ota, intnet, comp, dacsw (AC) | 6 | 6 | 0.6 to 1.1 | 5 | AC | |
+| vco | vco and clocked rank A | 6 | 12 | 297 to 362 | 2000 | 210 to 210 | 1.41 to 1.73 |
+| carrier | adsm and the held ring's switch devices | 14 | 56 | 29 to 34 | 435 | 630 to 630 | 0.05 to 0.05 |
+| duty | adsm and the held ring's switch devices | 14 | 168 | 212 to 252 | 3175 | 2329 to 3206 | 0.08 to 0.10 |
+| startup | adsm, vco and rank A's D inputs | 6 | 24 | 73 to 80 | 458 | 850 to 850 | 0.09 to 0.09 |
+| convert | seivco (adsm, vco, clocked rank A) | 6 | 48 | 1233 to 1468 | 8143 | 951 to 951 | 1.30 to 1.54 |
+| switching | adsm's drivers, dacsw, vco and rank A's D inputs | 6 | 30 | 489 to 769 | 3855 | 2113 to 2113 | 0.23 to 0.36 |
+| hysteresis | comp and the modulator's drivers | 6 | 6 | 36 to 38 | 224 | 500 to 500 | 0.07 to 0.08 |
+| noise | ota, intnet, dacsw (noise) | 6 | 6 | 0.4 to 0.7 | 3 | noise | |
+| dacsw | intnet, dacsw (operating point) | 6 | 6 | 0.3 to 0.4 | 2 | operating point | |
+| loop | fault cc_halved | 6 | 6 | 0.7 to 1.0 | 5 | AC | |
+| carrier | fault comp_tail_removed | 6 | 12 | 17 to 22 | 117 | 300 to 300 | 0.06 to 0.07 |
+| carrier | fault driver_unbalanced | 6 | 24 | 26 to 31 | 166 | 630 to 630 | 0.04 to 0.05 |
+| carrier | fault ibias_open | 6 | 24 | 24 to 26 | 151 | 630 to 630 | 0.04 to 0.04 |
+| vco | fault ring_en_stuck_high | 6 | 12 | 391 to 477 | 2624 | 180 to 210 | 1.86 to 2.66 |
+| carrier | fault trim_pinned | 6 | 24 | 25 to 29 | 159 | 630 to 630 | 0.04 to 0.05 |
 
-Run S is `.ci/run` on a clean clone of commit fd01619 with the five-corner lock, CI=true and no
-HOME. It printed a wall time of 3207 s (53.5 minutes). The sign-off took 3203 s and 20,431
-CPU-seconds (20,075 user and 356 system): the ngspice runs of the specification's rows 15,771
-CPU-seconds, the planted faults 2875. For its first 45 minutes the machine also ran about 9,400
-CPU-seconds of hand runs (the switching bench's accuracy runs, the vctlb fault on the committed
-stage, and the agreement runs at tt and ff_cold), so the wall time is an upper bound. Against run R
-(four corners, 32,921 CPU-seconds), the held ring's switch devices cut carrier from 109 to 140
-CPU-seconds a job to 32 to 42 and duty from 964 to 1287 to 257 to 296. The switching bench at 20
-periods costs 539 to 821 CPU-seconds a corner. The vco and convert jobs also took about half of run
-R's CPU with unchanged circuits, so part of the fall is the machine's rate on the day (run Q to run
-R had shown the same effect in the other direction).
+Run V is `.ci/run` on a clean clone of commit 7146983 with the six-corner lock, CI=true and no
+HOME, on an otherwise idle machine of 8 cores. It printed a wall time of 2937 s (49.0 minutes) and
+took 23,045 CPU-seconds (22,683 user and 362 system): the ngspice runs of the specification's rows
+18,299 CPU-seconds, the planted faults 3,222. The sign-off's spec check took 2486 s and its faults
+check 445 s. Spread over 8 cores, the ngspice CPU time alone comes to 2690 s.
 
 ## Files
 
