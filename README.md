@@ -81,9 +81,8 @@ The loop phase margin at ss_cold, trim code 15, is 0.48° above its limit. The O
 The lock has two corners at 1.32 V and 85 °C, run by every bench: ff_hot (ff, best-case
 passives) and ss_hot_hv (ss, worst-case passives). At ff_hot the carrier reads 29.83 MHz at code
 14, pending; every other row of the specification's table that the sign-off measures is met at
-both. Of the project's
-own rows, the hysteresis reads 47.52 mV at ff_hot and 43.57 mV at ss_hot_hv, and comp_delay,
-ota_noise and switching_hd2 miss there as at the other corners (run V).
+both. Of the project's own rows, the hysteresis reads 47.52 mV at ff_hot and 43.57 mV at
+ss_hot_hv, and comp_delay, ota_noise and switching_hd2 miss there as at the other corners (run V).
 
 At ss_hot_hv the DAC's steering instant moves against `vctl`'s edges with the supply and the
 temperature unless `d` and `db` cross together with mirrored edges. Both come from one node
@@ -120,10 +119,9 @@ into the state frequencies and the edges. The row `switching_hd2` (≤ −73 dBc
 The table is from the switching bench in run V (gear, reltol 1e-4). At the fast corners the high
 state runs faster under switching than forced high, by 2.0 % at u = −0.5 and 0.3 to 0.4 % at
 u = +0.5; of e, the state frequencies give +0.17 to +0.56 % of the span and the edges +0.07 to
-+0.22 %. In the driver of run V, `vctlb` crosses
-mid-rail 60 ps ahead of `vctl` at `vctl`'s rising edge and 122 ps ahead at its falling one at tt, 44
-and 77 ps at ff_cold (the median over the edges of the u = 0 run after 60 ns, read off its raw
-file).
++0.22 %. In the driver of run V, `vctlb` crosses mid-rail 60 ps ahead of `vctl` at `vctl`'s
+rising edge and 122 ps ahead at its falling one at tt, 44 and 77 ps at ff_cold (the median over
+the edges of the u = 0 run after 60 ns, read off its raw file).
 
 Seven stage and driver variants, all on the driver before `phase_split`, are in
 `doc/attempts/switching_hd2.rst`, and none met the row at every corner, so the stage is unchanged.
@@ -375,8 +373,7 @@ every ngspice process; each job's runs include its trim search.
 | vco | fault ring_en_stuck_high | 6 | 12 | 391 to 477 | 2624 | 180 to 210 | 1.86 to 2.66 |
 | carrier | fault trim_pinned | 6 | 24 | 25 to 29 | 159 | 630 to 630 | 0.04 to 0.05 |
 
-Run V is `.ci/run` on a clean clone of commit 7146983 with the six-corner lock, CI=true and no
-HOME, on an otherwise idle machine of 8 cores. It printed a wall time of 2937 s (49.0 minutes) and
+Run V (Results) ran on an otherwise idle machine of 8 cores. It printed a wall time of 2937 s (49.0 minutes) and
 took 23,045 CPU-seconds (22,683 user and 362 system): the ngspice runs of the specification's rows
 18,299 CPU-seconds, the planted faults 3,222. The sign-off's spec check took 2486 s and its faults
 check 445 s. Spread over 8 cores, the ngspice CPU time alone comes to 2690 s.
